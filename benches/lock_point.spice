@@ -1,0 +1,28 @@
+* Receiver core, bias tree and both amplifiers held at a point that stands for lock
+* The reset is held closed and the output at mid-rail, so both charge-pump sources half feed the dump.
+* A DC-only loop (1 MH against 1 F, open above a millihertz) moves tune until the reset current
+* equals the 32 uA photocurrent, so the input sits balanced at every corner. Tune is kept
+* between 0.4 and 1.1 V so that the operating point cannot settle on a dead state.
+.subckt lock_point vdd vss cm_core cm_servo dump feedback
+iref vdd iref dc 20u
+rref_source vdd iref 10meg
+venable en vss {vdd}
+vreset reset vss {vdd}
+vreset_b reset_b vss 0
+vout out vss {vdd/2}
+xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias bias_tree
+xcore vdd vss in inb vcm cm_core src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias receiver_core
+xservo vdd vss cm_servo vcm_ref src_bias nbias en common_mode_servo
+xfollower vdd vss tune dump feedback nbias en tune_follower
+
+dphoto in inb photodiode
+.model photodiode d(is=1e-16 cjo=10f)
+cwire_in in vss 5f
+cwire_inb inb vss 5f
+iphoto inb in dc 32u
+
+ebalance balance_error vss in inb 100
+lbalance balance_error balance_hold 1meg
+cbalance balance_hold vss 1
+btune tune vss v = max(0.4, min(1.1, 0.7 + v(balance_hold)))
+.ends lock_point

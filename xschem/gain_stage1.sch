@@ -1,0 +1,37 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -180 0 0 {name=p5 lab=outp}
+C {opin.sym} -400 -150 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=nbias}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=outn}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R2 w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=outp}
+T {1.5 kOhm, 0.3 V drop with the whole tail} 220 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=outp}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 220 30 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
+T {pair about 6.5 um for 100 uA a side, near 15 uA/um, inside 25 fF per input with Miller} 240 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtail l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 80 200 0 0 {name=l14 lab=nbias}
+C {lab_pin.sym} 120 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 120 200 0 0 {name=l16 lab=vss}
+T {200 uA, ten times the reference diode} 140 240 0 0 0.2 0.2 {}
