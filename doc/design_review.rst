@@ -113,5 +113,9 @@ Second review
        with no help from the servo. The servo only adds a bounded trim
        current into that node, and its compensation counts the diode and the
        gate load.
-     - ``cm_error_mv`` of the receiver bench from each rail at every corner,
-       and the ``cm_servo_stability`` row at the lock point.
+     - ``input_common_mode``, a row of the project's configuration on
+       ``cm_error_mv`` of the receiver bench from each rail at every corner,
+       and the ``cm_servo_stability`` row at the lock point. The row is still
+       missed at slow_cold (-165 mV from ground), for a cause other than the
+       lag of the source: the sink turns on at enable before src_bias and the
+       source gate have settled. It stands in the pending list.

@@ -51,8 +51,8 @@ C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1
 T {about 0.6 pF, crossover 4 to 8 MHz at the lock point, bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -280 0 1 {name=l25 lab=out1}
 C {lab_pin.sym} 1400 -220 0 1 {name=l26 lab=mirror1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M7 l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {about 5.7 uA, L=1u holds it over corners. Trim bound is twice this} 1380 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M7 l=1u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 17 uA, L=1u holds it over corners. Trim bound is twice this, enough for the gate-switched source at every corner} 1380 305 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 220 0 1 {name=l27 lab=tail2}
 C {lab_pin.sym} 1380 250 0 0 {name=l28 lab=nbias}
 C {lab_pin.sym} 1420 280 0 1 {name=l29 lab=vss}

@@ -14,34 +14,34 @@ C {opin.sym} -400 -220 0 0 {name=p7 lab=out}
 C {opin.sym} -400 -190 0 0 {name=p8 lab=reset}
 C {opin.sym} -400 -160 0 0 {name=p9 lab=reset_b}
 T {DIFFERENTIAL TO SINGLE ENDED} 0 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mp1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=mirror}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=mirror}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mp2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=mirror}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=single}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=vdd}
 T {short mirror, its pole sets most of this stage's delay} 240 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=single}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 220 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l16 lab=vss}
 T {25 uA/um} 240 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtail l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtail l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 80 200 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 120 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 120 200 0 0 {name=l20 lab=vss}
-T {200 uA} 140 240 0 0 0.2 0.2 {}
+T {300 uA} 140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mhold l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=single}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=en_b}
@@ -92,23 +92,23 @@ C {lab_pin.sym} 420 480 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 420 450 0 0 {name=l56 lab=vdd}
 T {NOR into 20 fF, series PMOS three times wide} 440 490 0 0 0.2 0.2 {}
 T {RESET DRIVER} 0 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mrbn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mrbn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l57 lab=reset_b}
 C {lab_pin.sym} -20 1000 0 0 {name=l58 lab=single}
 C {lab_pin.sym} 20 1030 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mrbp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mrbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 850 0 0 {name=l62 lab=single}
 C {lab_pin.sym} 20 880 0 0 {name=l63 lab=reset_b}
 C {lab_pin.sym} 20 850 0 0 {name=l64 lab=vdd}
-T {own driver, kept off the 20 fF output} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mrn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own driver, kept off the 20 fF output, sized for the steering and gate-switch load} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mrn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l65 lab=reset}
 C {lab_pin.sym} 180 1000 0 0 {name=l66 lab=reset_b}
 C {lab_pin.sym} 220 1030 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=Mrp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=Mrp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 180 850 0 0 {name=l70 lab=reset_b}
 C {lab_pin.sym} 220 880 0 0 {name=l71 lab=reset}

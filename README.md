@@ -43,21 +43,24 @@ Figures from `signoff run signoff/clock_receiver.toml` (the configuration's benc
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | lock_typical_slips (tune from ground) | 0 cycles | 0 | | | met |
-| lock_typical_drift (tune from ground) | 0.1 UI | 0.004 | | | met |
-| lock_slips, from ground / from vdd | 0 cycles | 0 / 0 | 1 / 2 | 0 / 0 | missed at slow_cold |
-| lock_drift, from ground / from vdd | 0.1 UI | 0.004 / 0.016 | 0.25 / 0.35 | 0.002 / 0.009 | missed at slow_cold |
-| lock_time, from ground / from vdd | 30 ns | 21.6 / 9.7 | 41.8 / 49.8 | 16.5 / 8.7 | missed at slow_cold |
-| tune_overshoot, from ground / from vdd | 20 % | 1.7 / 6.2 | 2.0 / 6.8 | 2.5 / 3.4 | met |
-| duty_cycle, 10 mismatch samples | 47 to 53 % | 47.6 to 54.1 | 51.3 to 56.9 | 46.6 to 52.6 | missed |
-| jitter (estimate from .noise) | 3 ps | 0.54 | 0.51 | 0.63 | met |
-| power | 1500 uW | 1158 | | | met |
-| cm_servo_stability | 60 deg | 82.2 | 86.6 | 82.4 | met |
-| dump_follower_stability | 60 deg | 69.6 | 71.8 | 67.9 | met |
+| lock_typical_drift (tune from ground) | 0.1 UI | 0.002 | | | met |
+| lock_slips, from ground / from vdd | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| lock_drift, from ground / from vdd | 0.1 UI | 0.002 / 0.016 | 0.087 / 0.046 | 0.002 / 0.009 | met |
+| lock_time, from ground / from vdd | 30 ns | 20.6 / 11.7 | 42.9 / 33.7 | 15.5 / 9.7 | missed at slow_cold |
+| tune_overshoot, from ground / from vdd | 20 % | 1.9 / 4.7 | 2.4 / 11.3 | 2.5 / 3.2 | met |
+| duty_cycle, 10 mismatch samples | 47 to 53 % | 47.0 to 53.8 | 50.3 to 55.3 | 46.8 to 52.7 | missed |
+| jitter (estimate from .noise) | 3 ps | 0.54 | 0.51 | 0.64 | met |
+| power | 1500 uW | 1382 | | | met |
+| cm_servo_stability | 60 deg | 74.4 | 82.4 | 80.7 | met |
+| dump_follower_stability | 60 deg | 69.6 | 71.9 | 67.9 | met |
 | model_duty | 1 pp | | | | not built |
 | lock_detector_failures, lock_detector_unknowns | 0 | | | | not built |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
-| lock_20ua (stretch), slips | 0 cycles | 0 | 15 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 19 | 0 | missed at slow_cold |
+| lock_20ua (stretch), slips | 0 cycles | 0 | 4 | 0 | missed at slow_cold |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 17 | 0 | missed at slow_cold |
+| input_common_mode (project row), from ground / from vdd | 10 mV | -44 / -1 | -165 / -105 | +9 / +10 | missed |
+
+The receiver bench also prints the loop delay from the input crossing to the reset edge: 210 ps at typical, 279 ps at slow_cold and 167 ps at fast_hot (tune from ground), against the plan's 170 ps and 240 ps.
 
 The jitter row is an estimate: ngspice has no periodic noise analysis, so the bench integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing taken from a transient (1.84 V/ns at typical). The planted fault (reset and reset_b swapped at the reset pair) is caught by lock_typical_drift.
 

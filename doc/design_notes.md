@@ -11,7 +11,9 @@ Each note is a design failure met while building the receiver, with its cause an
 - Seen: 190 to 200 ps from the input crossing to the reset edge in the first scratch run, most of it in a NOR gate with a series PMOS that gated reset with en.
 - Cause: the enable gating sat in the loop path.
 - Fix: reset_b and reset come from two inverters off the mirror node, and the reset pair has its own enable switches. The output keeps its NOR gate, which is outside the loop.
-- Still open: the loop delay is 229 ps at typical (receiver bench, tune_start=0) against the plan's 170 ps, and 322 ps at slow_cold against 240 ps.
+- Then, with the whole assembly, the loop delay was 229 ps at typical and 322 ps at slow_cold (receiver bench, tune_start=0), against the plan's 170 ps and 240 ps. A scratch run at slow_cold showed 150 ps from the mirror node to reset_b alone, because the first inverter was small for its load and the mirror node rose slowly.
+- Fix: the buffer tail went from 200 to 300 uA with a wider pair and mirror, and the reset driver to 1.5/3 um and 2/4 um. The loop delay is now 210 ps at typical, 279 ps at slow_cold and 167 ps at fast_hot, and the power at typical rose from 1158 to 1382 uW (signoff run, receiver bench).
+- Still open: both corners are above the plan's budget.
 
 ## Servo reference moved with the input common mode
 - Seen: the cm_servo bench read 8.7 dB of loop gain at 1 kHz, where the amplifier alone gave about 35 dB.
@@ -41,8 +43,23 @@ Each note is a design failure met while building the receiver, with its cause an
 ## Gate-switched source short of current
 - Seen: the input common mode 171 mV below vcm_ref at typical (receiver bench), with the servo at its bound.
 - Cause: every cycle the source gate swings from vdd to src_bias and dumps about 9 fC into src_bias, which takes about 9 uA from the diode, and the gate needs 100 ps or more to settle through the transmission gate. The source then gives about a third less than the sink takes.
-- Fix: the source is 1.3 times the diode and the transmission gate is twice as wide. The error fell to 60 mV.
+- Fix: the source is 1.3 times the diode and the transmission gate NMOS is twice as wide (its PMOS, which passes little at src_bias, was later taken back to 1 um to lighten reset_b). The error fell to 60 mV.
 - Still open: the error left at the end of 80 cycles is mostly the servo's slow recovery from acquisition (its time constant is 30 to 40 ns), so cm_error_mv reads -60 mV at typical against the plan's 10 mV.
+
+## Servo at its bound at slow_cold
+- Seen: the input common mode 193 mV below vcm_ref at slow_cold (receiver bench, tune_start=0) with the servo's trim at its bound of about 10 uA, one or two slips and 0.25 to 0.35 UI of drift.
+- Cause: the gate-switched source loses more at slow_cold than the 1.3 ratio makes up, and the servo's second stage could give only twice its 6 uA tail.
+- Fix: the second stage tail is three times wider, for a bound near 34 uA. With the faster reset driver, slow_cold now holds 0 slips and 0.05 to 0.09 UI of drift, and the cm_servo bench gives 74 to 82 degrees of margin at a crossover of 6 to 11 MHz (signoff run).
+
+## Larger charge-pump sources
+- Seen: with the down source and its copy at 3.2/2 um and the up source and its diode at 12/1 um, the typical duty moved to 73 % and the receiver slipped 5 cycles (signoff sim, receiver bench, typical).
+- Cause: not found yet. The sizes were meant to cut the mismatch of the pump currents, which spreads the duty over 47 to 54 % at typical.
+- Fix: none yet. The sizes were taken back to 1.6/0.3 um and 3/0.5 um, and the duty_cycle row stays pending.
+
+## Common mode at enable, slow_cold
+- Seen: in a scratch run at slow_cold started from tune 0.82 V, inb was pulled below ground through the forward-biased photodiode 2 to 4 ns after enable, the first stage's tail lost its headroom, and the common mode took about 50 ns to come back.
+- Cause: the sink follows tune at once, while src_bias has to fall about 0.5 V through its 150 fF and the source gate settles through the transmission gate. nbias also ramps for about 6 ns, because the 20 uA reference charges every tail gate.
+- Fix: none yet. input_common_mode (a project row) and lock_time stay pending at slow_cold.
 
 ## Lock point ran away
 - Seen: the lock-point operating point put tune at 190 V.
@@ -52,3 +69,7 @@ Each note is a design failure met while building the receiver, with its cause an
 ## Slope measure failed
 - Seen: `meas ... deriv ... when` found nothing in the jitter bench.
 - Fix: the slope is taken from the two crossings at -50 mV and +50 mV, where the ramp is straight.
+
+## Attempts on rows still missed
+- lock_time at slow_cold: attempt 1, the faster buffer and reset driver (lock time 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 2, the wider servo trim bound (in the same run). Both are in the notes above. The common mode at enable is the cause left.
+- duty_cycle: attempt 1, the larger pump sources, which failed and was taken back.
