@@ -11,7 +11,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 netlists: $(NETLISTS)
 
 # xschem can exit without a netlist when its user folder is missing, so make it first
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# A parent netlist holds its children, so every netlist follows every schematic
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1

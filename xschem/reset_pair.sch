@@ -84,7 +84,7 @@ C {lab_pin.sym} 920 970 0 0 {name=l43 lab=src_bias}
 C {lab_pin.sym} 880 1000 0 0 {name=l44 lab=reset}
 C {lab_pin.sym} 920 1030 0 0 {name=l45 lab=source_gate}
 C {lab_pin.sym} 920 1000 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=Mgatep l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=Mgatep l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 970 0 0 {name=l47 lab=src_bias}
 C {lab_pin.sym} 1080 1000 0 0 {name=l48 lab=reset_b}
 C {lab_pin.sym} 1120 1030 0 0 {name=l49 lab=source_gate}

@@ -43,7 +43,7 @@ Each note is a design failure met while building the receiver, with its cause an
 ## Gate-switched source short of current
 - Seen: the input common mode 171 mV below vcm_ref at typical (receiver bench), with the servo at its bound.
 - Cause: every cycle the source gate swings from vdd to src_bias and dumps about 9 fC into src_bias, which takes about 9 uA from the diode, and the gate needs 100 ps or more to settle through the transmission gate. The source then gives about a third less than the sink takes.
-- Fix: the source is 1.3 times the diode and the transmission gate NMOS is twice as wide (its PMOS, which passes little at src_bias, was later taken back to 1 um to lighten reset_b). The error fell to 60 mV.
+- Fix: the source is 1.3 times the diode and the transmission gate is twice as wide. The error fell to 60 mV.
 - Still open: the error left at the end of 80 cycles is mostly the servo's slow recovery from acquisition (its time constant is 30 to 40 ns), so cm_error_mv reads -60 mV at typical against the plan's 10 mV.
 
 ## Servo at its bound at slow_cold
@@ -61,6 +61,16 @@ Each note is a design failure met while building the receiver, with its cause an
 - Cause: the sink follows tune at once, while src_bias has to fall about 0.5 V through its 150 fF and the source gate settles through the transmission gate. nbias also ramps for about 6 ns, because the 20 uA reference charges every tail gate.
 - Fix: none yet. input_common_mode (a project row) and lock_time stay pending at slow_cold.
 
+## Smaller src_bias capacitor
+- Seen: with 55 fF on src_bias in place of 0.15 pF, and the transmission gate's PMOS back at 1 um, slow_cold from ground slipped 2 cycles with 0.42 UI of drift and the common mode fell to -198 mV (signoff sim, receiver bench, slow_cold).
+- Cause: the gate switch's charge then kicks src_bias about three times harder each cycle, which costs more source current than the faster settling at enable gains.
+- Fix: taken back to 0.15 pF and a 2 um PMOS.
+
+## Netlists out of date
+- Seen: a change to reset_pair.sch did not reach the simulations of the whole receiver.
+- Cause: receiver_core.spice holds its children, but the Makefile rebuilt it only when its own schematic or a symbol changed.
+- Fix: every netlist now follows every schematic. The figures in the README come from a run in which each netlist matched its schematic; the slow_cold receiver runs were repeated after the fix and gave the same figures.
+
 ## Lock point ran away
 - Seen: the lock-point operating point put tune at 190 V.
 - Cause: the DC-only loop that sets tune had a gain of 1000 and no bound, so Newton found a solution where every device was off.
@@ -71,5 +81,5 @@ Each note is a design failure met while building the receiver, with its cause an
 - Fix: the slope is taken from the two crossings at -50 mV and +50 mV, where the ramp is straight.
 
 ## Attempts on rows still missed
-- lock_time at slow_cold: attempt 1, the faster buffer and reset driver (lock time 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 2, the wider servo trim bound (in the same run). Both are in the notes above. The common mode at enable is the cause left.
+- lock_time at slow_cold: attempt 1, the faster buffer and reset driver, and attempt 2, the wider servo trim bound (together, 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 3, the smaller src_bias capacitor, which made it worse and was taken back. The common mode at enable is the cause left, and a fix at the start-up (sink and source brought up together, a faster bias) has not been tried.
 - duty_cycle: attempt 1, the larger pump sources, which failed and was taken back.
