@@ -66,13 +66,13 @@ C {lab_pin.sym} 220 370 0 0 {name=l33 lab=cp_nbias}
 C {lab_pin.sym} 180 400 0 0 {name=l34 lab=en_b}
 C {lab_pin.sym} 220 430 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mcpn l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mcpn l=2u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=cp_pbias}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=cp_nbias}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vss}
-T {16 uA, a copy of the down source} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mcpp l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 uA, a copy of the down source} 440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mcpp l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 380 200 0 0 {name=l42 lab=cp_pbias}
 C {lab_pin.sym} 420 230 0 0 {name=l43 lab=cp_pbias}

@@ -25,12 +25,12 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=reset_b}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=sink_drain}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {small steering pair, little charge into in} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msink l=1u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msink l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=sink_drain}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=tune}
 C {lab_pin.sym} 120 230 0 0 {name=l11 lab=sink_source}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=vss}
-T {32 uA near tune 0.7 V, long for matching} 140 240 0 0 0.2 0.2 {}
+T {32 uA near tune 0.65 V, long for matching, low enough in tune for the up source at 1.08 V} 140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=Rsink w=0.5u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 320 0 0 {name=l13 lab=sink_source}
 C {lab_pin.sym} 100 380 0 0 {name=l14 lab=sink_enable}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 720 30 0 0 {name=l21 lab=replica_drain}
 C {lab_pin.sym} 720 0 0 0 {name=l22 lab=vss}
 T {steering switch held on} 740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mreplica l=1u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mreplica l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l23 lab=replica_drain}
 C {lab_pin.sym} 680 200 0 0 {name=l24 lab=tune}
 C {lab_pin.sym} 720 230 0 0 {name=l25 lab=replica_source}
@@ -62,23 +62,23 @@ C {lab_pin.sym} 720 470 0 0 {name=l29 lab=replica_enable}
 C {lab_pin.sym} 680 500 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 720 530 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 720 500 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=Mdiode l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=Mdiode l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 880 -250 0 0 {name=l34 lab=src_bias}
 C {lab_pin.sym} 920 -220 0 0 {name=l35 lab=src_bias}
 C {lab_pin.sym} 920 -250 0 0 {name=l36 lab=vdd}
-T {same as Msource, short for a light gate} 940 -210 0 0 0.2 0.2 {}
+T {Msource over 1.3, minimum length} 940 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -250 0 0 {name=Csrc w=10u l=10u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1100 -280 0 0 {name=l37 lab=src_bias}
 C {lab_pin.sym} 1100 -220 0 0 {name=l38 lab=vdd}
 T {0.15 pF takes the gate switch's charge} 1120 -250 0 0 0.2 0.2 {}
 T {SOURCE ON INB, SWITCHED AT ITS GATE} 600 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=Msource l=0.2u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=Msource l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 680 800 0 0 {name=l40 lab=source_gate}
 C {lab_pin.sym} 720 830 0 0 {name=l41 lab=inb}
 C {lab_pin.sym} 720 800 0 0 {name=l42 lab=vdd}
-T {1.3 times the diode, which makes up the gate charge and turn-on that the diode loses, no switch node on inb} 740 840 0 0 0.2 0.2 {}
+T {1.3 times the diode for the gate charge and turn-on it loses, minimum length for the least gate charge, no switch node on inb} 740 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=Mgaten l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l43 lab=src_bias}
 C {lab_pin.sym} 880 1000 0 0 {name=l44 lab=reset}

@@ -45,24 +45,24 @@ Figures from `signoff run signoff/clock_receiver.toml` (the configuration's benc
 | lock_typical_slips (tune from ground) | 0 cycles | 0 | | | met |
 | lock_typical_drift (tune from ground) | 0.1 UI | 0.002 | | | met |
 | lock_slips, from ground / from vdd | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| lock_drift, from ground / from vdd | 0.1 UI | 0.002 / 0.016 | 0.087 / 0.046 | 0.002 / 0.009 | met |
-| lock_time, from ground / from vdd | 30 ns | 20.6 / 11.7 | 42.9 / 33.7 | 15.5 / 9.7 | missed at slow_cold |
-| tune_overshoot, from ground / from vdd | 20 % | 1.9 / 4.7 | 2.4 / 11.3 | 2.5 / 3.2 | met |
-| duty_cycle, 10 mismatch samples | 47 to 53 % | 47.0 to 53.8 | 50.3 to 55.3 | 46.8 to 52.7 | missed |
-| jitter (estimate from .noise) | 3 ps | 0.54 | 0.51 | 0.64 | met |
-| power | 1500 uW | 1382 | | | met |
-| cm_servo_stability | 60 deg | 74.4 | 82.4 | 80.7 | met |
-| dump_follower_stability | 60 deg | 69.6 | 71.9 | 67.9 | met |
+| lock_drift, from ground / from vdd | 0.1 UI | 0.002 / 0.010 | 0.023 / 0.041 | 0.004 / 0.019 | met |
+| lock_time, from ground / from vdd | 30 ns | 22.6 / 14.7 | 26.7 / 30.9 | 20.5 / 14.6 | missed at slow_cold from vdd |
+| tune_overshoot, from ground / from vdd | 20 % | 2.1 / 2.8 | 2.8 / 6.7 | 2.6 / 3.8 | met |
+| duty_cycle, 10 mismatch samples | 47 to 53 % | 48.4 to 50.5 | 50.1 to 51.9 | 48.6 to 50.1 | met |
+| jitter (estimate from .noise) | 3 ps | 0.53 | 0.49 | 0.63 | met |
+| power | 1500 uW | 1389 | | | met |
+| cm_servo_stability | 60 deg | 80.5 | 86.3 | 84.0 | met |
+| dump_follower_stability | 60 deg | 69.3 | 70.8 | 67.4 | met |
 | model_duty | 1 pp | | | | not built |
 | lock_detector_failures, lock_detector_unknowns | 0 | | | | not built |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
-| lock_20ua (stretch), slips | 0 cycles | 0 | 4 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 17 | 0 | missed at slow_cold |
-| input_common_mode (project row), from ground / from vdd | 10 mV | -44 / -1 | -165 / -105 | +9 / +10 | missed |
+| lock_20ua (stretch), slips | 0 cycles | 0 | 0 | 0 | met |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 4 | 0 | missed at slow_cold |
+| input_common_mode (project row), from ground / from vdd | 10 mV | -26 / +10 | -93 / -77 | +10 / +24 | missed |
 
-The receiver bench also prints the loop delay from the input crossing to the reset edge: 210 ps at typical, 279 ps at slow_cold and 167 ps at fast_hot (tune from ground), against the plan's 170 ps and 240 ps.
+The receiver bench also prints the loop delay from the input crossing to the reset edge: 210 ps at typical, 274 ps at slow_cold and 167 ps at fast_hot (tune from ground), against the plan's 170 ps and 240 ps.
 
-The jitter row is an estimate: ngspice has no periodic noise analysis, so the bench integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing taken from a transient (1.84 V/ns at typical). The planted fault (reset and reset_b swapped at the reset pair) is caught by lock_typical_drift.
+The jitter row is an estimate: ngspice has no periodic noise analysis, so the bench integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing taken from a transient (1.82 V/ns at typical). The planted fault (reset and reset_b swapped at the reset pair) is caught by lock_typical_drift.
 
 ## Use
 

@@ -51,10 +51,16 @@ Each note is a design failure met while building the receiver, with its cause an
 - Cause: the gate-switched source loses more at slow_cold than the 1.3 ratio makes up, and the servo's second stage could give only twice its 6 uA tail.
 - Fix: the second stage tail is three times wider, for a bound near 34 uA. With the faster reset driver, slow_cold now holds 0 slips and 0.05 to 0.09 UI of drift, and the cm_servo bench gives 74 to 82 degrees of margin at a crossover of 6 to 11 MHz (signoff run).
 
-## Larger charge-pump sources
-- Seen: with the down source and its copy at 3.2/2 um and the up source and its diode at 12/1 um, the typical duty moved to 73 % and the receiver slipped 5 cycles (signoff sim, receiver bench, typical).
-- Cause: not found yet. The sizes were meant to cut the mismatch of the pump currents, which spreads the duty over 47 to 54 % at typical.
-- Fix: none yet. The sizes were taken back to 1.6/0.3 um and 3/0.5 um, and the duty_cycle row stays pending.
+## Charge-pump mismatch
+- Seen: ten mismatch samples spread the duty over 47.0 to 53.8 % at typical and 50.3 to 55.3 % at slow_cold (signoff run, receiver bench, duty_cycle row).
+- Cause: the pump sources were 1.6/0.3 um NMOS and 3/0.5 um PMOS pairs, which mismatch by about 8 % (one sigma), and the duty moves by a quarter of that. At slow_cold the up source also had little headroom with tune near 0.82 V.
+- First try: 3.2/2 um NMOS and 12/1 um PMOS. The typical duty moved to 73 % and the receiver slipped 5 cycles (signoff sim, receiver bench, typical). In a bench of the pump alone both sizes balanced within 0.2 uA, so the cause lies in the whole loop, and it was not found. It was taken back.
+- Second try: the sink and its replica went from 1.45 to 2 um, so tune sits about 60 mV lower at lock, and the pump pairs became 3.8/2 um NMOS and 9/1 um PMOS for about 24 uA, with the pump's copy in the bias tree resized to match. The mismatch spread fell to 48.7 to 50.8 % at typical and 50.1 to 51.9 % at slow_cold (signoff sim, receiver bench), and the larger current shortened acquisition.
+
+## Gate charge of the source
+- Seen: with the larger pump, slow_cold from ground drifted 0.12 UI and the common mode sat 156 mV low (signoff sim, receiver bench, slow_cold).
+- Cause: the source's gate charge, dumped into src_bias every cycle, grows at slow_cold, and the servo then runs the source into triode at the input's trough.
+- Fix: the source went from 2.6/0.2 um to 1.3/0.13 um (a third of the gate area) with its diode at 1/0.13 um. Slow_cold from ground then drifted 0.02 UI, the common mode rose to -93 mV and the lock time fell from 43.9 to 26.7 ns with the 24 uA pump. A 2/0.13 um source was worse (-120 mV), and so was 55 fF on src_bias with the small source (-145 mV).
 
 ## Common mode at enable, slow_cold
 - Seen: in a scratch run at slow_cold started from tune 0.82 V, inb was pulled below ground through the forward-biased photodiode 2 to 4 ns after enable, the first stage's tail lost its headroom, and the common mode took about 50 ns to come back.
@@ -81,5 +87,5 @@ Each note is a design failure met while building the receiver, with its cause an
 - Fix: the slope is taken from the two crossings at -50 mV and +50 mV, where the ramp is straight.
 
 ## Attempts on rows still missed
-- lock_time at slow_cold: attempt 1, the faster buffer and reset driver, and attempt 2, the wider servo trim bound (together, 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 3, the smaller src_bias capacitor, which made it worse and was taken back. The common mode at enable is the cause left, and a fix at the start-up (sink and source brought up together, a faster bias) has not been tried.
-- duty_cycle: attempt 1, the larger pump sources, which failed and was taken back.
+- lock_time at slow_cold: attempt 1, the faster buffer and reset driver, and attempt 2, the wider servo trim bound (together, 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 3, the smaller src_bias capacitor, which made it worse and was taken back; attempt 4, the smaller source device with the 24 uA pump (26.7 and 30.9 ns). The common mode at enable and the source's headroom at the trough are the causes left. A fix at the start-up (sink and source brought up together, a faster bias) has not been tried.
+- duty_cycle: attempt 1, the larger pump sources, which failed and was taken back; attempt 2, the resized pump, which brought every sample inside 47 to 53 % in the runs named above.
