@@ -45,22 +45,22 @@ Figures from `signoff run signoff/clock_receiver.toml` (the configuration's benc
 | lock_typical_slips (tune from ground) | 0 cycles | 0 | | | met |
 | lock_typical_drift (tune from ground) | 0.1 UI | 0.002 | | | met |
 | lock_slips, from ground / from vdd | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| lock_drift, from ground / from vdd | 0.1 UI | 0.002 / 0.010 | 0.023 / 0.041 | 0.004 / 0.019 | met |
-| lock_time, from ground / from vdd | 30 ns | 22.6 / 14.7 | 26.7 / 30.9 | 20.5 / 14.6 | missed at slow_cold from vdd |
-| tune_overshoot, from ground / from vdd | 20 % | 2.1 / 2.8 | 2.8 / 6.7 | 2.6 / 3.8 | met |
-| duty_cycle, 10 mismatch samples | 47 to 53 % | 48.4 to 50.5 | 50.1 to 51.9 | 48.6 to 50.1 | met |
+| lock_drift, from ground / from vdd | 0.1 UI | 0.002 / 0.007 | 0.023 / 0.030 | 0.003 / 0.018 | met |
+| lock_time, from ground / from vdd | 30 ns | 22.6 / 15.7 | 26.7 / 28.8 | 20.5 / 14.6 | met |
+| tune_overshoot, from ground / from vdd | 20 % | 2.7 / 2.6 | 2.9 / 4.6 | 2.1 / 3.8 | met |
+| duty_cycle, 10 mismatch samples | 47 to 53 % | 47.9 to 50.3 | 49.7 to 51.8 | 48.2 to 49.9 | met |
 | jitter (estimate from .noise) | 3 ps | 0.53 | 0.49 | 0.63 | met |
-| power | 1500 uW | 1389 | | | met |
-| cm_servo_stability | 60 deg | 80.5 | 86.3 | 84.0 | met |
+| power | 1500 uW | 1392 | | | met |
+| cm_servo_stability | 60 deg | 71.7 | 82.4 | 76.8 | met |
 | dump_follower_stability | 60 deg | 69.3 | 70.8 | 67.4 | met |
 | model_duty | 1 pp | | | | not built |
 | lock_detector_failures, lock_detector_unknowns | 0 | | | | not built |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
 | lock_20ua (stretch), slips | 0 cycles | 0 | 0 | 0 | met |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 4 | 0 | missed at slow_cold |
-| input_common_mode (project row), from ground / from vdd | 10 mV | -26 / +10 | -93 / -77 | +10 / +24 | missed |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 2 | 0 | missed at slow_cold |
+| input_common_mode (project row), from ground / from vdd | 10 mV | -16 / +20 | -56 / -4 | -3 / +9 | missed |
 
-The receiver bench also prints the loop delay from the input crossing to the reset edge: 210 ps at typical, 274 ps at slow_cold and 167 ps at fast_hot (tune from ground), against the plan's 170 ps and 240 ps.
+The receiver bench also prints the loop delay from the input crossing to the reset edge: 210 ps at typical, 271 ps at slow_cold and 167 ps at fast_hot (tune from ground), against the plan's 170 ps and 240 ps.
 
 The jitter row is an estimate: ngspice has no periodic noise analysis, so the bench integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing taken from a transient (1.82 V/ns at typical). The planted fault (reset and reset_b swapped at the reset pair) is caught by lock_typical_drift.
 

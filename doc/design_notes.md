@@ -62,10 +62,15 @@ Each note is a design failure met while building the receiver, with its cause an
 - Cause: the source's gate charge, dumped into src_bias every cycle, grows at slow_cold, and the servo then runs the source into triode at the input's trough.
 - Fix: the source went from 2.6/0.2 um to 1.3/0.13 um (a third of the gate area) with its diode at 1/0.13 um. Slow_cold from ground then drifted 0.02 UI, the common mode rose to -93 mV and the lock time fell from 43.9 to 26.7 ns with the 24 uA pump. A 2/0.13 um source was worse (-120 mV), and so was 55 fF on src_bias with the small source (-145 mV).
 
+## Servo too slow after enable
+- Seen: slow_cold from vdd took 30.9 ns to lock, with the common mode still 77 mV low over the last 40 cycles (signoff run, receiver bench).
+- Cause: the common mode dips when the reset pair starts, and the servo, at a 4 to 10 MHz crossover, needed tens of nanoseconds to bring it back while the output phase followed it.
+- Fix: the servo's compensation went from 0.6 to 0.3 pF. The cm_servo bench then gives 72, 82 and 77 degrees at typical, slow_cold and fast_hot, and slow_cold locks in 26.7 and 28.8 ns from ground and from vdd with the common mode at -56 and -4 mV (signoff sim, cm_servo and receiver benches).
+
 ## Common mode at enable, slow_cold
 - Seen: in a scratch run at slow_cold started from tune 0.82 V, inb was pulled below ground through the forward-biased photodiode 2 to 4 ns after enable, the first stage's tail lost its headroom, and the common mode took about 50 ns to come back.
 - Cause: the sink follows tune at once, while src_bias has to fall about 0.5 V through its 150 fF and the source gate settles through the transmission gate. nbias also ramps for about 6 ns, because the 20 uA reference charges every tail gate.
-- Fix: none yet. input_common_mode (a project row) and lock_time stay pending at slow_cold.
+- Fix: none at the start-up itself. The smaller source and the faster servo bring lock_time inside its limit at slow_cold, and input_common_mode (a project row) stays pending.
 
 ## Smaller src_bias capacitor
 - Seen: with 55 fF on src_bias in place of 0.15 pF, and the transmission gate's PMOS back at 1 um, slow_cold from ground slipped 2 cycles with 0.42 UI of drift and the common mode fell to -198 mV (signoff sim, receiver bench, slow_cold).
@@ -86,6 +91,6 @@ Each note is a design failure met while building the receiver, with its cause an
 - Seen: `meas ... deriv ... when` found nothing in the jitter bench.
 - Fix: the slope is taken from the two crossings at -50 mV and +50 mV, where the ramp is straight.
 
-## Attempts on rows still missed
-- lock_time at slow_cold: attempt 1, the faster buffer and reset driver, and attempt 2, the wider servo trim bound (together, 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 3, the smaller src_bias capacitor, which made it worse and was taken back; attempt 4, the smaller source device with the 24 uA pump (26.7 and 30.9 ns). The common mode at enable and the source's headroom at the trough are the causes left. A fix at the start-up (sink and source brought up together, a faster bias) has not been tried.
+## Attempts on rows that were missed
+- lock_time at slow_cold: attempt 1, the faster buffer and reset driver, and attempt 2, the wider servo trim bound (together, 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 3, the smaller src_bias capacitor, which made it worse and was taken back; attempt 4, the smaller source device with the 24 uA pump (26.7 and 30.9 ns); attempt 5, the faster servo, after which the row is met (26.7 and 28.8 ns). The margin at slow_cold is small, and a fix at the start-up (sink and source brought up together, a faster bias) has not been tried.
 - duty_cycle: attempt 1, the larger pump sources, which failed and was taken back; attempt 2, the resized pump, which brought every sample inside 47 to 53 % in the runs named above.
