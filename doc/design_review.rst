@@ -116,7 +116,8 @@ Second review
      - ``input_common_mode``, a row of the project's configuration on
        ``cm_error_mv`` of the receiver bench from each rail at every corner,
        and the ``cm_servo_stability`` row at the lock point. The row is still
-       missed (-56 mV at slow_cold from ground, +20 mV at typical from vdd)
+       missed (-56 mV at slow_cold from ground, +20 mV at typical from vdd,
+       signoff run, receiver bench)
        for causes other than the lag of the source: the gate-switched
        source's charge and headroom at slow_cold, and the dip at enable while
        src_bias and the source gate settle. It stands in the pending list.

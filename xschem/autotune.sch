@@ -61,4 +61,4 @@ C {lab_pin.sym} 620 -200 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Ctune w=16u l=16u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=tune}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=vss}
-T {0.39 pF, 40 mV/ns slew and 20 mV ripple} 820 0 0 0 0.2 0.2 {}
+T {0.39 pF, about 60 mV/ns of slew and 30 mV of ripple at 24 uA} 820 0 0 0 0.2 0.2 {}
