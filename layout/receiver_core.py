@@ -1,0 +1,920 @@
+import os
+
+import pya
+
+# DEVICES
+# Sizes equal the schematics'. A device of several units is split into equal
+# parallel fingers (MOS) or equal series segments (resistors), which LVS merges.
+# name, kind, w, l, ng, units, place
+DEVICES = [
+    ("Rbias1",   "rhigh", "0.5u",  "25u",   1, 2, "array"),
+    ("Rbias2",   "rhigh", "0.5u",  "25u",   1, 2, "array"),
+    ("Rsense1",  "rhigh", "0.5u",  "50u",   1, 4, "array"),
+    ("Rsense2",  "rhigh", "0.5u",  "50u",   1, 4, "array"),
+    ("Moffset",  "nmos",  "0.15u", "2u",    1, 1, "array"),
+    ("Mstin",    "nmos",  "1u",    "0.13u", 1, 1, "steer"),
+    ("Mstvdd",   "nmos",  "1u",    "0.13u", 1, 1, "steer"),
+    ("Msink",    "nmos",  "2u",    "1u",    1, 2, "pair"),
+    ("Mreplica", "nmos",  "2u",    "1u",    1, 2, "pair"),
+    ("Rsink",    "rppd",  "0.5u",  "3.6u",  1, 1, "pair"),
+    ("Rreplica", "rppd",  "0.5u",  "3.6u",  1, 1, "pair"),
+    ("Msinken",  "nmos",  "2u",    "0.13u", 1, 1, "pair"),
+    ("Mrepen",   "nmos",  "2u",    "0.13u", 1, 1, "pair"),
+    ("Mrepsw",   "nmos",  "1u",    "0.13u", 1, 1, "pair"),
+    ("Msource",  "pmos",  "1.3u",  "0.13u", 1, 1, "source"),
+    ("Mdiode",   "pmos",  "1u",    "0.13u", 1, 1, "source"),
+    ("Csrc",     "cmim",  "10u",   "10u",   1, 1, "source"),
+    ("Mgaten",   "nmos",  "1u",    "0.13u", 1, 1, "gate"),
+    ("Mgatep",   "pmos",  "2u",    "0.13u", 1, 1, "gate"),
+    ("Mgateoff", "pmos",  "0.5u",  "0.13u", 1, 1, "gate"),
+    ("Mup",      "pmos",  "9u",    "1u",    1, 1, "pump"),
+    ("Muptune",  "pmos",  "1u",    "0.13u", 1, 1, "pump"),
+    ("Mupdump",  "pmos",  "1u",    "0.13u", 1, 1, "pump"),
+    ("Mdntune",  "nmos",  "0.5u",  "0.13u", 1, 1, "pump"),
+    ("Mdndump",  "nmos",  "0.5u",  "0.13u", 1, 1, "pump"),
+    ("Mdown",    "nmos",  "3.8u",  "2u",    1, 1, "pump"),
+    ("Minvn",    "nmos",  "0.5u",  "0.13u", 1, 1, "pump"),
+    ("Minvp",    "pmos",  "1u",    "0.13u", 1, 1, "pump"),
+    ("Ctune",    "cmim",  "16u",   "16u",   1, 1, "pump"),
+]
+
+PORTS = "vdd vss in inb vcm cm_sense src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias".split()
+
+OUTPUT = "build/gds/receiver_core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "poly": (5, 0), "cont": (6, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+    "tm1": (126, 0), "mim": (36, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = ["via1", "via2", "via3", "via4"]
+WIDTH = 0.3   # signal wires and via pads
+PITCH = 0.6   # routing tracks
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Device:
+    def __init__(self, name, kind, w, l, ng, units, place):
+        self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.ng, self.units, self.place = ng, units, place
+
+    def unit_params(self):
+        if self.kind in ("nmos", "pmos"):
+            return {"w": f"{um(self.w) / self.units:.3f}u", "l": self.l, "ng": str(self.ng)}
+        if self.kind in ("rhigh", "rppd"):
+            return {"w": self.w, "l": f"{um(self.l) / self.units:.3f}u", "b": "0"}
+        return {"w": self.w, "l": self.l}
+
+
+DEV = {row[0]: Device(*row) for row in DEVICES}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("receiver_core")
+LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+# DRAWING PRIMITIVES
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, layer, points, width=WIDTH):
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+CUT_SITES = {}
+
+
+def via(cell, point, lower, upper, across=False):
+    x, y = point
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        box(cell, metal, x - WIDTH / 2, y - WIDTH / 2, x + WIDTH / 2, y + WIDTH / 2)
+    # a pad with no wire of its own must still meet the metal area rule
+    for metal in METALS[first + 1:last]:
+        dx, dy = (0.25, 0.15) if across else (0.15, 0.25)
+        box(cell, metal, x - dx, y - dy, x + dx, y + dy)
+    # two taps of one net can fall on nearly the same spot: keep the first cut, join the pads
+    for k, cut in enumerate(CUTS[first:last]):
+        sites = CUT_SITES.setdefault((cell.cell_index(), cut), [])
+        near = [(u, v) for u, v in sites if abs(u - x) < 0.41 and abs(v - y) < 0.41]
+        if near:
+            u, v = near[0]
+            for metal in METALS[first + k:first + k + 2]:
+                wire(cell, metal, [(u, v), (x, v), (x, y)])
+            continue
+        sites.append((x, y))
+        box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def shapes_of(cell, layer, trans):
+    found = set()
+    it = cell.begin_shapes_rec(LAYER[layer])
+    while not it.at_end():
+        if not it.shape().is_text():
+            b = it.shape().dbbox().transformed(it.dtrans()).transformed(trans)
+            found.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+        it.next()
+    return sorted(found)
+
+
+class Part:
+    """A kit PCell placed with the lower left corner of its bounding box at (x, y)."""
+
+    def __init__(self, cell, kind, params, x, y, flip=False, anchor="box"):
+        pcell = layout.create_cell(kind, "SG13_dev", params)
+        if pcell is None:
+            raise RuntimeError(f"no PCell {kind} in SG13_dev")
+        base = pya.DTrans(pya.DTrans.M90) if flip else pya.DTrans()
+        b = pcell.dbbox().transformed(base)
+        if anchor == "activ":
+            b = pya.DBox(*max(shapes_of(pcell, "activ", base), key=lambda r: (r[2] - r[0]) * (r[3] - r[1])))
+        trans = pya.DTrans(pya.DVector(x - b.left, y - b.bottom)) * base
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+        self.cell, self.kind, self.params = cell, kind, params
+        self.box = pcell.dbbox().transformed(trans)
+        self.m1 = shapes_of(pcell, "m1", trans)
+        self.poly = shapes_of(pcell, "poly", trans)
+        activ = shapes_of(pcell, "activ", trans)
+        if kind in ("nmos", "pmos"):
+            self.activ = max(activ, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+            self.strips = sorted(self.m1)
+            self.gates = sorted(self.poly)
+        if kind in ("rhigh", "rppd"):
+            heads = sorted(self.m1, key=lambda r: r[1])
+            self.heads = [((r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for r in (heads[0], heads[-1])]
+        if kind == "cmim":
+            self.mim = shapes_of(pcell, "mim", trans)[0]
+            self.plate = shapes_of(pcell, "m5", trans)[0]
+            self.top_plate = shapes_of(pcell, "tm1", trans)[0]
+
+    def strip(self, index):
+        r = self.strips[index]
+        return (r[0] + r[2]) / 2, r
+
+    def gate_pad(self, side="bottom", shift=0.0):
+        """Poly from every finger to a contacted pad beyond the end cap, returns the pad centre.
+
+        A shifted pad leaves room for a metal1 strap from the strip on the other side."""
+        first, last = self.gates[0], self.gates[-1]
+        xc = (first[0] + last[2]) / 2 + shift
+        if side == "bottom":
+            edge = first[1]
+            yc = edge - 0.32
+        else:
+            edge = first[3]
+            yc = edge + 0.32
+        for g in self.gates:
+            box(self.cell, "poly", g[0], edge, g[2], yc)
+        box(self.cell, "poly", min(first[0], xc), yc - 0.065, max(last[2], xc), yc + 0.065)
+        box(self.cell, "poly", min(first[0], xc - 0.18), yc - 0.18, max(last[2], xc + 0.18), yc + 0.18)
+        box(self.cell, "cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+        box(self.cell, "m1", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+        return xc, yc
+
+
+def ring(cell, x1, y1, x2, y2, kind, width=0.4):
+    """Hand-drawn tap ring: p+ in the substrate ('p') or n+ in its own n-well ('n')."""
+    inner = (x1 + width, y1 + width, x2 - width, y2 - width)
+    region = pya.Region(pya.Box(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))) - \
+        pya.Region(pya.Box(pya.DBox(*inner).to_itype(layout.dbu)))
+    cell.shapes(LAYER["activ"]).insert(region)
+    cell.shapes(LAYER["m1"]).insert(region)
+    if kind == "p":
+        cell.shapes(LAYER["psd"]).insert(region.sized(int(0.03 / layout.dbu)))
+    else:
+        box(cell, "nwell", x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
+    half = width / 2
+    for (xa, ya, xb, yb) in ((x1 + half, y1 + half, x2 - half, y1 + half), (x1 + half, y2 - half, x2 - half, y2 - half),
+                             (x1 + half, y1 + half, x1 + half, y2 - half), (x2 - half, y1 + half, x2 - half, y2 - half)):
+        length = max(xb - xa, yb - ya)
+        count = int(length / 0.4) + 1
+        step = length / (count - 1)
+        for i in range(count):
+            x = snap(xa + (step * i if xb > xa else 0))
+            y = snap(ya + (step * i if yb > ya else 0))
+            box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    return inner
+
+
+class Group:
+    """Devices and wiring drawn in a cell of their own, placed in the top cell by its bounding box."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.points = {}
+        self.offset = pya.DVector()
+        self.instance = None
+
+    def place(self, x, y):
+        b = self.cell.dbbox()
+        self.offset = pya.DVector(snap(x - b.left), snap(y - b.bottom))
+        if self.instance is None:
+            self.instance = top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(self.offset)))
+        else:
+            self.instance.dcplx_trans = pya.DCplxTrans(pya.DTrans(self.offset))
+
+    def box(self):
+        return self.cell.dbbox().moved(self.offset)
+
+    def at(self, name):
+        x, y = self.points[name]
+        return x + self.offset.x, y + self.offset.y
+
+
+# INPUT BIAS ARRAY
+# Rbias (A, B) and Rsense (C, D) in two tiers of segments, common centroid about
+# the array centre and mirrored about its axis, so in and inb see the same wiring.
+
+ARRAY_UPPER = "CBDCAD"
+ARRAY_LOWER = "DACDBC"
+ARRAY_NAMES = {"A": "Rbias1", "B": "Rbias2", "C": "Rsense1", "D": "Rsense2"}
+
+
+def build_array():
+    g = Group("input_bias")
+    c = g.cell
+    segment = DEV["Rbias1"].unit_params()
+    for name in ARRAY_NAMES.values():
+        assert DEV[name].unit_params() == segment, f"{name} is no whole number of segments"
+    probe = layout.create_cell("rhigh", "SG13_dev", segment)
+    pitch = probe.dbbox().width() + 0.42   # SalBlock spacing between segments
+    columns = len(ARRAY_UPPER) + 2
+
+    lower = [Part(c, "rhigh", segment, i * pitch, 0) for i in range(columns)]
+    mid_low = lower[0].heads[1][1]
+    mid_tracks = [mid_low + 0.6 + PITCH * k for k in range(4)]
+    shift = mid_low + 3.0 - lower[0].heads[0][1]
+    upper = [Part(c, "rhigh", segment, i * pitch, shift) for i in range(columns)]
+    top_head = upper[0].heads[1][1]
+    top_tracks = [top_head + 0.6 + PITCH * k for k in range(3)]
+    bottom_head = lower[0].heads[0][1]
+    sense_track = bottom_head - 0.6
+    trunk = sense_track - PITCH
+    shield = trunk - PITCH
+    x_of = [part.heads[0][0] for part in lower]
+
+    def seg(tier, p):
+        return (lower if tier == "L" else upper)[p + 1]
+
+    # dummies: every head of the end columns on one vertical bar to the ring
+    ring_box = (-1.2 - 3.2, shield - 1.0, columns * pitch + 1.2, top_tracks[-1] + 1.0)
+    for i in (0, columns - 1):
+        x = x_of[i]
+        wire(c, "m1", [(x, ring_box[1] + 0.2), (x, top_head)])
+
+    # mid channel: lower tops go up on metal3, upper bottoms come down on metal1
+    def mid_link(track, low_p, up_p):
+        y = mid_tracks[track]
+        xl, yl = seg("L", low_p).heads[1]
+        xu, yu = seg("U", up_p).heads[0]
+        via(c, (xl, yl), "m1", "m3", across=True)
+        wire(c, "m3", [(xl, yl), (xl, y)])
+        via(c, (xl, y), "m2", "m3")
+        wire(c, "m1", [(xu, yu), (xu, y)])
+        via(c, (xu, y), "m1", "m2")
+        wire(c, "m2", [(xl, y), (xu, y)])
+
+    mid_link(0, 1, 4)   # A
+    mid_link(1, 4, 1)   # B
+    mid_link(2, 2, 0)   # C
+    mid_link(2, 3, 5)   # D
+    mid_link(3, 5, 3)   # C
+    mid_link(3, 0, 2)   # D
+
+    # top channel
+    def top_link(track, ps):
+        y = top_tracks[track]
+        for p in ps:
+            x, yh = seg("U", p).heads[1]
+            wire(c, "m1", [(x, yh), (x, y)])
+            via(c, (x, y), "m1", "m2")
+        return y
+
+    top_link(0, (0, 3))   # C
+    top_link(1, (2, 5))   # D
+    y_vcm = top_link(2, (1, 4))
+    x_vcm = x_of[2] + pitch / 2
+    wire(c, "m2", [(seg("U", 0).heads[1][0], top_tracks[0]), (seg("U", 3).heads[1][0], top_tracks[0])])
+    wire(c, "m2", [(seg("U", 2).heads[1][0], top_tracks[1]), (seg("U", 5).heads[1][0], top_tracks[1])])
+    wire(c, "m2", [(seg("U", 1).heads[1][0], y_vcm), (seg("U", 4).heads[1][0], y_vcm)])
+    via(c, (x_vcm, y_vcm), "m2", "m3")
+    wire(c, "m3", [(x_vcm, y_vcm), (x_vcm, ring_box[3] + 0.6)])
+    g.points["vcm"] = (x_vcm, ring_box[3] + 0.6)
+
+    # bottom channel: in and inb pairs, cm_sense from both ends
+    for pair, net in (((1, 2), "in"), ((3, 4), "inb")):
+        (xa, y), (xb, _) = seg("L", pair[0]).heads[0], seg("L", pair[1]).heads[0]
+        wire(c, "m1", [(xa, y), (xb, y)])
+        xm = (xa + xb) / 2
+        wire(c, "m1", [(xm, y), (xm, trunk)])
+        via(c, (xm, trunk), "m1", "m2")
+        g.points[net + "_tap"] = (xm, trunk)
+    for p in (0, 5):
+        x, y = seg("L", p).heads[0]
+        wire(c, "m1", [(x, y), (x, sense_track)])
+        via(c, (x, sense_track), "m1", "m2")
+    x_right = columns * pitch + 0.6
+    wire(c, "m2", [(seg("L", 0).heads[0][0], sense_track), (x_right, sense_track)])
+    via(c, (x_right, sense_track), "m2", "m3")
+    wire(c, "m3", [(x_right, sense_track), (x_right, ring_box[3] + 0.6)])
+    g.points["cm_sense"] = (x_right, ring_box[3] + 0.6)
+
+    # offset device left of the dummy column, drain on the in trunk
+    m = DEV["Moffset"]
+    off = Part(c, "nmos", m.unit_params(), -0.6 - 3.0, bottom_head - 0.3, flip=False)
+    xd, _ = off.strip(1)
+    xs, rs = off.strip(0)
+    wire(c, "m1", [(xd, (off.activ[1] + off.activ[3]) / 2), (xd, trunk)])
+    via(c, (xd, trunk), "m1", "m2")
+    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (ring_box[0] + 0.2, (rs[1] + rs[3]) / 2)])
+    gx, gy = off.gate_pad("top")
+    x_nbias = ring_box[0] + 0.9
+    wire(c, "m1", [(gx, gy), (x_nbias, gy)])
+    via(c, (x_nbias, gy), "m1", "m3")
+    wire(c, "m3", [(x_nbias, gy), (x_nbias, ring_box[3] + 0.6)])
+    g.points["nbias"] = (x_nbias, ring_box[3] + 0.6)
+
+    # in and inb leave on metal2 at one height, a grounded metal2 line below them
+    g.points["in"] = (ring_box[0] - 0.6, trunk)
+    g.points["inb"] = (ring_box[2] + 0.6, trunk)
+    wire(c, "m2", [g.points["in"], (xd, trunk), g.points["in_tap"]])
+    wire(c, "m2", [g.points["inb_tap"], g.points["inb"]])
+    wire(c, "m2", [(ring_box[0] + 0.2, shield), (ring_box[2] - 0.2, shield)])
+    for x in (ring_box[0] + 0.2, ring_box[2] - 0.2):
+        via(c, (x, shield), "m1", "m2")
+
+    ring(c, *ring_box, "p")
+    g.points["vss"] = (ring_box[2] - 0.2, ring_box[1] + 0.2)
+    g.ring = ring_box
+    return g
+
+
+# RESET SINK
+# Msink and Mreplica interleaved as units with a dummy at each end, their
+# degeneration resistors beside each other above them, the enables on top.
+# The steering switches have a tap ring of their own below.
+
+def build_sink():
+    g = Group("reset_sink")
+    c = g.cell
+    unit = DEV["Msink"].unit_params()
+    assert DEV["Mreplica"].unit_params() == unit, "Msink and Mreplica units differ"
+    order = ["dummy"] + ["Msink", "Mreplica"] * (DEV["Msink"].units // 2)
+    order += order[:0:-1] + ["dummy"]
+    probe = layout.create_cell("nmos", "SG13_dev", unit)
+    pitch = probe.dbbox().width() + 0.5
+    units = [Part(c, "nmos", unit, i * pitch, 0, anchor="activ") for i in range(len(order))]
+    y0 = units[0].activ[1]
+    half = len(order) // 2
+    left_edge, right_edge = units[0].box.left - 0.9, units[-1].box.right + 0.9
+
+    # gates on tune, dummies shorted to the ring
+    pads = [part.gate_pad("top") for part in units]
+    gy = pads[0][1]
+    for i in (0, len(order) - 1):
+        part = units[i]
+        for k in (0, 1):
+            x, r = part.strip(k)
+            wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, gy)], 0.16)
+        edge = left_edge + 0.2 if i == 0 else right_edge - 0.2
+        wire(c, "m1", [(edge, gy), (part.strip(0 if i else 1)[0], gy)])
+    for x, y in pads[1:-1]:
+        via(c, (x, y), "m1", "m2")
+    x_tune = left_edge + 0.9
+    wire(c, "m2", [(x_tune, gy), (pads[-2][0], gy)])
+    via(c, (x_tune, gy), "m2", "m3")
+
+    # sources up, drains down, on tracks per net
+    track = {"sink_source": gy + PITCH, "replica_source": gy + 2 * PITCH,
+             "sink_drain": y0 - PITCH, "replica_drain": y0 - 2 * PITCH}
+    taps = {net: [] for net in track}
+    for i, name in enumerate(order):
+        if name == "dummy":
+            continue
+        prefix = "sink" if name == "Msink" else "replica"
+        source, drain = (0, 1) if i < half else (1, 0)
+        for k, net in ((source, prefix + "_source"), (drain, prefix + "_drain")):
+            x, r = units[i].strip(k)
+            wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, track[net])])
+            via(c, (x, track[net]), "m1", "m2")
+            taps[net].append(x)
+
+    # degeneration resistors with a dummy each side
+    res = DEV["Rsink"].unit_params()
+    assert DEV["Rreplica"].unit_params() == res, "Rsink and Rreplica differ"
+    probe = layout.create_cell("rppd", "SG13_dev", res)
+    rpitch = probe.dbbox().width() + 0.42
+    middle = (units[0].box.left + units[-1].box.right) / 2
+    rnames = ["dummy", "Rsink", "Rreplica", "dummy"]
+    rx0 = snap(middle - len(rnames) * rpitch / 2 + 0.21)
+    ry0 = track["replica_source"] + 0.45
+    resistors = [Part(c, "rppd", res, rx0 + i * rpitch, ry0) for i in range(len(rnames))]
+    top_head = resistors[0].heads[1][1]
+    track["sink_enable"] = top_head + PITCH
+    track["replica_enable"] = top_head + 2 * PITCH
+    taps["sink_enable"], taps["replica_enable"] = [], []
+    for part, name in zip(resistors, rnames):
+        (xb, yb), (xt, yt) = part.heads
+        if name == "dummy":
+            wire(c, "m1", [(xb, yb), (xt, yt)])
+            edge = left_edge + 0.2 if part is resistors[0] else right_edge - 0.2
+            wire(c, "m1", [(xb, (yb + yt) / 2), (edge, (yb + yt) / 2)])
+            continue
+        prefix = "sink" if name == "Rsink" else "replica"
+        wire(c, "m1", [(xb, yb), (xb, track[prefix + "_source"])])
+        via(c, (xb, track[prefix + "_source"]), "m1", "m2")
+        taps[prefix + "_source"].append(xb)
+        wire(c, "m1", [(xt, yt), (xt, track[prefix + "_enable"])])
+        via(c, (xt, track[prefix + "_enable"]), "m1", "m2")
+        taps[prefix + "_enable"].append(xt)
+
+    # enables, drains down to the resistors, sources up to the ring
+    en = DEV["Msinken"].unit_params()
+    assert DEV["Mrepen"].unit_params() == en, "Msinken and Mrepen differ"
+    probe = layout.create_cell("nmos", "SG13_dev", en)
+    ey0 = track["replica_enable"] + 0.6
+    gap = 1.2
+    enables = [Part(c, "nmos", en, snap(middle - gap / 2 - probe.dbbox().width()), ey0, anchor="activ"),
+               Part(c, "nmos", en, snap(middle + gap / 2), ey0, anchor="activ")]
+    en_pads = []
+    for part, prefix, drain in ((enables[0], "sink", 1), (enables[1], "replica", 0)):
+        en_pads.append(part.gate_pad("top", 0.3 if drain == 1 else -0.3))
+        x, r = part.strip(drain)
+        wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, track[prefix + "_enable"])])
+        via(c, (x, track[prefix + "_enable"]), "m1", "m2")
+        taps[prefix + "_enable"].append(x)
+    ring_top = en_pads[0][1] + 1.0
+    for part, source in ((enables[0], 0), (enables[1], 1)):
+        x, r = part.strip(source)
+        wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, ring_top - 0.2)])
+    for x, y in en_pads:
+        via(c, (x, y), "m1", "m2")
+    wire(c, "m2", [en_pads[0], en_pads[1]])
+    via(c, (middle, en_pads[0][1]), "m2", "m3")
+    g.points["en"] = (middle, ring_top + 0.6)
+    wire(c, "m3", [(middle, en_pads[0][1]), g.points["en"]])
+
+    # replica steering switch, held on by vdd, below the drain tracks
+    params = DEV["Mrepsw"].unit_params()
+    height = um(params["w"]) / DEV["Mrepsw"].ng
+    sw = Part(c, "nmos", params, x_tune + 0.9, track["replica_drain"] - PITCH - height, anchor="activ")
+    x, r = sw.strip(0)
+    wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, track["replica_drain"])])
+    via(c, (x, track["replica_drain"]), "m1", "m2")
+    taps["replica_drain"].append(x)
+    x_src, r = sw.strip(1)
+    via(c, (x_src, (r[1] + r[3]) / 2), "m1", "m3")
+    x_vdd, y_pad = sw.gate_pad("bottom", -0.3)
+    via(c, (x_vdd, y_pad), "m1", "m3")
+    main = (left_edge, y_pad - 1.0, right_edge, ring_top)
+
+    for net, xs in taps.items():
+        reach = max(0.0, 0.25 - (max(xs) - min(xs)) / 2)
+        wire(c, "m2", [(min(xs) - reach, track[net]), (max(xs) + reach, track[net])])
+
+    # steering switches: Mstvdd, then Mstin with its drain towards the array
+    params = DEV["Mstin"].unit_params()
+    assert DEV["Mstvdd"].unit_params() == params, "Mstin and Mstvdd differ"
+    height = um(params["w"]) / DEV["Mstin"].ng
+    probe = layout.create_cell("nmos", "SG13_dev", params)
+    width = probe.dbbox().width()
+    steer_top = main[1] - 0.6
+    sy = steer_top - 0.9 - height
+    x_in = right_edge - 0.9 - width
+    stin = Part(c, "nmos", params, x_in, sy, anchor="activ")
+    stvdd = Part(c, "nmos", params, x_in - 0.6 - width, sy, anchor="activ")
+    ym = sy + height / 2
+    (xa, _), (xb, _) = stvdd.strip(1), stin.strip(0)
+    wire(c, "m1", [(xa, ym), (xb, ym)])
+    x_drain = (xa + xb) / 2
+    via(c, (x_drain, ym), "m1", "m3")
+    via(c, (x_drain, track["sink_drain"]), "m2", "m3")
+    wire(c, "m3", [(x_drain, ym), (x_drain, track["sink_drain"])])
+    wire(c, "m2", [(x_drain, track["sink_drain"]), (min(taps["sink_drain"]), track["sink_drain"])])
+    x, _ = stin.strip(1)
+    via(c, (x, ym), "m1", "m2")
+    g.points["in"] = (x, ym)
+    x, _ = stvdd.strip(0)
+    via(c, (x, ym), "m1", "m2")
+    steer_left = stvdd.activ[0] - 0.9
+    x_vdd_steer = steer_left - 0.6
+    wire(c, "m2", [(x, ym), (x_vdd_steer, ym)])
+    via(c, (x_vdd_steer, ym), "m2", "m3")
+    x_reset_b, y_gate = stvdd.gate_pad("bottom")
+    x_reset, _ = stin.gate_pad("bottom")
+    via(c, (x_reset_b, y_gate), "m1", "m3")
+    via(c, (x_reset, y_gate), "m1", "m3")
+    steer = (steer_left, y_gate - 1.0, right_edge, steer_top)
+
+    # drops to the buses below the group
+    y_exit = steer[1] - 0.6
+    for net, x, y in (("tune", x_tune, gy), ("src_bias", x_src, (r[1] + r[3]) / 2), ("vdd", x_vdd, y_pad),
+                      ("vdd_steer", x_vdd_steer, ym), ("reset_b", x_reset_b, y_gate), ("reset", x_reset, y_gate)):
+        wire(c, "m3", [(x, y), (x, y_exit)])
+        g.points[net] = (x, y_exit)
+
+    ring(c, *main, "p")
+    ring(c, *steer, "p")
+    g.points["vss"] = (main[0] + 0.2, main[1] + 0.2)
+    g.points["vss_steer"] = (steer[0] + 0.2, steer[1] + 0.2)
+    return g
+
+
+# RESET SOURCE
+# Msource with its drain towards the array and the diode beside it, Csrc above
+# them, the gate switches in rings of their own below.
+
+def pmos_pair_gap():
+    return 0.7   # pSD space between two PMOS PCells
+
+
+def height_of(name):
+    return um(DEV[name].unit_params()["w"]) / DEV[name].ng
+
+
+def build_source():
+    g = Group("reset_source")
+    c = g.cell
+    src = Part(c, "pmos", DEV["Msource"].unit_params(), 0, 0, anchor="activ")
+    dio = Part(c, "pmos", DEV["Mdiode"].unit_params(), src.activ[2] + pmos_pair_gap(), 0, anchor="activ")
+    y_vdd = min(height_of("Msource"), height_of("Mdiode")) / 2
+    (xa, _), (xb, _) = src.strip(1), dio.strip(0)
+    wire(c, "m1", [(xa, y_vdd), (xb, y_vdd)])
+    x_vdd = (xa + xb) / 2
+    x, _ = src.strip(0)
+    g.points["inb"] = (x, height_of("Msource") / 2)
+    via(c, g.points["inb"], "m1", "m2")
+    x_gate, y_gate = src.gate_pad("bottom")
+    via(c, (x_gate, y_gate), "m1", "m3")
+    xd, rd = dio.strip(1)
+    xp, yp = dio.gate_pad("top", 0.3)
+    wire(c, "m1", [(xd, (rd[1] + rd[3]) / 2), (xd, yp)], 0.16)
+    source_ring = (src.activ[0] - 0.9, y_gate - 1.0, dio.activ[2] + 0.9, max(src.activ[3], yp + 0.15) + 0.85)
+    wire(c, "m1", [(x_vdd, y_vdd), (x_vdd, source_ring[1] + 0.2)])
+    ring(c, *source_ring, "n")
+
+    # gate switches: Mgateoff and Mgatep share the n-well ring, Mgaten has its own
+    off_h, p_h, n_h = height_of("Mgateoff"), height_of("Mgatep"), height_of("Mgaten")
+    well_gap = 0.24 + 0.62 + 0.24
+    sw_top = source_ring[1] - well_gap - 0.4 - 0.5
+    off = Part(c, "pmos", DEV["Mgateoff"].unit_params(), 0, sw_top - off_h, anchor="activ")
+    gp = Part(c, "pmos", DEV["Mgatep"].unit_params(), off.activ[2] + pmos_pair_gap(), sw_top - p_h, anchor="activ")
+    y_sg = sw_top - min(off_h, p_h) / 2
+    (xa, _), (xb, _) = off.strip(1), gp.strip(0)
+    wire(c, "m1", [(xa, y_sg), (xb, y_sg)])
+    x_sg = (xa + xb) / 2
+    via(c, (x_sg, y_sg), "m1", "m2")
+    x, r = off.strip(0)
+    pmos_ring = [off.activ[0] - 0.9, 0, gp.activ[2] + 0.9, sw_top + 0.9]
+    wire(c, "m1", [(x, (r[1] + r[3]) / 2), (pmos_ring[0] + 0.2, (r[1] + r[3]) / 2)])
+    x_reset_off, y_pad = off.gate_pad("bottom")
+    x_reset_b, y_pad_p = gp.gate_pad("bottom")
+    pmos_ring[1] = min(y_pad, y_pad_p) - 1.0
+    gn = Part(c, "nmos", DEV["Mgaten"].unit_params(), pmos_ring[2] + 0.24 + 0.7 + 0.9, sw_top - n_h, anchor="activ")
+    x_reset_n, y_pad_n = gn.gate_pad("bottom")
+    nmos_ring = (gn.activ[0] - 0.9, y_pad_n - 1.0, gn.activ[2] + 0.9, sw_top + 0.9)
+    xn0, _ = gn.strip(0)
+    via(c, (xn0, y_sg), "m1", "m2")
+    wire(c, "m2", [(x_gate, y_sg), (xn0, y_sg)])
+    via(c, (x_gate, y_sg), "m2", "m3")
+    wire(c, "m3", [(x_gate, y_gate), (x_gate, y_sg)])
+
+    # src_bias on one vertical line at the right: diode, switches, Csrc
+    x_bias = max(nmos_ring[2], source_ring[2]) + 0.6
+    y_bias = sw_top - 0.85
+    xp1, _ = gp.strip(1)
+    xn1, _ = gn.strip(1)
+    for x in (xp1, xn1):
+        via(c, (x, y_bias), "m1", "m2")
+    wire(c, "m2", [(xp1, y_bias), (x_bias, y_bias)])
+    via(c, (x_bias, y_bias), "m2", "m3")
+    via(c, (xd, (rd[1] + rd[3]) / 2), "m1", "m2")
+    wire(c, "m2", [(xd, (rd[1] + rd[3]) / 2), (x_bias, (rd[1] + rd[3]) / 2)])
+    via(c, (x_bias, (rd[1] + rd[3]) / 2), "m2", "m3")
+
+    cap = Part(c, "cmim", DEV["Csrc"].unit_params(), source_ring[0], source_ring[3] + 0.6)
+    plate, top_plate = cap.plate, cap.top_plate
+    x_island = plate[2] + 0.21 + 0.31
+    y_island = (top_plate[1] + top_plate[3]) / 2
+    box(c, "tm1", top_plate[2] - 0.1, y_island - 0.82, x_island + 0.73, y_island + 0.82)
+    box(c, "topvia1", x_island - 0.21, y_island - 0.21, x_island + 0.21, y_island + 0.21)
+    box(c, "m5", x_island - 0.31, y_island - 0.31, x_island + 0.31, y_island + 0.31)
+    via(c, (x_island, y_island), "m3", "m5")
+    wire(c, "m3", [(x_island, y_island), (x_bias, y_island)])
+
+    # Csrc bottom plate to the source ring
+    x_plate = source_ring[0] + 1.0
+    via(c, (x_plate, source_ring[3] - 0.2), "m1", "m5")
+    wire(c, "m5", [(x_plate, source_ring[3] - 0.2), (x_plate, plate[1] + 0.3)])
+
+    # drops to the buses below
+    y_exit = min(pmos_ring[1], nmos_ring[1]) - 0.6
+    for net, x, y in (("reset_off", x_reset_off, y_pad), ("reset_b", x_reset_b, y_pad_p),
+                      ("reset_n", x_reset_n, y_pad_n), ("src_bias", x_bias, y_island)):
+        if net != "src_bias":
+            via(c, (x, y), "m1", "m3")
+        wire(c, "m3", [(x, y), (x, y_exit)])
+        g.points[net] = (x, y_exit)
+
+    ring(c, *pmos_ring, "n")
+    ring(c, *nmos_ring, "p")
+    g.points["vdd"] = (source_ring[2] - 0.2, source_ring[1] + 0.2)
+    g.points["vdd_gate"] = (pmos_ring[0] + 0.2, pmos_ring[1] + 0.2)
+    g.points["vss_gate"] = (nmos_ring[2] - 0.2, nmos_ring[1] + 0.2)
+    return g
+
+
+# CHARGE PUMP
+# Mup above and Mdown below the pump axis, each steering pair mirrored about
+# it: tune on the left towards Ctune, dump on the right. The steering switches
+# and the output inverter sit in rings of their own.
+
+def activ_width(name):
+    probe = layout.create_cell(DEV[name].kind, "SG13_dev", DEV[name].unit_params())
+    return max(r[2] - r[0] for r in shapes_of(probe, "activ", pya.DTrans()))
+
+
+def build_pump():
+    g = Group("autotune")
+    c = g.cell
+    gap = pmos_pair_gap()
+
+    # up steering pair, drains on the axis
+    assert DEV["Muptune"].unit_params() == DEV["Mupdump"].unit_params(), "Muptune and Mupdump differ"
+    h_up, w_up = height_of("Muptune"), activ_width("Muptune")
+    up_tune = Part(c, "pmos", DEV["Muptune"].unit_params(), -gap / 2 - w_up, 0, anchor="activ")
+    up_dump = Part(c, "pmos", DEV["Mupdump"].unit_params(), gap / 2, 0, anchor="activ")
+    y_up = h_up / 2
+    (xa, _), (xb, _) = up_tune.strip(1), up_dump.strip(0)
+    wire(c, "m1", [(xa, y_up), (xb, y_up)])
+    x_up = (xa + xb) / 2
+    via(c, (x_up, y_up), "m1", "m2")
+    pad_ub = up_tune.gate_pad("bottom", 0.3)
+    pad_u = up_dump.gate_pad("bottom", -0.3)
+    up_ring = (up_tune.activ[0] - 0.9, pad_ub[1] - 1.0, up_dump.activ[2] + 0.9, h_up + 0.9)
+
+    # down steering pair
+    assert DEV["Mdntune"].unit_params() == DEV["Mdndump"].unit_params(), "Mdntune and Mdndump differ"
+    h_dn, w_dn = height_of("Mdntune"), activ_width("Mdntune")
+    dn_top = up_ring[1] - 0.7 - 0.4 - 0.95
+    dn_tune = Part(c, "nmos", DEV["Mdntune"].unit_params(), -gap / 2 - w_dn, dn_top - h_dn, anchor="activ")
+    dn_dump = Part(c, "nmos", DEV["Mdndump"].unit_params(), gap / 2, dn_top - h_dn, anchor="activ")
+    y_dn = dn_top - h_dn / 2
+    (xa, _), (xb, _) = dn_tune.strip(1), dn_dump.strip(0)
+    wire(c, "m1", [(xa, y_dn), (xb, y_dn)])
+    x_dn = (xa + xb) / 2
+    via(c, (x_dn, y_dn), "m1", "m2")
+    pad_db = dn_tune.gate_pad("top", 0.3)
+    pad_d = dn_dump.gate_pad("top", -0.3)
+    dn_ring = (min(dn_tune.activ[0], up_tune.activ[0]) - 0.9, dn_top - h_dn - 0.9,
+               max(dn_dump.activ[2], up_dump.activ[2]) + 0.9, up_ring[1] - 0.7)
+
+    # out_b to the tune side, out to the dump side, tune and dump on metal3
+    for upper, lower in ((pad_ub, pad_db), (pad_u, pad_d)):
+        via(c, upper, "m1", "m2")
+        via(c, lower, "m1", "m2")
+        wire(c, "m2", [upper, lower])
+    x_tune, _ = up_tune.strip(0)
+    x_dump, _ = up_dump.strip(1)
+    for x, (u, _), (d, _) in ((x_tune, up_tune.strip(0), dn_tune.strip(0)), (x_dump, up_dump.strip(1), dn_dump.strip(1))):
+        via(c, (u, y_up), "m1", "m3")
+        via(c, (d, y_dn), "m1", "m3")
+        wire(c, "m3", [(u, y_up), (d, y_dn)])
+
+    # Mup on the axis above, drain down to the up pair
+    w_mup = activ_width("Mup")
+    mup_y = up_ring[3] + 1.1 + 0.4 + 0.5
+    mup = Part(c, "pmos", DEV["Mup"].unit_params(), -w_mup / 2, mup_y, anchor="activ")
+    xs, rs = mup.strip(0)
+    xd, rd = mup.strip(1)
+    mup_pad = mup.gate_pad("top")
+    mup_ring = (mup.activ[0] - 0.9, mup_y - 0.9, mup.activ[2] + 0.9, mup_pad[1] + 1.0)
+    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (mup_ring[0] + 0.2, (rs[1] + rs[3]) / 2)])
+    via(c, (xd, rd[1] + 0.3), "m1", "m2")
+    wire(c, "m2", [(xd, rd[1] + 0.3), (xd, h_up + 0.45), (x_up, h_up + 0.45), (x_up, y_up)])
+
+    # Mdown on the axis below, drain up to the down pair
+    w_mdn = activ_width("Mdown")
+    h_mdn = height_of("Mdown")
+    mdn_top = dn_ring[1] - 0.6 - 0.4 - 0.9
+    mdn = Part(c, "nmos", DEV["Mdown"].unit_params(), -w_mdn / 2, mdn_top - h_mdn, anchor="activ")
+    xs, rs = mdn.strip(0)
+    xd, rd = mdn.strip(1)
+    mdn_pad = mdn.gate_pad("bottom")
+    mdn_ring = (mdn.activ[0] - 0.9, mdn_pad[1] - 1.0, mdn.activ[2] + 0.9, dn_ring[1] - 0.6)
+    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (mdn_ring[0] + 0.2, (rs[1] + rs[3]) / 2)])
+    via(c, (xd, rd[3] - 0.3), "m1", "m2")
+    wire(c, "m2", [(x_dn, y_dn), (x_dn, mdn_top + 0.45), (xd, mdn_top + 0.45), (xd, rd[3] - 0.3)])
+
+    # output inverter right of the pump
+    x_inv = max(up_ring[2], dn_ring[2]) + 0.24 + 0.62 + 0.24 + 0.4 + 0.9
+    invp = Part(c, "pmos", DEV["Minvp"].unit_params(), x_inv, 0, anchor="activ")
+    invn = Part(c, "nmos", DEV["Minvn"].unit_params(), x_inv, dn_top - height_of("Minvn"), anchor="activ")
+    pad_p = invp.gate_pad("bottom", 0.3)
+    pad_n = invn.gate_pad("top", 0.3)
+    for pad in (pad_p, pad_n):
+        via(c, pad, "m1", "m2")
+    wire(c, "m2", [pad_p, pad_n])
+    (xo, ro), (xon, ron) = invp.strip(0), invn.strip(0)
+    via(c, (xo, (ro[1] + ro[3]) / 2), "m1", "m3")
+    via(c, (xon, (ron[1] + ron[3]) / 2), "m1", "m3")
+    wire(c, "m3", [(xo, (ro[1] + ro[3]) / 2), (xon, (ron[1] + ron[3]) / 2)])
+    invp_ring = (invp.activ[0] - 0.9, pad_p[1] - 1.0, invp.activ[2] + 0.9, up_ring[3])
+    invn_ring = (invn.activ[0] - 0.9, dn_ring[1], invn.activ[2] + 0.9, pad_n[1] + 1.0)
+    for part, edge in ((invp, invp_ring[2] - 0.2), (invn, invn_ring[2] - 0.2)):
+        x, r = part.strip(1)
+        wire(c, "m1", [(x, (r[1] + r[3]) / 2), (edge, (r[1] + r[3]) / 2)])
+    y_outb = (up_ring[1] + dn_ring[3]) / 2 + 0.35
+    y_out = y_outb - 0.7
+    via(c, (xo, y_outb), "m3", "m4")
+    via(c, (pad_ub[0], y_outb), "m2", "m4")
+    wire(c, "m4", [(pad_ub[0], y_outb), (xo, y_outb)])
+    x_out_port = invn_ring[2] + 0.6
+    via(c, (pad_p[0], y_out), "m2", "m4")
+    via(c, (pad_u[0], y_out), "m2", "m4")
+    wire(c, "m4", [(pad_u[0], y_out), (x_out_port, y_out)])
+    g.points["out"] = (x_out_port, y_out)
+
+    # Ctune left of the pump, its top plate to tune through an island on metal5
+    cap_cell = layout.create_cell("cmim", "SG13_dev", DEV["Ctune"].unit_params())
+    width = cap_cell.dbbox().width()
+    columns = [mup_ring[0] - 0.6 - PITCH * k for k in range(4)]
+    cap_right = columns[-1] - 0.6 - 1.6
+    y_top = max(mup_ring[3], pad_ub[1]) + 0.6
+    cap = Part(c, "cmim", DEV["Ctune"].unit_params(), cap_right - width, y_top - 0.6 - cap_cell.dbbox().height())
+    plate, top_plate = cap.plate, cap.top_plate
+    x_island = plate[2] + 0.52
+    y_island = (top_plate[1] + top_plate[3]) / 2
+    box(c, "tm1", top_plate[2] - 0.1, y_island - 0.82, x_island + 0.73, y_island + 0.82)
+    box(c, "topvia1", x_island - 0.21, y_island - 0.21, x_island + 0.21, y_island + 0.21)
+    box(c, "m5", x_island - 0.31, y_island - 0.31, x_island + 0.31, y_island + 0.31)
+    via(c, (x_island, y_island), "m4", "m5")
+    via(c, (x_tune, y_island), "m3", "m4")
+    wire(c, "m4", [(x_island, y_island), (x_tune, y_island)])
+
+    # tune, cp_pbias and the supplies leave at the top, cp_nbias and dump at the bottom
+    y_bottom = min(mdn_ring[1], cap.box.bottom) - 0.6
+    wire(c, "m3", [(x_tune, y_up), (x_tune, y_top)])
+    g.points["tune"] = (x_tune, y_top)
+    via(c, mup_pad, "m1", "m3")
+    wire(c, "m3", [mup_pad, (mup_pad[0], y_top)])
+    g.points["cp_pbias"] = (mup_pad[0], y_top)
+    via(c, mdn_pad, "m1", "m3")
+    wire(c, "m3", [mdn_pad, (mdn_pad[0], y_bottom)])
+    g.points["cp_nbias"] = (mdn_pad[0], y_bottom)
+    wire(c, "m3", [(x_dump, y_dn), (x_dump, y_bottom)])
+    g.points["dump"] = (x_dump, y_bottom)
+
+    for k, (net, ring_box) in enumerate((("vdd_mup", mup_ring), ("vdd_up", up_ring),
+                                          ("vss_dn", dn_ring), ("vss_mdown", mdn_ring))):
+        x, y = ring_box[0] + 0.2, ring_box[1] + 0.2
+        via(c, (x, y), "m1", "m2")
+        via(c, (columns[k], y), "m2", "m3")
+        wire(c, "m2", [(x, y), (columns[k], y)])
+        wire(c, "m3", [(columns[k], y), (columns[k], y_top)])
+        g.points[net] = (columns[k], y_top)
+    for k, (net, ring_box) in enumerate((("vdd_invp", invp_ring), ("vss_invn", invn_ring))):
+        x = invn_ring[2] + 1.2 + PITCH * k
+        y = ring_box[1] + 0.2
+        via(c, (ring_box[2] - 0.2, y), "m1", "m2")
+        via(c, (x, y), "m2", "m3")
+        wire(c, "m2", [(ring_box[2] - 0.2, y), (x, y)])
+        wire(c, "m3", [(x, y), (x, y_top)])
+        g.points[net] = (x, y_top)
+    x_plate = plate[0] + 1.0
+    via(c, (x_plate, plate[3] - 0.4), "m3", "m5")
+    wire(c, "m3", [(x_plate, plate[3] - 0.4), (x_plate, y_top)])
+    g.points["vss_ctune"] = (x_plate, y_top)
+
+    ring(c, *up_ring, "n")
+    ring(c, *dn_ring, "p")
+    ring(c, *mup_ring, "n")
+    ring(c, *mdn_ring, "p")
+    ring(c, *invp_ring, "n")
+    ring(c, *invn_ring, "p")
+    return g
+
+
+array = build_array()
+array.place(0, 0)
+sink = build_sink()
+sink.place(array.box().left - 1.0 - sink.cell.dbbox().width(), 0)
+sink.place(sink.box().left, array.at("in")[1] - (sink.at("in")[1] - sink.box().bottom))
+
+source = build_source()
+source.place(array.box().right + 1.0, 0)
+source.place(source.box().left, array.at("inb")[1] - (source.at("inb")[1] - source.box().bottom))
+
+# TOP LEVEL
+# A bus region between the upper groups and the pump carries the shared nets.
+# The quiet and the switching supply returns run apart and meet only at the
+# vdd and vss ports.
+
+BUSES = [("src_bias", "m4"), ("reset", "m4"), ("reset_b", "m4"), ("tune", "m2"),
+         ("vdd_switch", "m2"), ("vss_switch", "m2"), ("vdd", "m2"), ("vss", "m2")]
+
+bus_top = min(sink.box().bottom, array.box().bottom, source.box().bottom) - 0.6
+bus_y = {net: bus_top - PITCH * k for k, (net, _) in enumerate(BUSES)}
+bus_layer = dict(BUSES)
+
+pump = build_pump()
+pump.place(array.box().center().x - pump.cell.dbbox().width() / 2,
+           bus_y["vss"] - 0.6 - pump.cell.dbbox().height())
+
+DROPS = [
+    ("src_bias", sink, "src_bias"), ("src_bias", source, "src_bias"),
+    ("reset", sink, "reset"), ("reset", source, "reset_off"), ("reset", source, "reset_n"),
+    ("reset_b", sink, "reset_b"), ("reset_b", source, "reset_b"),
+    ("tune", sink, "tune"), ("tune", pump, "tune"),
+    ("vdd_switch", sink, "vdd_steer"), ("vdd_switch", source, "vdd_gate"), ("vdd_switch", pump, "vdd_up"),
+    ("vdd_switch", pump, "vdd_invp"),
+    ("vss_switch", sink, "vss_steer"), ("vss_switch", source, "vss_gate"), ("vss_switch", pump, "vss_dn"),
+    ("vss_switch", pump, "vss_invn"),
+    ("vdd", sink, "vdd"), ("vdd", source, "vdd"), ("vdd", pump, "vdd_mup"),
+    ("vss", array, "vss"), ("vss", sink, "vss"), ("vss", pump, "vss_mdown"), ("vss", pump, "vss_ctune"),
+]
+RING_POINTS = {(sink, "vss"), (sink, "vss_steer"), (array, "vss"), (source, "vdd"), (source, "vdd_gate"),
+               (source, "vss_gate")}
+
+reach = {net: [] for net in bus_y}
+for net, group, point in DROPS:
+    x, y = group.at(point)
+    if (group, point) in RING_POINTS:
+        via(top, (x, y), "m1", "m3")
+    wire(top, "m3", [(x, y), (x, bus_y[net])])
+    lower = "m2" if bus_layer[net] == "m2" else "m3"
+    upper = "m3" if bus_layer[net] == "m2" else "m4"
+    via(top, (x, bus_y[net]), lower, upper)
+    reach[net].append(x)
+
+core = pump.box() + array.box() + sink.box() + source.box()
+x_left, x_right = core.left - 1.0, core.right + 1.0
+for net in ("reset", "reset_b"):
+    reach[net].append(x_left)
+reach["src_bias"].append(x_right)
+x_star = {"vdd": x_right - 0.6, "vss": x_right}
+for net in ("vdd", "vss"):
+    for branch in (net, net + "_switch"):
+        reach[branch].append(x_star[net])
+        via(top, (x_star[net], bus_y[branch]), "m2", "m3")
+    wire(top, "m3", [(x_star[net], bus_y[net + "_switch"]), (x_star[net], bus_y["vss"] - 0.3)])
+for net, xs in reach.items():
+    wire(top, bus_layer[net], [(min(xs), bus_y[net]), (max(xs), bus_y[net])])
+
+# in and inb from the array to the switches, grounded metal2 on either side
+for net, group in (("in", sink), ("inb", source)):
+    start, end = array.at(net), group.at(net)
+    wire(top, "m2", [start, end])
+    side = 1 if net == "in" else -1
+    x_ring = array.ring[0] + array.offset.x if net == "in" else array.ring[2] + array.offset.x
+    x_via = x_ring - side * 0.45
+    x_far = group.box().right + 0.3 if net == "in" else group.box().left - 0.3
+    for dy in (PITCH, -PITCH):
+        y = start[1] + dy
+        wire(top, "m1", [(x_ring + side * 0.2, y), (x_via, y)])
+        via(top, (x_via, y), "m1", "m2")
+        wire(top, "m2", [(x_via, y), (x_far, y)])
+
+
+# PORT LABELS
+
+def label(name, point, metal):
+    x, y = point
+    layer, _ = LAYERS[metal]
+    top.shapes(layout.layer(layer, 2)).insert(pya.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
+    top.shapes(layout.layer(layer, 25)).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
+
+
+label("in", ((array.at("in")[0] + sink.at("in")[0]) / 2, array.at("in")[1]), "m2")
+label("inb", ((array.at("inb")[0] + source.at("inb")[0]) / 2, array.at("inb")[1]), "m2")
+for name in ("vcm", "cm_sense", "nbias"):
+    label(name, array.at(name), "m3")
+label("en", sink.at("en"), "m3")
+label("src_bias", (x_right, bus_y["src_bias"]), "m4")
+label("reset", (x_left, bus_y["reset"]), "m4")
+label("reset_b", (x_left, bus_y["reset_b"]), "m4")
+label("tune", (pump.at("tune")[0], bus_y["tune"]), "m2")
+label("vdd", (x_star["vdd"], bus_y["vss"] - 0.3), "m3")
+label("vss", (x_star["vss"], bus_y["vss"] - 0.3), "m3")
+for name in ("out", ):
+    label(name, pump.at(name), "m4")
+for name in ("dump", "cp_nbias", "cp_pbias"):
+    label(name, pump.at(name), "m3")
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
