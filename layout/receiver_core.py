@@ -5,37 +5,38 @@ import pya
 # DEVICES
 # Sizes equal the schematics'. A device of several units is split into equal
 # parallel fingers (MOS) or equal series segments (resistors), which LVS merges.
+# place is the cell of the group that draws the device.
 # name, kind, w, l, ng, units, place
 DEVICES = [
-    ("Rbias1",   "rhigh", "0.5u",  "25u",   1, 2, "array"),
-    ("Rbias2",   "rhigh", "0.5u",  "25u",   1, 2, "array"),
-    ("Rsense1",  "rhigh", "0.5u",  "50u",   1, 4, "array"),
-    ("Rsense2",  "rhigh", "0.5u",  "50u",   1, 4, "array"),
-    ("Moffset",  "nmos",  "0.15u", "2u",    1, 1, "array"),
-    ("Mstin",    "nmos",  "1u",    "0.13u", 1, 1, "steer"),
-    ("Mstvdd",   "nmos",  "1u",    "0.13u", 1, 1, "steer"),
-    ("Msink",    "nmos",  "2u",    "1u",    1, 2, "pair"),
-    ("Mreplica", "nmos",  "2u",    "1u",    1, 2, "pair"),
-    ("Rsink",    "rppd",  "0.5u",  "3.6u",  1, 1, "pair"),
-    ("Rreplica", "rppd",  "0.5u",  "3.6u",  1, 1, "pair"),
-    ("Msinken",  "nmos",  "2u",    "0.13u", 1, 1, "pair"),
-    ("Mrepen",   "nmos",  "2u",    "0.13u", 1, 1, "pair"),
-    ("Mrepsw",   "nmos",  "1u",    "0.13u", 1, 1, "pair"),
-    ("Msource",  "pmos",  "1.3u",  "0.13u", 1, 1, "source"),
-    ("Mdiode",   "pmos",  "1u",    "0.13u", 1, 1, "source"),
-    ("Csrc",     "cmim",  "10u",   "10u",   1, 1, "source"),
-    ("Mgaten",   "nmos",  "1u",    "0.13u", 1, 1, "gate"),
-    ("Mgatep",   "pmos",  "2u",    "0.13u", 1, 1, "gate"),
-    ("Mgateoff", "pmos",  "0.5u",  "0.13u", 1, 1, "gate"),
-    ("Mup",      "pmos",  "9u",    "1u",    1, 1, "pump"),
-    ("Muptune",  "pmos",  "1u",    "0.13u", 1, 1, "pump"),
-    ("Mupdump",  "pmos",  "1u",    "0.13u", 1, 1, "pump"),
-    ("Mdntune",  "nmos",  "0.5u",  "0.13u", 1, 1, "pump"),
-    ("Mdndump",  "nmos",  "0.5u",  "0.13u", 1, 1, "pump"),
-    ("Mdown",    "nmos",  "3.8u",  "2u",    1, 1, "pump"),
-    ("Minvn",    "nmos",  "0.5u",  "0.13u", 1, 1, "pump"),
-    ("Minvp",    "pmos",  "1u",    "0.13u", 1, 1, "pump"),
-    ("Ctune",    "cmim",  "16u",   "16u",   1, 1, "pump"),
+    ("Rbias1",   "rhigh", "0.5u",  "25u",   1, 2, "input_bias"),
+    ("Rbias2",   "rhigh", "0.5u",  "25u",   1, 2, "input_bias"),
+    ("Rsense1",  "rhigh", "0.5u",  "50u",   1, 4, "input_bias"),
+    ("Rsense2",  "rhigh", "0.5u",  "50u",   1, 4, "input_bias"),
+    ("Moffset",  "nmos",  "0.15u", "2u",    1, 1, "input_bias"),
+    ("Mstin",    "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
+    ("Mstvdd",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
+    ("Msink",    "nmos",  "2u",    "1u",    1, 2, "reset_sink"),
+    ("Mreplica", "nmos",  "2u",    "1u",    1, 2, "reset_sink"),
+    ("Rsink",    "rppd",  "0.5u",  "3.6u",  1, 1, "reset_sink"),
+    ("Rreplica", "rppd",  "0.5u",  "3.6u",  1, 1, "reset_sink"),
+    ("Msinken",  "nmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
+    ("Mrepen",   "nmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
+    ("Mrepsw",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
+    ("Msource",  "pmos",  "1.3u",  "0.13u", 1, 1, "reset_source"),
+    ("Mdiode",   "pmos",  "1u",    "0.13u", 1, 1, "reset_source"),
+    ("Csrc",     "cmim",  "10u",   "10u",   1, 1, "reset_source"),
+    ("Mgaten",   "nmos",  "1u",    "0.13u", 1, 1, "reset_source"),
+    ("Mgatep",   "pmos",  "2u",    "0.13u", 1, 1, "reset_source"),
+    ("Mgateoff", "pmos",  "0.5u",  "0.13u", 1, 1, "reset_source"),
+    ("Mup",      "pmos",  "9u",    "1u",    1, 1, "autotune"),
+    ("Muptune",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
+    ("Mupdump",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
+    ("Mdntune",  "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
+    ("Mdndump",  "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
+    ("Mdown",    "nmos",  "3.8u",  "2u",    1, 1, "autotune"),
+    ("Minvn",    "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
+    ("Minvp",    "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
+    ("Ctune",    "cmim",  "16u",   "16u",   1, 1, "autotune"),
 ]
 
 PORTS = "vdd vss in inb vcm cm_sense src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias".split()
@@ -69,13 +70,29 @@ class Device:
 
     def unit_params(self):
         if self.kind in ("nmos", "pmos"):
+            # the wiring below reaches a source and a drain strip per unit
+            assert self.ng == 1, f"{self.name}: split it into units rather than fingers"
             return {"w": f"{um(self.w) / self.units:.3f}u", "l": self.l, "ng": str(self.ng)}
         if self.kind in ("rhigh", "rppd"):
             return {"w": self.w, "l": f"{um(self.l) / self.units:.3f}u", "b": "0"}
         return {"w": self.w, "l": self.l}
 
 
-DEV = {row[0]: Device(*row) for row in DEVICES}
+class DeviceTable(dict):
+    """The devices by name, each readable only while the group of its place is drawn."""
+
+    def __init__(self, rows):
+        super().__init__((row[0], Device(*row)) for row in rows)
+        self.group, self.drawn = None, set()
+
+    def __getitem__(self, name):
+        device = super().__getitem__(name)
+        assert device.place == self.group, f"{name} is placed in {device.place}, not in {self.group}"
+        self.drawn.add(name)
+        return device
+
+
+DEV = DeviceTable(DEVICES)
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -108,7 +125,7 @@ def via(cell, point, lower, upper, across=False):
     for metal in METALS[first + 1:last]:
         dx, dy = (0.25, 0.15) if across else (0.15, 0.25)
         box(cell, metal, x - dx, y - dy, x + dx, y + dy)
-    # two taps of one net can fall on nearly the same spot: keep the first cut, join the pads
+    # where two taps of one net fall on nearly the same spot, the first cut is kept and the pads joined
     for k, cut in enumerate(CUTS[first:last]):
         sites = CUT_SITES.setdefault((cell.cell_index(), cut), [])
         near = [(u, v) for u, v in sites if abs(u - x) < 0.41 and abs(v - y) < 0.41]
@@ -133,17 +150,16 @@ def shapes_of(cell, layer, trans):
 
 
 class Part:
-    """A kit PCell placed with the lower left corner of its bounding box at (x, y)."""
+    """A kit PCell with the lower left corner of its bounding box (or its Activ) at (x, y)."""
 
-    def __init__(self, cell, kind, params, x, y, flip=False, anchor="box"):
+    def __init__(self, cell, kind, params, x, y, anchor="box"):
         pcell = layout.create_cell(kind, "SG13_dev", params)
         if pcell is None:
             raise RuntimeError(f"no PCell {kind} in SG13_dev")
-        base = pya.DTrans(pya.DTrans.M90) if flip else pya.DTrans()
-        b = pcell.dbbox().transformed(base)
+        b = pcell.dbbox()
         if anchor == "activ":
-            b = pya.DBox(*max(shapes_of(pcell, "activ", base), key=lambda r: (r[2] - r[0]) * (r[3] - r[1])))
-        trans = pya.DTrans(pya.DVector(x - b.left, y - b.bottom)) * base
+            b = pya.DBox(*max(shapes_of(pcell, "activ", pya.DTrans()), key=lambda r: (r[2] - r[0]) * (r[3] - r[1])))
+        trans = pya.DTrans(pya.DVector(x - b.left, y - b.bottom))
         cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
         self.cell, self.kind, self.params = cell, kind, params
         self.box = pcell.dbbox().transformed(trans)
@@ -216,6 +232,7 @@ class Group:
 
     def __init__(self, name):
         self.cell = layout.create_cell(name)
+        DEV.group = name
         self.points = {}
         self.offset = pya.DVector()
         self.instance = None
@@ -271,13 +288,16 @@ def build_array():
     def seg(tier, p):
         return (lower if tier == "L" else upper)[p + 1]
 
-    # dummies: every head of the end columns on one vertical bar to the ring
-    ring_box = (-1.2 - 3.2, shield - 1.0, columns * pitch + 1.2, top_tracks[-1] + 1.0)
+    # dummy columns shorted to the ring
+    margin = 1.62   # nbias and cm_sense run inside the ring, one on each side
+    ring_box = (-margin, shield - 2.1, columns * pitch - 0.42 + margin, top_tracks[-1] + 1.0)
     for i in (0, columns - 1):
         x = x_of[i]
         wire(c, "m1", [(x, ring_box[1] + 0.2), (x, top_head)])
 
-    # mid channel: lower tops go up on metal3, upper bottoms come down on metal1
+    # middle channel
+    # Lower segments rise on metal3 and upper ones come down on metal1, so the two
+    # stubs of one column never meet.
     def mid_link(track, low_p, up_p):
         y = mid_tracks[track]
         xl, yl = seg("L", low_p).heads[1]
@@ -316,7 +336,7 @@ def build_array():
     wire(c, "m3", [(x_vcm, y_vcm), (x_vcm, ring_box[3] + 0.6)])
     g.points["vcm"] = (x_vcm, ring_box[3] + 0.6)
 
-    # bottom channel: in and inb pairs, cm_sense from both ends
+    # bottom channel
     for pair, net in (((1, 2), "in"), ((3, 4), "inb")):
         (xa, y), (xb, _) = seg("L", pair[0]).heads[0], seg("L", pair[1]).heads[0]
         wire(c, "m1", [(xa, y), (xb, y)])
@@ -328,31 +348,32 @@ def build_array():
         x, y = seg("L", p).heads[0]
         wire(c, "m1", [(x, y), (x, sense_track)])
         via(c, (x, sense_track), "m1", "m2")
-    x_right = columns * pitch + 0.6
-    wire(c, "m2", [(seg("L", 0).heads[0][0], sense_track), (x_right, sense_track)])
-    via(c, (x_right, sense_track), "m2", "m3")
-    wire(c, "m3", [(x_right, sense_track), (x_right, ring_box[3] + 0.6)])
-    g.points["cm_sense"] = (x_right, ring_box[3] + 0.6)
+    x_sense = ring_box[2] - 0.8
+    wire(c, "m2", [(seg("L", 0).heads[0][0], sense_track), (x_sense, sense_track)])
+    via(c, (x_sense, sense_track), "m2", "m3")
+    wire(c, "m3", [(x_sense, sense_track), (x_sense, ring_box[3] + 0.6)])
+    g.points["cm_sense"] = (x_sense, ring_box[3] + 0.6)
 
-    # offset device left of the dummy column, drain on the in trunk
-    m = DEV["Moffset"]
-    off = Part(c, "nmos", m.unit_params(), -0.6 - 3.0, bottom_head - 0.3, flip=False)
-    xd, _ = off.strip(1)
-    xs, rs = off.strip(0)
-    wire(c, "m1", [(xd, (off.activ[1] + off.activ[3]) / 2), (xd, trunk)])
-    via(c, (xd, trunk), "m1", "m2")
-    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (ring_box[0] + 0.2, (rs[1] + rs[3]) / 2)])
-    gx, gy = off.gate_pad("top")
-    x_nbias = ring_box[0] + 0.9
-    wire(c, "m1", [(gx, gy), (x_nbias, gy)])
-    via(c, (x_nbias, gy), "m1", "m3")
+    # offset device under the in tap
+    off_cell = layout.create_cell("nmos", "SG13_dev", DEV["Moffset"].unit_params())
+    x_in = g.points["in_tap"][0]
+    off = Part(c, "nmos", DEV["Moffset"].unit_params(), x_in - 0.15, shield - 0.35 - off_cell.dbbox().height())
+    xd, rd = off.strip(0)
+    xs, rs = off.strip(1)
+    wire(c, "m1", [(xd, (rd[1] + rd[3]) / 2), (xd, trunk)])
+    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (xs, ring_box[1] + 0.2)])
+    gx, gy = off.gate_pad("bottom")
+    x_nbias = ring_box[0] + 0.8
+    via(c, (gx, gy), "m1", "m2")
+    wire(c, "m2", [(gx, gy), (x_nbias, gy)])
+    via(c, (x_nbias, gy), "m2", "m3")
     wire(c, "m3", [(x_nbias, gy), (x_nbias, ring_box[3] + 0.6)])
     g.points["nbias"] = (x_nbias, ring_box[3] + 0.6)
 
-    # in and inb leave on metal2 at one height, a grounded metal2 line below them
+    # in and inb on metal2, grounded metal2 below
     g.points["in"] = (ring_box[0] - 0.6, trunk)
     g.points["inb"] = (ring_box[2] + 0.6, trunk)
-    wire(c, "m2", [g.points["in"], (xd, trunk), g.points["in_tap"]])
+    wire(c, "m2", [g.points["in"], g.points["in_tap"]])
     wire(c, "m2", [g.points["inb_tap"], g.points["inb"]])
     wire(c, "m2", [(ring_box[0] + 0.2, shield), (ring_box[2] - 0.2, shield)])
     for x in (ring_box[0] + 0.2, ring_box[2] - 0.2):
@@ -374,6 +395,7 @@ def build_sink():
     c = g.cell
     unit = DEV["Msink"].unit_params()
     assert DEV["Mreplica"].unit_params() == unit, "Msink and Mreplica units differ"
+    assert DEV["Msink"].units % 2 == 0, "Msink needs an even number of units"
     order = ["dummy"] + ["Msink", "Mreplica"] * (DEV["Msink"].units // 2)
     order += order[:0:-1] + ["dummy"]
     probe = layout.create_cell("nmos", "SG13_dev", unit)
@@ -383,7 +405,7 @@ def build_sink():
     half = len(order) // 2
     left_edge, right_edge = units[0].box.left - 0.9, units[-1].box.right + 0.9
 
-    # gates on tune, dummies shorted to the ring
+    # gates on tune, dummies to the ring
     pads = [part.gate_pad("top") for part in units]
     gy = pads[0][1]
     for i in (0, len(order) - 1):
@@ -399,7 +421,7 @@ def build_sink():
     wire(c, "m2", [(x_tune, gy), (pads[-2][0], gy)])
     via(c, (x_tune, gy), "m2", "m3")
 
-    # sources up, drains down, on tracks per net
+    # sources up, drains down
     track = {"sink_source": gy + PITCH, "replica_source": gy + 2 * PITCH,
              "sink_drain": y0 - PITCH, "replica_drain": y0 - 2 * PITCH}
     taps = {net: [] for net in track}
@@ -414,7 +436,7 @@ def build_sink():
             via(c, (x, track[net]), "m1", "m2")
             taps[net].append(x)
 
-    # degeneration resistors with a dummy each side
+    # degeneration resistors
     res = DEV["Rsink"].unit_params()
     assert DEV["Rreplica"].unit_params() == res, "Rsink and Rreplica differ"
     probe = layout.create_cell("rppd", "SG13_dev", res)
@@ -443,7 +465,7 @@ def build_sink():
         via(c, (xt, track[prefix + "_enable"]), "m1", "m2")
         taps[prefix + "_enable"].append(xt)
 
-    # enables, drains down to the resistors, sources up to the ring
+    # enables
     en = DEV["Msinken"].unit_params()
     assert DEV["Mrepen"].unit_params() == en, "Msinken and Mrepen differ"
     probe = layout.create_cell("nmos", "SG13_dev", en)
@@ -469,7 +491,7 @@ def build_sink():
     g.points["en"] = (middle, ring_top + 0.6)
     wire(c, "m3", [(middle, en_pads[0][1]), g.points["en"]])
 
-    # replica steering switch, held on by vdd, below the drain tracks
+    # replica steering switch
     params = DEV["Mrepsw"].unit_params()
     height = um(params["w"]) / DEV["Mrepsw"].ng
     sw = Part(c, "nmos", params, x_tune + 0.9, track["replica_drain"] - PITCH - height, anchor="activ")
@@ -478,7 +500,8 @@ def build_sink():
     via(c, (x, track["replica_drain"]), "m1", "m2")
     taps["replica_drain"].append(x)
     x_src, r = sw.strip(1)
-    via(c, (x_src, (r[1] + r[3]) / 2), "m1", "m3")
+    y_src = (r[1] + r[3]) / 2
+    via(c, (x_src, y_src), "m1", "m3")
     x_vdd, y_pad = sw.gate_pad("bottom", -0.3)
     via(c, (x_vdd, y_pad), "m1", "m3")
     main = (left_edge, y_pad - 1.0, right_edge, ring_top)
@@ -487,7 +510,7 @@ def build_sink():
         reach = max(0.0, 0.25 - (max(xs) - min(xs)) / 2)
         wire(c, "m2", [(min(xs) - reach, track[net]), (max(xs) + reach, track[net])])
 
-    # steering switches: Mstvdd, then Mstin with its drain towards the array
+    # steering switches, Mstin towards the array
     params = DEV["Mstin"].unit_params()
     assert DEV["Mstvdd"].unit_params() == params, "Mstin and Mstvdd differ"
     height = um(params["w"]) / DEV["Mstin"].ng
@@ -521,9 +544,9 @@ def build_sink():
     via(c, (x_reset, y_gate), "m1", "m3")
     steer = (steer_left, y_gate - 1.0, right_edge, steer_top)
 
-    # drops to the buses below the group
+    # drops to the buses
     y_exit = steer[1] - 0.6
-    for net, x, y in (("tune", x_tune, gy), ("src_bias", x_src, (r[1] + r[3]) / 2), ("vdd", x_vdd, y_pad),
+    for net, x, y in (("tune", x_tune, gy), ("src_bias", x_src, y_src), ("vdd", x_vdd, y_pad),
                       ("vdd_steer", x_vdd_steer, ym), ("reset_b", x_reset_b, y_gate), ("reset", x_reset, y_gate)):
         wire(c, "m3", [(x, y), (x, y_exit)])
         g.points[net] = (x, y_exit)
@@ -568,7 +591,7 @@ def build_source():
     wire(c, "m1", [(x_vdd, y_vdd), (x_vdd, source_ring[1] + 0.2)])
     ring(c, *source_ring, "n")
 
-    # gate switches: Mgateoff and Mgatep share the n-well ring, Mgaten has its own
+    # gate switches
     off_h, p_h, n_h = height_of("Mgateoff"), height_of("Mgatep"), height_of("Mgaten")
     well_gap = 0.24 + 0.62 + 0.24
     sw_top = source_ring[1] - well_gap - 0.4 - 0.5
@@ -594,9 +617,10 @@ def build_source():
     via(c, (x_gate, y_sg), "m2", "m3")
     wire(c, "m3", [(x_gate, y_gate), (x_gate, y_sg)])
 
-    # src_bias on one vertical line at the right: diode, switches, Csrc
+    # src_bias line at the right
     x_bias = max(nmos_ring[2], source_ring[2]) + 0.6
-    y_bias = sw_top - 0.85
+    y_bias = sw_top - min(p_h, n_h) + 0.15
+    assert y_sg - y_bias >= 0.51, "the gate switches are too short for two metal2 lines"
     xp1, _ = gp.strip(1)
     xn1, _ = gn.strip(1)
     for x in (xp1, xn1):
@@ -617,12 +641,12 @@ def build_source():
     via(c, (x_island, y_island), "m3", "m5")
     wire(c, "m3", [(x_island, y_island), (x_bias, y_island)])
 
-    # Csrc bottom plate to the source ring
+    # Csrc bottom plate to vdd
     x_plate = source_ring[0] + 1.0
     via(c, (x_plate, source_ring[3] - 0.2), "m1", "m5")
     wire(c, "m5", [(x_plate, source_ring[3] - 0.2), (x_plate, plate[1] + 0.3)])
 
-    # drops to the buses below
+    # drops to the buses
     y_exit = min(pmos_ring[1], nmos_ring[1]) - 0.6
     for net, x, y in (("reset_off", x_reset_off, y_pad), ("reset_b", x_reset_b, y_pad_p),
                       ("reset_n", x_reset_n, y_pad_n), ("src_bias", x_bias, y_island)):
@@ -640,9 +664,9 @@ def build_source():
 
 
 # CHARGE PUMP
-# Mup above and Mdown below the pump axis, each steering pair mirrored about
-# it: tune on the left towards Ctune, dump on the right. The steering switches
-# and the output inverter sit in rings of their own.
+# Mup sits above and Mdown below the pump axis, with each steering pair mirrored
+# about it. Tune is on the left towards Ctune and dump on the right. The steering
+# switches and the output inverter sit in rings of their own.
 
 def activ_width(name):
     probe = layout.create_cell(DEV[name].kind, "SG13_dev", DEV[name].unit_params())
@@ -654,7 +678,7 @@ def build_pump():
     c = g.cell
     gap = pmos_pair_gap()
 
-    # up steering pair, drains on the axis
+    # up steering pair
     assert DEV["Muptune"].unit_params() == DEV["Mupdump"].unit_params(), "Muptune and Mupdump differ"
     h_up, w_up = height_of("Muptune"), activ_width("Muptune")
     up_tune = Part(c, "pmos", DEV["Muptune"].unit_params(), -gap / 2 - w_up, 0, anchor="activ")
@@ -684,7 +708,7 @@ def build_pump():
     dn_ring = (min(dn_tune.activ[0], up_tune.activ[0]) - 0.9, dn_top - h_dn - 0.9,
                max(dn_dump.activ[2], up_dump.activ[2]) + 0.9, up_ring[1] - 0.7)
 
-    # out_b to the tune side, out to the dump side, tune and dump on metal3
+    # steering gates, tune and dump
     for upper, lower in ((pad_ub, pad_db), (pad_u, pad_d)):
         via(c, upper, "m1", "m2")
         via(c, lower, "m1", "m2")
@@ -696,7 +720,7 @@ def build_pump():
         via(c, (d, y_dn), "m1", "m3")
         wire(c, "m3", [(u, y_up), (d, y_dn)])
 
-    # Mup on the axis above, drain down to the up pair
+    # up source
     w_mup = activ_width("Mup")
     mup_y = up_ring[3] + 1.1 + 0.4 + 0.5
     mup = Part(c, "pmos", DEV["Mup"].unit_params(), -w_mup / 2, mup_y, anchor="activ")
@@ -708,7 +732,7 @@ def build_pump():
     via(c, (xd, rd[1] + 0.3), "m1", "m2")
     wire(c, "m2", [(xd, rd[1] + 0.3), (xd, h_up + 0.45), (x_up, h_up + 0.45), (x_up, y_up)])
 
-    # Mdown on the axis below, drain up to the down pair
+    # down source
     w_mdn = activ_width("Mdown")
     h_mdn = height_of("Mdown")
     mdn_top = dn_ring[1] - 0.6 - 0.4 - 0.9
@@ -721,7 +745,7 @@ def build_pump():
     via(c, (xd, rd[3] - 0.3), "m1", "m2")
     wire(c, "m2", [(x_dn, y_dn), (x_dn, mdn_top + 0.45), (xd, mdn_top + 0.45), (xd, rd[3] - 0.3)])
 
-    # output inverter right of the pump
+    # output inverter
     x_inv = max(up_ring[2], dn_ring[2]) + 0.24 + 0.62 + 0.24 + 0.4 + 0.9
     invp = Part(c, "pmos", DEV["Minvp"].unit_params(), x_inv, 0, anchor="activ")
     invn = Part(c, "nmos", DEV["Minvn"].unit_params(), x_inv, dn_top - height_of("Minvn"), anchor="activ")
@@ -750,7 +774,7 @@ def build_pump():
     wire(c, "m4", [(pad_u[0], y_out), (x_out_port, y_out)])
     g.points["out"] = (x_out_port, y_out)
 
-    # Ctune left of the pump, its top plate to tune through an island on metal5
+    # tune capacitor
     cap_cell = layout.create_cell("cmim", "SG13_dev", DEV["Ctune"].unit_params())
     width = cap_cell.dbbox().width()
     columns = [mup_ring[0] - 0.6 - PITCH * k for k in range(4)]
@@ -767,7 +791,7 @@ def build_pump():
     via(c, (x_tune, y_island), "m3", "m4")
     wire(c, "m4", [(x_island, y_island), (x_tune, y_island)])
 
-    # tune, cp_pbias and the supplies leave at the top, cp_nbias and dump at the bottom
+    # exits
     y_bottom = min(mdn_ring[1], cap.box.bottom) - 0.6
     wire(c, "m3", [(x_tune, y_up), (x_tune, y_top)])
     g.points["tune"] = (x_tune, y_top)
@@ -777,8 +801,8 @@ def build_pump():
     via(c, mdn_pad, "m1", "m3")
     wire(c, "m3", [mdn_pad, (mdn_pad[0], y_bottom)])
     g.points["cp_nbias"] = (mdn_pad[0], y_bottom)
-    wire(c, "m3", [(x_dump, y_dn), (x_dump, y_bottom)])
-    g.points["dump"] = (x_dump, y_bottom)
+    wire(c, "m3", [(x_dump, y_dn), (x_dump, y_bottom - 1.0)])
+    g.points["dump"] = (x_dump, y_bottom - 1.0)
 
     for k, (net, ring_box) in enumerate((("vdd_mup", mup_ring), ("vdd_up", up_ring),
                                           ("vss_dn", dn_ring), ("vss_mdown", mdn_ring))):
@@ -810,43 +834,52 @@ def build_pump():
     return g
 
 
+# PLACEMENT
+# The switch groups sit at the same distance from the array, so in and inb run
+# the same length.
+
 array = build_array()
 array.place(0, 0)
 sink = build_sink()
-sink.place(array.box().left - 1.0 - sink.cell.dbbox().width(), 0)
-sink.place(sink.box().left, array.at("in")[1] - (sink.at("in")[1] - sink.box().bottom))
-
 source = build_source()
-source.place(array.box().right + 1.0, 0)
-source.place(source.box().left, array.at("inb")[1] - (source.at("inb")[1] - source.box().bottom))
+sink.place(0, 0)
+source.place(0, 0)
+trunk_length = max(sink.box().right - sink.at("in")[0], source.at("inb")[0] - source.box().left) + 1.0
+for group, net, side in ((sink, "in", -1), (source, "inb", 1)):
+    x, y = array.at(net)
+    px, py = group.at(net)
+    b = group.box()
+    group.place(x + side * trunk_length - (px - b.left), y - (py - b.bottom))
 
-# TOP LEVEL
+# BUSES
 # A bus region between the upper groups and the pump carries the shared nets.
-# The quiet and the switching supply returns run apart and meet only at the
-# vdd and vss ports.
+# Drops from above and risers from the pump end on separate lines, joined at
+# the ends, so the two can never meet on metal3. The quiet and the switching
+# supply returns run apart and meet only at the vdd and vss ports.
 
-BUSES = [("src_bias", "m4"), ("reset", "m4"), ("reset_b", "m4"), ("tune", "m2"),
-         ("vdd_switch", "m2"), ("vss_switch", "m2"), ("vdd", "m2"), ("vss", "m2")]
+SHARED = ["tune", "vdd_switch", "vss_switch", "vdd", "vss"]
+BUSES = [("src_bias", "m4"), ("reset", "m4"), ("reset_b", "m4")] + [(net, "m2") for net in SHARED] + \
+        [(net + "_pump", "m2") for net in SHARED]
 
 bus_top = min(sink.box().bottom, array.box().bottom, source.box().bottom) - 0.6
 bus_y = {net: bus_top - PITCH * k for k, (net, _) in enumerate(BUSES)}
 bus_layer = dict(BUSES)
+bus_bottom = bus_y[BUSES[-1][0]]
 
 pump = build_pump()
-pump.place(array.box().center().x - pump.cell.dbbox().width() / 2,
-           bus_y["vss"] - 0.6 - pump.cell.dbbox().height())
+pump.place(array.box().center().x - pump.cell.dbbox().width() / 2, bus_bottom - 0.6 - pump.cell.dbbox().height())
 
 DROPS = [
     ("src_bias", sink, "src_bias"), ("src_bias", source, "src_bias"),
     ("reset", sink, "reset"), ("reset", source, "reset_off"), ("reset", source, "reset_n"),
     ("reset_b", sink, "reset_b"), ("reset_b", source, "reset_b"),
-    ("tune", sink, "tune"), ("tune", pump, "tune"),
-    ("vdd_switch", sink, "vdd_steer"), ("vdd_switch", source, "vdd_gate"), ("vdd_switch", pump, "vdd_up"),
-    ("vdd_switch", pump, "vdd_invp"),
-    ("vss_switch", sink, "vss_steer"), ("vss_switch", source, "vss_gate"), ("vss_switch", pump, "vss_dn"),
-    ("vss_switch", pump, "vss_invn"),
-    ("vdd", sink, "vdd"), ("vdd", source, "vdd"), ("vdd", pump, "vdd_mup"),
-    ("vss", array, "vss"), ("vss", sink, "vss"), ("vss", pump, "vss_mdown"), ("vss", pump, "vss_ctune"),
+    ("tune", sink, "tune"), ("tune_pump", pump, "tune"),
+    ("vdd_switch", sink, "vdd_steer"), ("vdd_switch", source, "vdd_gate"),
+    ("vdd_switch_pump", pump, "vdd_up"), ("vdd_switch_pump", pump, "vdd_invp"),
+    ("vss_switch", sink, "vss_steer"), ("vss_switch", source, "vss_gate"),
+    ("vss_switch_pump", pump, "vss_dn"), ("vss_switch_pump", pump, "vss_invn"),
+    ("vdd", sink, "vdd"), ("vdd", source, "vdd"), ("vdd_pump", pump, "vdd_mup"),
+    ("vss", array, "vss"), ("vss", sink, "vss"), ("vss_pump", pump, "vss_mdown"), ("vss_pump", pump, "vss_ctune"),
 ]
 RING_POINTS = {(sink, "vss"), (sink, "vss_steer"), (array, "vss"), (source, "vdd"), (source, "vdd_gate"),
                (source, "vss_gate")}
@@ -863,20 +896,27 @@ for net, group, point in DROPS:
     reach[net].append(x)
 
 core = pump.box() + array.box() + sink.box() + source.box()
-x_left, x_right = core.left - 1.0, core.right + 1.0
+x_left, x_right = core.left - 1.0, core.right + 1.6
 for net in ("reset", "reset_b"):
     reach[net].append(x_left)
 reach["src_bias"].append(x_right)
-x_star = {"vdd": x_right - 0.6, "vss": x_right}
+
+# joins at the ends
+x_join = x_left + 0.6
+for net in ("tune", "tune_pump"):
+    reach[net].append(x_join)
+    via(top, (x_join, bus_y[net]), "m2", "m3")
+wire(top, "m3", [(x_join, bus_y["tune"]), (x_join, bus_y["tune_pump"])])
+x_star = {"vdd": x_right - 1.2, "vss": x_right - 0.6}
 for net in ("vdd", "vss"):
-    for branch in (net, net + "_switch"):
+    for branch in (net, net + "_switch", net + "_pump", net + "_switch_pump"):
         reach[branch].append(x_star[net])
         via(top, (x_star[net], bus_y[branch]), "m2", "m3")
-    wire(top, "m3", [(x_star[net], bus_y[net + "_switch"]), (x_star[net], bus_y["vss"] - 0.3)])
+    wire(top, "m3", [(x_star[net], bus_y[net + "_switch"]), (x_star[net], bus_bottom)])
 for net, xs in reach.items():
     wire(top, bus_layer[net], [(min(xs), bus_y[net]), (max(xs), bus_y[net])])
 
-# in and inb from the array to the switches, grounded metal2 on either side
+# in and inb trunks, grounded metal2 either side
 for net, group in (("in", sink), ("inb", source)):
     start, end = array.at(net), group.at(net)
     wire(top, "m2", [start, end])
@@ -893,7 +933,11 @@ for net, group in (("in", sink), ("inb", source)):
 
 # PORT LABELS
 
+LABELLED = []
+
+
 def label(name, point, metal):
+    LABELLED.append(name)
     x, y = point
     layer, _ = LAYERS[metal]
     top.shapes(layout.layer(layer, 2)).insert(pya.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
@@ -908,13 +952,15 @@ label("en", sink.at("en"), "m3")
 label("src_bias", (x_right, bus_y["src_bias"]), "m4")
 label("reset", (x_left, bus_y["reset"]), "m4")
 label("reset_b", (x_left, bus_y["reset_b"]), "m4")
-label("tune", (pump.at("tune")[0], bus_y["tune"]), "m2")
-label("vdd", (x_star["vdd"], bus_y["vss"] - 0.3), "m3")
-label("vss", (x_star["vss"], bus_y["vss"] - 0.3), "m3")
-for name in ("out", ):
-    label(name, pump.at(name), "m4")
+label("tune", (x_join, (bus_y["tune"] + bus_y["tune_pump"]) / 2), "m3")
+label("vdd", (x_star["vdd"], bus_y["vdd_switch"]), "m3")
+label("vss", (x_star["vss"], bus_bottom), "m3")
+label("out", pump.at("out"), "m4")
 for name in ("dump", "cp_nbias", "cp_pbias"):
     label(name, pump.at(name), "m3")
+
+assert sorted(LABELLED) == sorted(PORTS), "every port is labelled once"
+assert DEV.drawn == set(DEV), f"not drawn: {sorted(set(DEV) - DEV.drawn)}"
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
