@@ -51,8 +51,9 @@ LAYERS = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUTS = ["via1", "via2", "via3", "via4"]
-WIDTH = 0.3   # signal wires and via pads
-PITCH = 0.6   # routing tracks
+WIDTH = 0.3       # signal wires and via pads
+PITCH = 0.6       # routing tracks
+PMOS_GAP = 0.7    # Activ to Activ, so that the pSD of two PMOS PCells stays 0.31 apart
 
 
 def um(value):
@@ -161,7 +162,7 @@ class Part:
             b = pya.DBox(*max(shapes_of(pcell, "activ", pya.DTrans()), key=lambda r: (r[2] - r[0]) * (r[3] - r[1])))
         trans = pya.DTrans(pya.DVector(x - b.left, y - b.bottom))
         cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-        self.cell, self.kind, self.params = cell, kind, params
+        self.cell = cell
         self.box = pcell.dbbox().transformed(trans)
         self.m1 = shapes_of(pcell, "m1", trans)
         self.poly = shapes_of(pcell, "poly", trans)
@@ -174,7 +175,6 @@ class Part:
             heads = sorted(self.m1, key=lambda r: r[1])
             self.heads = [((r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for r in (heads[0], heads[-1])]
         if kind == "cmim":
-            self.mim = shapes_of(pcell, "mim", trans)[0]
             self.plate = shapes_of(pcell, "m5", trans)[0]
             self.top_plate = shapes_of(pcell, "tm1", trans)[0]
 
@@ -224,7 +224,6 @@ def ring(cell, x1, y1, x2, y2, kind, width=0.4):
             x = snap(xa + (step * i if xb > xa else 0))
             y = snap(ya + (step * i if yb > ya else 0))
             box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    return inner
 
 
 class Group:
@@ -295,10 +294,14 @@ def build_array():
         x = x_of[i]
         wire(c, "m1", [(x, ring_box[1] + 0.2), (x, top_head)])
 
+    def letters(tier, *ps):
+        return "".join(sorted((ARRAY_LOWER if tier == "L" else ARRAY_UPPER)[p] for p in ps))
+
     # middle channel
     # Lower segments rise on metal3 and upper ones come down on metal1, so the two
     # stubs of one column never meet.
     def mid_link(track, low_p, up_p):
+        assert ARRAY_LOWER[low_p] == ARRAY_UPPER[up_p], "a link joins segments of one resistor"
         y = mid_tracks[track]
         xl, yl = seg("L", low_p).heads[1]
         xu, yu = seg("U", up_p).heads[0]
@@ -318,6 +321,7 @@ def build_array():
 
     # top channel
     def top_link(track, ps):
+        assert len(set(letters("U", *ps))) == 1 or letters("U", *ps) == "AB", "a top track joins one resistor or vcm"
         y = top_tracks[track]
         for p in ps:
             x, yh = seg("U", p).heads[1]
@@ -337,6 +341,7 @@ def build_array():
     g.points["vcm"] = (x_vcm, ring_box[3] + 0.6)
 
     # bottom channel
+    assert letters("L", 1, 2) == "AC" and letters("L", 3, 4) == "BD" and letters("L", 0, 5) == "CD"
     for pair, net in (((1, 2), "in"), ((3, 4), "inb")):
         (xa, y), (xb, _) = seg("L", pair[0]).heads[0], seg("L", pair[1]).heads[0]
         wire(c, "m1", [(xa, y), (xb, y)])
@@ -562,10 +567,6 @@ def build_sink():
 # Msource with its drain towards the array and the diode beside it, Csrc above
 # them, the gate switches in rings of their own below.
 
-def pmos_pair_gap():
-    return 0.7   # pSD space between two PMOS PCells
-
-
 def height_of(name):
     return um(DEV[name].unit_params()["w"]) / DEV[name].ng
 
@@ -574,7 +575,7 @@ def build_source():
     g = Group("reset_source")
     c = g.cell
     src = Part(c, "pmos", DEV["Msource"].unit_params(), 0, 0, anchor="activ")
-    dio = Part(c, "pmos", DEV["Mdiode"].unit_params(), src.activ[2] + pmos_pair_gap(), 0, anchor="activ")
+    dio = Part(c, "pmos", DEV["Mdiode"].unit_params(), src.activ[2] + PMOS_GAP, 0, anchor="activ")
     y_vdd = min(height_of("Msource"), height_of("Mdiode")) / 2
     (xa, _), (xb, _) = src.strip(1), dio.strip(0)
     wire(c, "m1", [(xa, y_vdd), (xb, y_vdd)])
@@ -596,7 +597,7 @@ def build_source():
     well_gap = 0.24 + 0.62 + 0.24
     sw_top = source_ring[1] - well_gap - 0.4 - 0.5
     off = Part(c, "pmos", DEV["Mgateoff"].unit_params(), 0, sw_top - off_h, anchor="activ")
-    gp = Part(c, "pmos", DEV["Mgatep"].unit_params(), off.activ[2] + pmos_pair_gap(), sw_top - p_h, anchor="activ")
+    gp = Part(c, "pmos", DEV["Mgatep"].unit_params(), off.activ[2] + PMOS_GAP, sw_top - p_h, anchor="activ")
     y_sg = sw_top - min(off_h, p_h) / 2
     (xa, _), (xb, _) = off.strip(1), gp.strip(0)
     wire(c, "m1", [(xa, y_sg), (xb, y_sg)])
@@ -676,7 +677,7 @@ def activ_width(name):
 def build_pump():
     g = Group("autotune")
     c = g.cell
-    gap = pmos_pair_gap()
+    gap = PMOS_GAP
 
     # up steering pair
     assert DEV["Muptune"].unit_params() == DEV["Mupdump"].unit_params(), "Muptune and Mupdump differ"
