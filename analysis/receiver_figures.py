@@ -5,11 +5,14 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "light", "en", "out", "reset", "vin", "in_p", "in_n",
-           "vcm", "tune", "vdd", "idd", "tail1")
+           "vcm", "tune", "vdd", "idd", "tail1", "stage1_p", "stage1_n", "dump")
 FIRST_PULSE = 41
 LAST_PULSE = 80
 LOCK_TOLERANCE_UI = 0.1
 MIN_TUNE_TRAVEL = 1e-3  # volts
+BIAS_SHARE = 0.9
+DUTY_BLOCK = 10  # cycles
+DUTY_SETTLED_PP = 1.0
 
 
 class MeasurementError(Exception):
@@ -96,6 +99,10 @@ def window_min(time, signal, start, stop):
     return float(clip(time, signal, start, stop)[1].min())
 
 
+def window_max(time, signal, start, stop):
+    return float(clip(time, signal, start, stop)[1].max())
+
+
 def time_above(time, signal, level, start, stop):
     clipped_time, clipped_signal = clip(time, signal, start, stop)
     first, second = clipped_signal[:-1], clipped_signal[1:]
@@ -162,6 +169,31 @@ def tune_overshoot(time, tune, final):
     return max(beyond, 0.0) / abs(travel) * 100
 
 
+def bias_settle(time, tail_drop, enable, final):
+    """Time from enable until the first stage's tail current first reaches 90 % of its final value."""
+    after = (time >= enable) & (tail_drop >= BIAS_SHARE * final)
+    if final <= 0 or not after.any():
+        return None
+    index = int(np.flatnonzero(after)[0])
+    if index == 0 or time[index - 1] < enable:
+        return float(time[index] - enable)
+    low, high = tail_drop[index - 1], tail_drop[index]
+    crossing = time[index - 1] + (BIAS_SHARE * final - low) * (time[index] - time[index - 1]) / (high - low)
+    return float(crossing - enable)
+
+
+def duty_settle_cycle(time, out, threshold, pulses, period, duty):
+    """Last cycle whose ten-cycle duty, over that cycle and the nine before, is off the window's by over 1 pp."""
+    last = 0
+    for cycle in range(DUTY_BLOCK, len(pulses) + 1):
+        start = pulses[cycle - DUTY_BLOCK]
+        stop = start + DUTY_BLOCK * period
+        block = time_above(time, out, threshold, start, stop) / (stop - start) * 100
+        if abs(block - duty) > DUTY_SETTLED_PP:
+            last = cycle
+    return last
+
+
 def loop_delay(waves, threshold, start, stop, period):
     time = waves["time"]
     crossings = rising_crossings(time, waves["vin"], 0.0)
@@ -220,6 +252,7 @@ def measure(waves):
     delay = loop_delay(waves, threshold, start, stop, period)
 
     figures["duty_pct"] = time_above(time, waves["out"], threshold, start, stop) / (stop - start) * 100
+    figures["duty_settle_cycle"] = duty_settle_cycle(time, waves["out"], threshold, pulses, period, figures["duty_pct"])
     figures["power_uw"] = window_mean(time, -waves["vdd"] * waves["idd"], start, stop) * 1e6
     figures["tune_overshoot_pct"] = tune_overshoot(time, waves["tune"], final_tune)
     figures["cm_error_mv"] = window_mean(time, common_mode, start, stop) * 1e3
@@ -229,6 +262,13 @@ def measure(waves):
     figures["sink_min_v"] = window_min(time, waves["in_p"], start, stop)
     figures["source_vsd_min_v"] = window_min(time, waves["vdd"] - waves["in_n"], start, stop)
     figures["tune_final_v"] = final_tune
+    dump_error = np.abs(waves["dump"] - waves["tune"])
+    figures["dump_error_max_mv"] = window_max(time, dump_error, start, stop) * 1e3
+    tail_drop = waves["vdd"] - (waves["stage1_p"] + waves["stage1_n"]) / 2
+    figures["bias_settle_ns"] = bias_settle(time, tail_drop, enables[0],
+                                            window_mean(time, tail_drop, start, stop))
+    if figures["bias_settle_ns"] is not None:
+        figures["bias_settle_ns"] *= 1e9
     figures["phase_ui"] = None if phase is None else phase / period
     return figures
 

@@ -25,7 +25,7 @@ cload out 0 20f
 
 .ic v(xdut.tune)={tune_start*vdd}
 .option method=gear reltol=1e-4
-.save v(light) v(en) v(out) v(xdut.reset) v(in) v(inb) v(xdut.vcm_ref) v(xdut.tune) v(vdd) i(vsupply) v(xdut.xstage1.tail)
+.save v(light) v(en) v(out) v(xdut.reset) v(in) v(inb) v(xdut.vcm_ref) v(xdut.tune) v(vdd) i(vsupply) v(xdut.xstage1.tail) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.dump)
 .tran 2p {first_pulse + 81.5*period}
 
 .control
@@ -38,9 +38,12 @@ let vcm = v(xdut.vcm_ref)
 let tune = v(xdut.tune)
 let idd = i(vsupply)
 let tail1 = v(xdut.xstage1.tail)
+let stage1_p = v(xdut.stage1_p)
+let stage1_n = v(xdut.stage1_n)
+let dump = v(xdut.dump)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata receiver.dat light en out reset vin in_p in_n vcm tune vdd idd tail1
+wrdata receiver.dat light en out reset vin in_p in_n vcm tune vdd idd tail1 stage1_p stage1_n dump
 .endc
 .end

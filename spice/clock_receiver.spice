@@ -5,8 +5,8 @@
 xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias bias_tree
 
 * SIGNAL PATH
-xstage1 vdd vss in inb stage1_p stage1_n nbias gain_stage1
-xstage2 vdd vss stage1_p stage1_n stage2_p stage2_n nbias gain_stage2
+xstage1 vdd vss in inb stage1_p stage1_n nbias en gain_stage1
+xstage2 vdd vss stage1_p stage1_n stage2_p stage2_n nbias en gain_stage2
 xbuffer vdd vss stage2_p stage2_n nbias en out reset reset_b output_buffer
 
 * INTEGRATE, RESET AND AUTO-TUNE CORE
@@ -18,6 +18,9 @@ xfollower vdd vss tune dump dump nbias en tune_follower
 
 * ESTIMATED WIRE LOADS
 * Routes between blocks, about 0.1 fF/um on the lower metals. A block once drawn drops those it extracts itself.
+* The input route from the core to the first stage lies outside the drawn core, so it keeps equal loads.
+xw_in in vss cparasitic c=6f
+xw_inb inb vss cparasitic c=6f
 xw_stage1_p stage1_p vss cparasitic c=3f
 xw_stage1_n stage1_n vss cparasitic c=3f
 xw_stage2_p stage2_p vss cparasitic c=3f

@@ -22,7 +22,7 @@ RESET_LAG = 30e-12
 PHASE = 0.3e-9
 VCM = 0.79
 NAMES = ("time", "light", "en", "out", "reset", "vin", "in_p", "in_n",
-         "vcm", "tune", "vdd", "idd", "tail1")
+         "vcm", "tune", "vdd", "idd", "tail1", "stage1_p", "stage1_n", "dump")
 
 
 # SYNTHETIC BENCH
@@ -65,7 +65,8 @@ def sample(grid, points):
 def bench(out_edges=None, out_width=0.5 * PERIOD, glitches=(), pulse_count=80, stop=82e-9,
           enable_at=1e-9, vdd=1.2, cm_offset=5e-3, loop_delays=200e-12, vin_crossings=None,
           tune=((0, 1e-9, 20e-9, 30e-9), (0, 0, 0.66, 0.6)),
-          tail_dips=((10e-9, 0.2), (50e-9, 0.03), (60e-9, 0.05))):
+          tail_dips=((10e-9, 0.2), (50e-9, 0.03), (60e-9, 0.05)), bias_ramp=1.5e-9,
+          dump_blips=((10e-9, 0.2), (55e-9, 0.02), (65e-9, -0.03))):
     out_edges = locked_edges() if out_edges is None else np.asarray(out_edges)
     reset_edges = out_edges + RESET_LAG
     if vin_crossings is None:
@@ -83,12 +84,15 @@ def bench(out_edges=None, out_width=0.5 * PERIOD, glitches=(), pulse_count=80, s
     enable = (np.array([enable_at - 10e-12, enable_at + 10e-12]), np.array([0.0, 1.0]))
     tune = (np.array(tune[0], dtype=float), np.array(tune[1], dtype=float))
     dips = triangles(*zip(*tail_dips))
+    blips = triangles(*zip(*dump_blips))
+    ramp = (np.array([0, enable_at, enable_at + bias_ramp, stop]), np.array([0.0, 0.0, 0.3, 0.3]))
 
     # uneven grid, denser while the output is high
     generator = np.random.default_rng(7)
     coarse = np.cumsum(generator.uniform(10e-12, 30e-12, int(stop / 10e-12)))
     dense = (out_edges[:, None] + np.linspace(0, 0.2 * PERIOD, 30)).ravel()
-    corners = np.concatenate((light[0], out[0], reset[0], vin[0], enable[0], tune[0], dips[0]))
+    corners = np.concatenate((light[0], out[0], reset[0], vin[0], enable[0], tune[0], dips[0],
+                              blips[0], ramp[0]))
     grid = np.unique(np.concatenate(([0.0, stop], coarse, dense, corners)))
     grid = grid[(grid >= 0) & (grid <= stop)]
 
@@ -105,6 +109,9 @@ def bench(out_edges=None, out_width=0.5 * PERIOD, glitches=(), pulse_count=80, s
     waves["vdd"] = np.full_like(grid, vdd)
     waves["idd"] = -(700e-6 + 200e-6 * waves["out"] / vdd)
     waves["tail1"] = 0.25 - sample(grid, dips)
+    waves["stage1_p"] = vdd - sample(grid, ramp)
+    waves["stage1_n"] = waves["stage1_p"].copy()
+    waves["dump"] = waves["tune"] + 0.004 + sample(grid, blips)
     return waves
 
 
@@ -141,6 +148,9 @@ def test_locked_run(tmp_path):
     assert figures["tail1_min_v"] == pytest.approx(0.2, abs=1e-6)
     assert figures["sink_min_v"] == pytest.approx(0.705, abs=1e-6)
     assert figures["source_vsd_min_v"] == pytest.approx(0.345, abs=1e-6)
+    assert figures["dump_error_max_mv"] == pytest.approx(26, abs=1e-3)
+    assert figures["bias_settle_ns"] == pytest.approx(1.35, abs=1e-3)
+    assert figures["duty_settle_cycle"] == 11  # cycles 1 and 2 have no output pulse
 
 
 def test_duty_and_power_follow_output(tmp_path):
@@ -157,8 +167,8 @@ def test_threshold_follows_supply(tmp_path):
 
 
 def test_columns_found_by_name(tmp_path):
-    names = ("tail1", "idd", "extra", "vdd", "tune", "vcm", "in_n", "in_p", "vin",
-             "reset", "out", "en", "light", "time")
+    names = ("dump", "stage1_n", "stage1_p", "tail1", "idd", "extra", "vdd", "tune", "vcm",
+             "in_n", "in_p", "vin", "reset", "out", "en", "light", "time")
     path = write(tmp_path / "shuffled.txt", bench(), names)
     figures = figures_module.measure(figures_module.read_waveforms(path))
     assert figures["phase_ui"] == pytest.approx(0.3, abs=1e-6)
@@ -281,6 +291,38 @@ def test_tail_minimum_in_both_orders(tmp_path, dips):
     assert measured(tmp_path, tail_dips=dips)["tail1_min_v"] == pytest.approx(0.2, abs=1e-6)
 
 
+@pytest.mark.parametrize("blips", [((55e-9, 0.02), (65e-9, -0.03)), ((55e-9, -0.03), (65e-9, 0.02))])
+def test_dump_error_in_both_orders(tmp_path, blips):
+    blips = ((10e-9, 0.2),) + blips
+    assert measured(tmp_path, dump_blips=blips)["dump_error_max_mv"] == pytest.approx(26, abs=1e-3)
+
+
+# BIAS START AND DUTY SETTLING
+
+def test_bias_settle_follows_ramp(tmp_path):
+    assert measured(tmp_path, bias_ramp=6e-9)["bias_settle_ns"] == pytest.approx(5.4, abs=1e-3)
+
+
+def test_bias_settle_counts_from_enable(tmp_path):
+    figures = measured(tmp_path, enable_at=3e-9, bias_ramp=1e-9)
+    assert figures["bias_settle_ns"] == pytest.approx(0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("early_width", [0.42, 0.58], ids=["low_first", "high_first"])
+def test_duty_settle_cycle(tmp_path, early_width):
+    cycles = np.arange(3, 81)
+    widths = np.where(cycles <= 30, early_width, 0.5) * PERIOD
+    figures = measured(tmp_path, out_width=widths)
+    assert figures["duty_pct"] == pytest.approx(50, abs=1e-3)
+    assert figures["duty_settle_cycle"] == 38
+
+
+def test_duty_settle_cycle_inside_window(tmp_path):
+    cycles = np.arange(3, 81)
+    widths = np.where((cycles >= 60) & (cycles <= 62), 0.44, 0.5) * PERIOD
+    assert measured(tmp_path, out_width=widths)["duty_settle_cycle"] == 69
+
+
 # FAILURES
 
 def test_script_prints_figures(tmp_path):
@@ -289,7 +331,7 @@ def test_script_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["slips"]) == 0
     assert float(lines["duty_pct"]) == pytest.approx(50, abs=1e-3)
-    assert len(lines) == 14
+    assert len(lines) == 17
 
 
 @pytest.mark.parametrize("path", [

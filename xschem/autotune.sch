@@ -11,6 +11,7 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=tune}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=dump}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=cp_nbias}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=cp_pbias}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=en}
 T {UP SOURCE} 0 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mup l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
@@ -44,7 +45,7 @@ T {from tune while out is low} 240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=Mdown l=2u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 0 {name=l21 lab=down_drain}
 C {lab_pin.sym} 80 500 0 0 {name=l22 lab=cp_nbias}
-C {lab_pin.sym} 120 530 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 120 530 0 0 {name=l23 lab=down_source}
 C {lab_pin.sym} 120 500 0 0 {name=l24 lab=vss}
 T {24 uA, long for matching with its copy in the bias tree} 140 540 0 0 0.2 0.2 {}
 T {OUTPUT SENSE AND TUNE CAPACITOR} 600 -320 0 0 0.3 0.3 {}
@@ -62,3 +63,9 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Ctune w=16u l=16u model=cap_cmim spic
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=tune}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=vss}
 T {0.39 pF, about 60 mV/ns of slew and 30 mV of ripple at 24 uA} 820 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=Mdownen l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 670 0 0 {name=l35 lab=down_source}
+C {lab_pin.sym} 80 700 0 0 {name=l36 lab=en}
+C {lab_pin.sym} 120 730 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 120 700 0 0 {name=l38 lab=vss}
+T {down source off while disabled, cp_nbias stays alive} 140 740 0 0 0.2 0.2 {}

@@ -32,3 +32,6 @@ L 7 -120 40 -100 40 {}
 T {cp_pbias} -95 35 0 0 0.2 0.2 {}
 T {@symname} -40 -85 0 0 0.25 0.25 {}
 T {@name} -40 75 0 0 0.25 0.25 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=en dir=in}
+L 7 -120 80 -100 80 {}
+T {en} -95 75 0 0 0.2 0.2 {}

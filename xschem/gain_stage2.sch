@@ -11,6 +11,7 @@ C {ipin.sym} -400 -210 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=nbias}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=en}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=outn}
@@ -32,6 +33,12 @@ T {25 uA/um, a lighter load on the first stage} 240 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtail l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 80 200 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 120 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 120 230 0 0 {name=l15 lab=tail_source}
 C {lab_pin.sym} 120 200 0 0 {name=l16 lab=vss}
 T {200 uA, ten times the reference diode} 140 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=Mtailen l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=l17 lab=tail_source}
+C {lab_pin.sym} 80 400 0 0 {name=l18 lab=en}
+C {lab_pin.sym} 120 430 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 120 400 0 0 {name=l20 lab=vss}
+T {series enable switch, about 5 mV, so nbias stays alive while disabled} 140 440 0 0 0.2 0.2 {}

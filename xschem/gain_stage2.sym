@@ -32,3 +32,6 @@ L 7 -100 40 -80 40 {}
 T {nbias} -75 35 0 0 0.2 0.2 {}
 T {@symname} -40 -70 0 0 0.25 0.25 {}
 T {@name} -40 55 0 0 0.25 0.25 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=en dir=in}
+L 7 -100 60 -80 60 {}
+T {en} -75 55 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {iopin.sym} -400 -240 0 0 {name=p3 lab=inb}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=vcm}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=cm_sense}
 C {ipin.sym} -400 -150 0 0 {name=p6 lab=nbias}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=en}
 T {BIAS TO VCM} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rbias1 w=0.5u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
@@ -30,6 +31,12 @@ T {OFFSET} 0 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Moffset l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l9 lab=in}
 C {lab_pin.sym} -20 500 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 20 530 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 530 0 0 {name=l11 lab=offset_source}
 C {lab_pin.sym} 20 500 0 0 {name=l12 lab=vss}
 T {long and narrow for about 0.5 uA, so the output rests low in the dark} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=Moffseten l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l13 lab=offset_source}
+C {lab_pin.sym} 180 500 0 0 {name=l14 lab=en}
+C {lab_pin.sym} 220 530 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 220 500 0 0 {name=l16 lab=vss}
+T {off while disabled, or it loads the vcm keeper} 240 540 0 0 0.2 0.2 {}

@@ -30,3 +30,6 @@ L 7 80 0 100 0 {}
 T {nbias} 75 -5 0 1 0.2 0.2 {}
 T {@symname} -40 -70 0 0 0.25 0.25 {}
 T {@name} -40 55 0 0 0.25 0.25 {}
+B 5 97.5 37.5 102.5 42.5 {name=en dir=in}
+L 7 80 40 100 40 {}
+T {en} 75 35 0 1 0.2 0.2 {}

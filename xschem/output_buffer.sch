@@ -15,12 +15,12 @@ C {opin.sym} -400 -190 0 0 {name=p8 lab=reset}
 C {opin.sym} -400 -160 0 0 {name=p9 lab=reset_b}
 T {DIFFERENTIAL TO SINGLE ENDED} 0 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=mirror_supply}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=mirror}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=mirror}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=mirror_supply}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=mirror}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=single}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=vdd}
@@ -39,7 +39,7 @@ T {25 uA/um} 240 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtail l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 80 200 0 0 {name=l18 lab=nbias}
-C {lab_pin.sym} 120 230 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 120 230 0 0 {name=l19 lab=tail_source}
 C {lab_pin.sym} 120 200 0 0 {name=l20 lab=vss}
 T {300 uA} 140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mhold l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -113,3 +113,15 @@ C {lab_pin.sym} 220 820 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 180 850 0 0 {name=l70 lab=reset_b}
 C {lab_pin.sym} 220 880 0 0 {name=l71 lab=reset}
 C {lab_pin.sym} 220 850 0 0 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mtailen l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l73 lab=tail_source}
+C {lab_pin.sym} 780 200 0 0 {name=l74 lab=en}
+C {lab_pin.sym} 820 230 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l76 lab=vss}
+T {series enable switch, about 5 mV} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=Mmirroren l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -170 0 0 {name=l77 lab=mirror_supply}
+C {lab_pin.sym} 780 -200 0 0 {name=l78 lab=en_b}
+C {lab_pin.sym} 820 -230 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 820 -200 0 0 {name=l80 lab=vdd}
+T {mirror supply off while disabled, or the pair joins vdd to Mhold, about 10 mV} 840 -160 0 0 0.2 0.2 {}

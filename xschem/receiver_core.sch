@@ -45,3 +45,5 @@ C {lab_pin.sym} 920 -40 0 0 {name=l19 lab=tune}
 C {lab_pin.sym} 920 0 0 0 {name=l20 lab=dump}
 C {lab_pin.sym} 680 0 0 0 {name=l21 lab=cp_nbias}
 C {lab_pin.sym} 680 40 0 0 {name=l22 lab=cp_pbias}
+C {lab_pin.sym} 680 80 0 0 {name=l23 lab=en}
+C {lab_pin.sym} 100 40 0 0 {name=l24 lab=en}

@@ -75,7 +75,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MT l=0.5u w=1.6u ng=1 m=1 model=s
 T {tail, 5 uA with MTC} 110 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 670 0 1 {name=l41 lab=tail_bottom}
 C {lab_pin.sym} -20 700 0 0 {name=l42 lab=nbias}
-C {lab_pin.sym} 20 730 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 20 730 0 1 {name=l43 lab=tail_source}
 C {lab_pin.sym} 20 700 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M8C l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {self-cascode reference, wide upper half keeps M8 saturated} 810 90 0 0 0.2 0.2 {}
@@ -105,3 +105,9 @@ C {sg13g2_pr/cap_cmim.sym} 1500 750 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 
 T {0.39 pF hold, ripple near 20 mV pk-pk at 1 GHz} 1610 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 720 0 1 {name=l61 lab=dump}
 C {lab_pin.sym} 1500 780 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTen l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l63 lab=tail_source}
+C {lab_pin.sym} -20 900 0 0 {name=l64 lab=en}
+C {lab_pin.sym} 20 930 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 20 900 0 0 {name=l66 lab=vss}
+T {tail off while disabled, nbias stays alive} 40 940 0 0 0.2 0.2 {}
