@@ -36,7 +36,7 @@ C {lab_pin.sym} 680 -200 0 0 {name=l14 lab=pair_tail}
 C {lab_pin.sym} 720 -170 0 1 {name=l15 lab=sink_gate}
 C {lab_pin.sym} 720 -200 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=M6 l=0.3u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4x copy of right, sources about 20 uA at full swing} 1610 -410 0 0 0.2 0.2 {}
+T {4x copy of right, sources about 40 uA at full swing} 1610 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -430 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1480 -400 0 0 {name=l18 lab=right}
 C {lab_pin.sym} 1520 -370 0 1 {name=l19 lab=dump}
@@ -65,14 +65,14 @@ C {lab_pin.sym} 20 270 0 1 {name=l33 lab=right}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=tune}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=pair_tail}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MTC l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MTC l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {wide upper half holds the tail current over the tune range} 110 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 1 {name=l37 lab=pair_tail}
 C {lab_pin.sym} -20 500 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 20 530 0 1 {name=l39 lab=tail_bottom}
 C {lab_pin.sym} 20 500 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MT l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 5 uA with MTC} 110 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MT l=0.5u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 10 uA with MTC, so the output gives about 40 uA either way against the 24 uA pump} 110 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 670 0 1 {name=l41 lab=tail_bottom}
 C {lab_pin.sym} -20 700 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 20 730 0 1 {name=l43 lab=tail_source}
@@ -105,7 +105,7 @@ C {sg13g2_pr/cap_cmim.sym} 1500 750 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 
 T {0.39 pF hold, ripple near 20 mV pk-pk at 1 GHz} 1610 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 720 0 1 {name=l61 lab=dump}
 C {lab_pin.sym} 1500 780 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTen l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTen l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l63 lab=tail_source}
 C {lab_pin.sym} -20 900 0 0 {name=l64 lab=en}
 C {lab_pin.sym} 20 930 0 0 {name=l65 lab=vss}
