@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlists sim check signoff lock clean
+.PHONY: netlists sim check signoff lock clean crossings
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,49 @@ sim: netlists
 check: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/clock_receiver.toml
+
+# CROSSINGS
+
+CROSSING_CONFIG := crossings/clock_receiver_crossings.toml
+CROSSING_DIR := build/crossings
+CROSSING_REPORT := $(PYTHON) crossings/crossings_report.py
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs ff_wcs
+CROSSING_BENCHES := receiver jitter cm_servo dump_follower disabled
+DUTY_CROSSINGS := 2
+DUTY_SAMPLES := 10
+
+# The receiver is held at its own 40 uA and 1 GHz, so that the stretch rows add no runs at the crossings.
+# signoff then prints those rows as read at 40 uA and 1 GHz, and the report leaves them out.
+PINNED := --at peak_current=40e-6 --at frequency=1e9
+AT_receiver := --at tune_start=0,1 $(PINNED)
+
+# Each run gets one core and make runs two at once. A log keeps the command, all that signoff printed
+# and the exit status.
+crossing_bench = $(basename $*)
+crossing_corner = $(patsubst .%,%,$(suffix $*))
+crossing_run = signoff sim $(CROSSING_CONFIG) $(crossing_bench) --corner $(crossing_corner) -j 1
+
+$(CROSSING_DIR)/%.samples.log:
+	@mkdir -p $(@D)
+	@echo "crossings: $(crossing_bench) at $(crossing_corner), $(DUTY_SAMPLES) samples"
+	@start=$$SECONDS; command="$(crossing_run) --samples $(DUTY_SAMPLES) --at tune_start=0 $(PINNED) --out $(CROSSING_DIR)/$*.samples"; \
+	{ echo "command: $$command"; $$command 2>&1; echo "exit status: $$?"; echo "elapsed: $$((SECONDS - start)) s"; } > $@
+
+$(CROSSING_DIR)/%.log:
+	@mkdir -p $(@D)
+	@echo "crossings: $(crossing_bench) at $(crossing_corner)"
+	@start=$$SECONDS; command="$(strip $(crossing_run) --samples 0 $(AT_$(crossing_bench))) --out $(CROSSING_DIR)/$*"; \
+	{ echo "command: $$command"; $$command 2>&1; echo "exit status: $$?"; echo "elapsed: $$((SECONDS - start)) s"; } > $@
+
+crossings: netlists
+	rm -rf $(CROSSING_DIR)
+	$(MAKE) --no-print-directory -j2 $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(CROSSING_DIR)/$(bench).%.log))
+	worst=$$($(CROSSING_REPORT) worst-duty $(CROSSING_DIR) --crossings $(CROSSINGS) --count $(DUTY_CROSSINGS)); \
+	if [ -n "$$worst" ]; then \
+	    $(MAKE) --no-print-directory -j2 $$(printf '$(CROSSING_DIR)/receiver.%s.samples.log ' $$worst); \
+	fi
+	$(CROSSING_REPORT) report $(CROSSING_DIR) --config $(CROSSING_CONFIG) --benches $(CROSSING_BENCHES) \
+	    --crossings $(CROSSINGS) --count $(DUTY_CROSSINGS) --output doc/crossings.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
