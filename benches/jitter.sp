@@ -27,6 +27,8 @@ rref_fe vdd fe_iref 10meg
 dphoto_fe fe_in fe_inb photodiode
 cwire_fe_in fe_in 0 5f
 cwire_fe_inb fe_inb 0 5f
+xw_fe_in fe_in 0 cparasitic c=6f
+xw_fe_inb fe_inb 0 cparasitic c=6f
 iphoto_fe fe_inb fe_in dc 0 ac 1
 xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias bias_tree
 xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias gain_stage1

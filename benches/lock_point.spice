@@ -19,6 +19,8 @@ dphoto in inb photodiode
 .model photodiode d(is=1e-16 cjo=10f)
 cwire_in in vss 5f
 cwire_inb inb vss 5f
+xw_in in vss cparasitic c=6f
+xw_inb inb vss cparasitic c=6f
 iphoto inb in dc 32u
 
 ebalance balance_error vss in inb 100

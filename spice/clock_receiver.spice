@@ -18,6 +18,8 @@ xfollower vdd vss tune dump dump nbias en tune_follower
 
 * ESTIMATED WIRE LOADS
 * Routes between blocks, about 0.1 fF/um on the lower metals. A block once drawn drops those it extracts itself.
+xw_in in vss cparasitic c=6f
+xw_inb inb vss cparasitic c=6f
 xw_stage1_p stage1_p vss cparasitic c=3f
 xw_stage1_n stage1_n vss cparasitic c=3f
 xw_stage2_p stage2_p vss cparasitic c=3f
