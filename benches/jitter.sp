@@ -1,7 +1,9 @@
-jitter: input-referred noise of the balanced front end over the input slope at the crossing
-.param first_pulse=0.2n period=1n lock_tune=0.72
+jitter: front-end noise with the reset open and reset-pair noise with it closed, referred to the input crossing
+.param first_pulse=0.2n period=1n lock_tune=0.72 peak_current=40u
+.csparam peak_current={peak_current}
 
 .include ../spice/clock_receiver.spice
+.include lock_point.spice
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -13,7 +15,7 @@ dphoto in inb photodiode
 .model photodiode d(is=1e-16 cjo=10f)
 cwire_in in 0 5f
 cwire_inb inb 0 5f
-iphoto inb in pulse(0 40u {first_pulse} 30p 30p {0.4*period-30p} {period})
+iphoto inb in pulse(0 {peak_current} {first_pulse} 30p 30p {0.4*period-30p} {period})
 xreceiver vdd 0 in inb iref en out clock_receiver
 cload out 0 20f
 .ic v(xreceiver.tune)={lock_tune}
@@ -43,6 +45,13 @@ lbalance balance_error balance_hold 1meg
 cbalance balance_hold 0 1
 gbalance fe_in fe_inb balance_hold 0 1m
 
+* NOISE OF THE RESET PAIR AT LOCK
+* Noise current on the input between its downward crossing and the reset opening one loop delay later
+* stays as charge until the next upward crossing, which it moves by that charge over the peak
+* photocurrent. Earlier noise only moves the downward crossing, which the reset follows. The current
+* noise, referred to the photocurrent, is weighted by the window of one loop delay, |sin(pi f t) / (pi f)|^2.
+xpoint vdd 0 point_cm point_cm point_dump point_dump lock_point
+
 .option method=gear reltol=1e-4
 .tran 2p 40n
 
@@ -54,10 +63,17 @@ meas tran above_s when vin=0.05 rise=1 td=30n
 let slope_v_per_s = 0.1 / (above_s - below_s)
 let slope_v_per_ns = slope_v_per_s * 1e-9
 print slope_v_per_ns
+let reset_from_mid = v(xreceiver.reset) - v(vdd) / 2
+meas tran falling_s when vin=0 fall=1 td=30n
+meas tran opening_s when reset_from_mid=0 fall=1 td=$&falling_s
+let loop_delay_ps = (opening_s - falling_s) * 1e12
+print loop_delay_ps
 
 op
 let offset_mv = (v(fe_in) - v(fe_inb)) * 1e3
-print offset_mv
+let lock_offset_mv = (v(xpoint.in) - v(xpoint.inb)) * 1e3
+let lock_tune_v = v(xpoint.tune)
+print offset_mv lock_offset_mv lock_tune_v
 
 ac dec 40 1e6 1e10
 let gain = mag((v(fe_s2p) - v(fe_s2n)) / (v(fe_in) - v(fe_inb)))
@@ -67,9 +83,30 @@ let density = onoise_spectrum / ac1.gain
 let power = integ(density * density)
 let points = length(power)
 let noise_uv = sqrt(power[points - 1]) * 1e6
-let jitter_ps = noise_uv * 1e-6 / tran1.slope_v_per_s * 1e12
-print noise_uv
-echo "jitter_ps below is an estimate: input-referred .noise over the transient slope, no periodic noise"
-print jitter_ps
+let jitter_open_ps = noise_uv * 1e-6 / tran1.slope_v_per_s * 1e12
+print noise_uv jitter_open_ps
+
+* The lock-point photocurrent has no AC value of its own, because cm_servo runs its loop gain on the
+* same subcircuit, and .noise fails to converge on an input source without one.
+alter @i.xpoint.iphoto[acmag] = 1
+noise v(xpoint.in, xpoint.inb) i.xpoint.iphoto dec 100 1e6 1e10
+setplot noise3
+let hold_s = tran1.loop_delay_ps * 1e-12
+let window = (sin(pi * frequency * hold_s) / (pi * frequency))^2
+let charge_power = integ(inoise_spectrum * inoise_spectrum * window)
+let charge_points = length(charge_power)
+let charge_c = sqrt(charge_power[charge_points - 1])
+let jitter_reset_ps = charge_c / peak_current * 1e12
+print jitter_reset_ps
+
+let jitter_ps = sqrt(noise1.jitter_open_ps^2 + jitter_reset_ps^2)
+* Tune reaches a bound before the offset does, so an offset of 3 mV or more means the lock point was
+* not balanced, for instance after a transient operating point.
+if abs(op1.lock_offset_mv) < 3
+  echo "jitter_ps below is an estimate from .noise, the open and the reset part in quadrature, no periodic noise"
+  print jitter_ps
+else
+  echo "lock point off balance, no jitter_ps"
+end
 .endc
 .end
