@@ -121,3 +121,116 @@ Second review
        for causes other than the lag of the source: the gate-switched
        source's charge and headroom at slow_cold, and the dip at enable while
        src_bias and the source gate settle. It stands in the pending list.
+
+Review of the first circuit
+---------------------------
+
+A third set of cases was found by reading the netlists and the typical, slow
+and crossing waveforms of the first whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - With en low, nbias and cp_nbias were held at 0 V. At enable the
+       reference recharged some 46 um2 of tail and pump gates through
+       transmission gates, the supply current took 10 ns to rise, tune did not
+       move for 8 to 9 ns, and vcm_ref fell 80 mV because the keeper hung on
+       iref.
+     - serious
+     - nbias and cp_nbias stay alive while disabled, each behind a 5 kOhm
+       filter from iref and on its own MIM capacitor (1.4 pF and 0.4 pF) that
+       absorbs the tails' channel charge at enable. Every tail and the pump's
+       down source are switched in series at their sources, and the up bias
+       copy has a switch of the same size. The keepers hang on iref itself,
+       which is never switched. The boost legs of vcm and vcm_ref are switched
+       together with their current sources. src_bias is not parked (see
+       below).
+     - ``bias_start`` (project row, ``receiver.bias_settle_ns`` at most 2 ns
+       from each rail at every corner) and ``lock_time`` at every corner and
+       at the crossings (``make crossings``).
+   * - C2
+     - While disabled the output buffer's pair joined its PMOS mirror to the
+       hold device on single, and the receiver drew about 150 uA.
+     - serious
+     - The mirror's supply is switched by en, the follower's tail is switched
+       in series, and the input offset sink has its own enable switch, which
+       had also loaded the vcm keeper. The keepers run at about 1.4 uA each.
+     - ``disabled`` bench, a transient from a supply ramp read late, never an
+       operating point: ``disabled_supply`` (at most 25 uA),
+       ``disabled_out`` and ``disabled_reset`` (at most 0.12 V), project rows
+       at every corner.
+   * - C3
+     - The vcm and vcm_ref replicas were 0.15/0.13 um devices with a 75 kOhm
+       rhigh allowance. Mismatch spread vcm_ref over 0.66 to 0.76 V, and the
+       allowance moved with the resistor corner and temperature while the
+       tail needs a fixed saturation voltage.
+     - serious
+     - While enabled, vcm and vcm_ref come from boost legs that stack a first
+       pair replica on a first tail replica (gate on nbias, in triode at about
+       90 % of the tail's density), so the allowance follows the tail's
+       overdrive over process and temperature. The keeper reference is
+       0.3/2.5 um and the PMOS mirror 0.5/1 um per finger. The replica pair
+       device stays short (0.35/0.13 um) to follow the first pair, so its
+       area is still small.
+     - ``tail1_headroom`` (project row, ``receiver.tail1_min_v`` with the ten
+       samples at every corner, floor 0.16 V, the smallest PSP saturation
+       voltage of the tail). Not met yet, see signoff/pending. The crossings
+       are run by ``make crossings``.
+   * - C4
+     - The gate-switched PMOS source had no headroom at 1.08 V, its 1.3 ratio
+       was set between minimum-length devices, and its gate charge into
+       src_bias grew with layout and frequency.
+     - serious
+     - One attempt (an 8/0.3 um source and diode at 1:1 with a half-size
+       dummy switched the other way) lost the common mode at slow_cold and
+       was taken back (doc/design_notes.md). The budget for source_gate's
+       extracted capacitance is 2 fF. The source stays 1.3/0.13 um.
+     - ``source_headroom`` (project row, ``receiver.source_vsd_min_v`` at
+       least 0.25 V) and ``input_common_mode`` at every corner, and the
+       1.25 GHz stretch rows. Not met yet, see signoff/pending.
+   * - C5
+     - The dump follower could give about 20 uA either way against a 24 uA
+       pump.
+     - moderate
+     - The follower's tail is 10 uA, so its output gives about 40 uA.
+     - The receiver bench prints ``dump_error_max_mv`` over the lock window,
+       and ``dump_follower_stability``.
+   * - C6
+     - The jitter bench held the reset open, so the noise of the sink and
+       source while the reset is closed was missing.
+     - moderate
+     - The jitter bench adds that part at the lock point with the reset
+       closed: the noise current on the input, weighted over one loop delay
+       taken from the transient, as charge over the peak photocurrent, in
+       quadrature with the open part. It is still printed as an estimate.
+     - The ``jitter`` row with ``jitter_open_ps`` and ``jitter_reset_ps``
+       printed.
+   * - C7
+     - in and inb carried no estimated wire load for the route from the core
+       to the first stage.
+     - moderate
+     - Equal loads of 6 fF on in and inb in the assembly, the lock point and
+       the jitter front end.
+     - The jitter slope and ``loop_delay_ps``.
+   * - C8
+     - At ss, 1.08 V, 85 C with wcs passives the receiver took 30.7 ns to
+       lock from ground.
+     - serious
+     - C1, and the faster auto-tune of C9.
+     - ``make crossings``, recorded in doc/crossings.md.
+   * - C9
+     - Near lock the auto-tune settled slowly, so the duty was read while
+       tune still moved.
+     - moderate
+     - The tune capacitor went from 0.39 to 0.3 pF, for about 30 % more loop
+       gain.
+     - ``receiver.duty_settle_cycle`` (last cycle whose ten-cycle duty is over
+       1 pp from the window's) and ``duty_from_vdd`` (project row, 47 to 53 %)
+       at every corner.

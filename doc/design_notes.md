@@ -94,3 +94,34 @@ Each note is a design failure met while building the receiver, with its cause an
 ## Attempts on rows that were missed
 - lock_time at slow_cold: attempt 1, the faster buffer and reset driver, and attempt 2, the wider servo trim bound (together, 41.8 and 49.8 ns became 42.9 and 33.7 ns from ground and from vdd); attempt 3, the smaller src_bias capacitor, which made it worse and was taken back; attempt 4, the smaller source device with the 24 uA pump (26.7 and 30.9 ns); attempt 5, the faster servo, after which the row is met (26.7 and 28.8 ns). The margin at slow_cold is small, and a fix at the start-up (sink and source brought up together, a faster bias) has not been tried.
 - duty_cycle: attempt 1, the larger pump sources, which failed and was taken back; attempt 2, the resized pump, which brought every sample inside 47 to 53 % in the runs named above.
+
+## Buffer pair joined the mirror pull-up to the hold device
+- Seen: with a PMOS pulling the buffer's mirror node to vdd while disabled, the disabled bench still drew 138 uA (signoff sim, disabled bench, typical).
+- Cause: both pair gates sit at vdd while the stages carry no current, so the two pair devices conduct in series from the mirror node, now at vdd, through their common source to single, which Mhold holds at ground.
+- Fix: the mirror's supply is switched (a 40/0.13 um PMOS on en_b in series with both mirror sources), so no path from vdd remains while disabled.
+
+## Offset sink loaded the vcm keeper
+- Seen: vcm at 0.51 V while disabled (same run).
+- Cause: once nbias stayed alive while disabled, the input offset sink (about 0.8 uA) drew from vcm through the bias resistor, and the keeper gives little more than 1 uA.
+- Fix: a series enable switch under the offset sink.
+
+## Keeper reference with a long gate
+- Seen: with the keeper reference at 0.5/2 um and a PMOS mirror of 1/2 um fingers (46 um2 of gate on keep), vcm and vcm_ref were still at 0.14 and 0.07 V 40 ns after the supply ramp (disabled bench, typical), and vcm_ref reached 1.0 V while enabled (receiver bench, typical).
+- Cause: the long reference gave 2.2 uA rather than the 1 uA a length ratio suggests, so the boost legs ran at twice their current, and the keep node's gate load took over 100 ns to charge at that current.
+- Fix: the reference is 0.3/2.5 um (about 1.4 uA, within 3 % over the three corners in a scratch run of the device alone), the mirror fingers are 0.5/1 um, and the disabled bench reads its figures from 140 to 150 ns.
+
+## Tail current slow after enable
+- Seen: the first stage's tail current took 3.2 ns (from ground) and 5.2 ns (from vdd) to reach 90 % of its final value, and vcm_ref rose by 0.17 V for about 10 ns after enable (receiver bench, typical).
+- Cause: at enable the tails' series switches close and the tails' channels form, which draws their channel charge from nbias. The 5 kOhm filter and the reference diode then need several nanoseconds to recharge it. vcm_ref followed because its tail replica hangs on nbias.
+- Fix: 1.4 pF of MIM on nbias and 0.4 pF on cp_nbias. The settling time fell to 0.19 and 0.20 ns (same bench).
+
+## Pump up bias lost its match to the down source
+- Seen: duty 53.1 and 53.7 % at slow_cold from each rail (signoff sim, receiver bench, slow_cold).
+- Cause: the down source's new 4 um series switch and the up bias copy's 1 um switch dropped different voltages, so the copy no longer matched the down source.
+- Fix: both switches are 4/0.13 um. The duty came back to 50.7 and 51.0 % (same run).
+
+## Longer reset source with a charge dummy (C4, attempt 1)
+- Tried: Msource and Mdiode at 8/0.3 um and 1:1, Mgateoff 1 um, and a half-size dummy (4/0.3 um, gate to ground while the reset is closed and to src_bias through a transmission gate while it is open) to take back the gate charge.
+- Seen: at slow_cold 18 slips from each rail with the common mode 438 and 420 mV low and the first tail at 0 V; at typical the common mode was 212 and 60 mV low and the duty 48.1 and 46.3 % (signoff sim, receiver bench, three corners, tune_start 0 and 1).
+- Cause: not found in the time given. The larger gate settles through the same transmission gate, so the source delivers less than the diode on average, and the servo runs out of range at slow_cold.
+- Fix: taken back. The source stays 1.3/0.13 um, and source_headroom stays pending.
