@@ -13,10 +13,11 @@ DEVICES = [
     ("Rsense1",  "rhigh", "0.5u",  "50u",   1, 4, "input_bias"),
     ("Rsense2",  "rhigh", "0.5u",  "50u",   1, 4, "input_bias"),
     ("Moffset",  "nmos",  "0.15u", "2u",    1, 1, "input_bias"),
+    ("Moffseten", "nmos", "0.5u",  "0.13u", 1, 1, "input_bias"),
     ("Mstin",    "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
     ("Mstvdd",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
-    ("Msink",    "nmos",  "2u",    "1u",    1, 2, "reset_sink"),
-    ("Mreplica", "nmos",  "2u",    "1u",    1, 2, "reset_sink"),
+    ("Msink",    "nmos",  "2.6u",  "1u",    1, 2, "reset_sink"),
+    ("Mreplica", "nmos",  "2.6u",  "1u",    1, 2, "reset_sink"),
     ("Rsink",    "rppd",  "0.5u",  "3.6u",  1, 1, "reset_sink"),
     ("Rreplica", "rppd",  "0.5u",  "3.6u",  1, 1, "reset_sink"),
     ("Msinken",  "nmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
@@ -34,9 +35,10 @@ DEVICES = [
     ("Mdntune",  "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
     ("Mdndump",  "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
     ("Mdown",    "nmos",  "3.8u",  "2u",    1, 1, "autotune"),
+    ("Mdownen",  "nmos",  "4u",    "0.13u", 1, 1, "autotune"),
     ("Minvn",    "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
     ("Minvp",    "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
-    ("Ctune",    "cmim",  "16u",   "16u",   1, 1, "autotune"),
+    ("Ctune",    "cmim",  "14u",   "14u",   1, 1, "autotune"),
 ]
 
 PORTS = "vdd vss in inb vcm cm_sense src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias".split()
@@ -359,14 +361,19 @@ def build_array():
     wire(c, "m3", [(x_sense, sense_track), (x_sense, ring_box[3] + 0.6)])
     g.points["cm_sense"] = (x_sense, ring_box[3] + 0.6)
 
-    # offset device under the in tap
+    # offset device under the in tap, its enable beside it
     off_cell = layout.create_cell("nmos", "SG13_dev", DEV["Moffset"].unit_params())
     x_in = g.points["in_tap"][0]
     off = Part(c, "nmos", DEV["Moffset"].unit_params(), x_in - 0.15, shield - 0.35 - off_cell.dbbox().height())
+    off_en = Part(c, "nmos", DEV["Moffseten"].unit_params(), off.activ[2] + 0.6, off.activ[1], anchor="activ")
     xd, rd = off.strip(0)
-    xs, rs = off.strip(1)
     wire(c, "m1", [(xd, (rd[1] + rd[3]) / 2), (xd, trunk)])
-    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (xs, ring_box[1] + 0.2)])
+    y_link = off.activ[1] + 0.075
+    wire(c, "m1", [(off.strip(1)[0], y_link), (off_en.strip(0)[0], y_link)])
+    xs, rs = off_en.strip(1)
+    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (xs, ring_box[1] + 0.2)], 0.16)
+    g.points["en"] = off_en.gate_pad("bottom", -0.3)
+    via(c, g.points["en"], "m1", "m3")
     gx, gy = off.gate_pad("bottom")
     x_nbias = ring_box[0] + 0.8
     via(c, (gx, gy), "m1", "m2")
@@ -492,9 +499,7 @@ def build_sink():
     for x, y in en_pads:
         via(c, (x, y), "m1", "m2")
     wire(c, "m2", [en_pads[0], en_pads[1]])
-    via(c, (middle, en_pads[0][1]), "m2", "m3")
-    g.points["en"] = (middle, ring_top + 0.6)
-    wire(c, "m3", [(middle, en_pads[0][1]), g.points["en"]])
+    via(c, (middle, en_pads[0][1]), "m2", "m4")
 
     # replica steering switch
     params = DEV["Mrepsw"].unit_params()
@@ -549,8 +554,11 @@ def build_sink():
     via(c, (x_reset, y_gate), "m1", "m3")
     steer = (steer_left, y_gate - 1.0, right_edge, steer_top)
 
-    # drops to the buses
+    # drops to the buses, en on metal4 across the sink
     y_exit = steer[1] - 0.6
+    wire(c, "m4", [(middle, en_pads[0][1]), (middle, y_exit)])
+    via(c, (middle, y_exit), "m3", "m4")
+    g.points["en"] = (middle, y_exit)
     for net, x, y in (("tune", x_tune, gy), ("src_bias", x_src, y_src), ("vdd", x_vdd, y_pad),
                       ("vdd_steer", x_vdd_steer, ym), ("reset_b", x_reset_b, y_gate), ("reset", x_reset, y_gate)):
         wire(c, "m3", [(x, y), (x, y_exit)])
@@ -733,16 +741,21 @@ def build_pump():
     via(c, (xd, rd[1] + 0.3), "m1", "m2")
     wire(c, "m2", [(xd, rd[1] + 0.3), (xd, h_up + 0.45), (x_up, h_up + 0.45), (x_up, y_up)])
 
-    # down source
+    # down source, its enable on the source side
     w_mdn = activ_width("Mdown")
     h_mdn = height_of("Mdown")
     mdn_top = dn_ring[1] - 0.6 - 0.4 - 0.9
     mdn = Part(c, "nmos", DEV["Mdown"].unit_params(), -w_mdn / 2, mdn_top - h_mdn, anchor="activ")
+    mdn_en = Part(c, "nmos", DEV["Mdownen"].unit_params(), mdn.activ[0] - 0.6 - activ_width("Mdownen"),
+                  mdn_top - height_of("Mdownen"), anchor="activ")
     xs, rs = mdn.strip(0)
     xd, rd = mdn.strip(1)
+    y_link = (rs[1] + rs[3]) / 2
+    wire(c, "m1", [(xs, y_link), (mdn_en.strip(1)[0], y_link)])
     mdn_pad = mdn.gate_pad("bottom")
-    mdn_ring = (mdn.activ[0] - 0.9, mdn_pad[1] - 1.0, mdn.activ[2] + 0.9, dn_ring[1] - 0.6)
-    wire(c, "m1", [(xs, (rs[1] + rs[3]) / 2), (mdn_ring[0] + 0.2, (rs[1] + rs[3]) / 2)])
+    en_pad = mdn_en.gate_pad("bottom", 0.3)
+    mdn_ring = (mdn_en.activ[0] - 0.9, min(mdn_pad[1], en_pad[1]) - 1.0, mdn.activ[2] + 0.9, dn_ring[1] - 0.6)
+    wire(c, "m1", [(mdn_en.strip(0)[0], y_link), (mdn_ring[0] + 0.2, y_link)])
     via(c, (xd, rd[3] - 0.3), "m1", "m2")
     wire(c, "m2", [(x_dn, y_dn), (x_dn, mdn_top + 0.45), (xd, mdn_top + 0.45), (xd, rd[3] - 0.3)])
 
@@ -778,7 +791,7 @@ def build_pump():
     # tune capacitor
     cap_cell = layout.create_cell("cmim", "SG13_dev", DEV["Ctune"].unit_params())
     width = cap_cell.dbbox().width()
-    columns = [mup_ring[0] - 0.6 - PITCH * k for k in range(4)]
+    columns = [min(mup_ring[0], mdn_ring[0]) - 0.6 - PITCH * k for k in range(5)]
     cap_right = columns[-1] - 0.6 - 1.6
     y_top = max(mup_ring[3], pad_ub[1]) + 0.6
     cap = Part(c, "cmim", DEV["Ctune"].unit_params(), cap_right - width, y_top - 0.6 - cap_cell.dbbox().height())
@@ -825,6 +838,11 @@ def build_pump():
     via(c, (x_plate, plate[3] - 0.4), "m3", "m5")
     wire(c, "m3", [(x_plate, plate[3] - 0.4), (x_plate, y_top)])
     g.points["vss_ctune"] = (x_plate, y_top)
+    via(c, en_pad, "m1", "m2")
+    via(c, (columns[4], en_pad[1]), "m2", "m3")
+    wire(c, "m2", [en_pad, (columns[4], en_pad[1])])
+    wire(c, "m3", [(columns[4], en_pad[1]), (columns[4], y_top)])
+    g.points["en"] = (columns[4], y_top)
 
     ring(c, *up_ring, "n")
     ring(c, *dn_ring, "p")
@@ -859,8 +877,8 @@ for group, net, side in ((sink, "in", -1), (source, "inb", 1)):
 # supply returns run apart and meet only at the vdd and vss ports.
 
 SHARED = ["tune", "vdd_switch", "vss_switch", "vdd", "vss"]
-BUSES = [("src_bias", "m4"), ("reset", "m4"), ("reset_b", "m4")] + [(net, "m2") for net in SHARED] + \
-        [(net + "_pump", "m2") for net in SHARED]
+BUSES = [("en", "m4"), ("src_bias", "m4"), ("reset", "m4"), ("reset_b", "m4")] + [(net, "m2") for net in SHARED] + \
+        [(net + "_pump", "m2") for net in SHARED] + [("en_pump", "m2")]
 
 bus_top = min(sink.box().bottom, array.box().bottom, source.box().bottom) - 0.6
 bus_y = {net: bus_top - PITCH * k for k, (net, _) in enumerate(BUSES)}
@@ -871,6 +889,7 @@ pump = build_pump()
 pump.place(array.box().center().x - pump.cell.dbbox().width() / 2, bus_bottom - 0.6 - pump.cell.dbbox().height())
 
 DROPS = [
+    ("en", array, "en"), ("en", sink, "en"), ("en_pump", pump, "en"),
     ("src_bias", sink, "src_bias"), ("src_bias", source, "src_bias"),
     ("reset", sink, "reset"), ("reset", source, "reset_off"), ("reset", source, "reset_n"),
     ("reset_b", sink, "reset_b"), ("reset_b", source, "reset_b"),
@@ -897,23 +916,24 @@ for net, group, point in DROPS:
     reach[net].append(x)
 
 core = pump.box() + array.box() + sink.box() + source.box()
-x_left, x_right = core.left - 1.0, core.right + 1.6
+x_left, x_right = core.left - 1.6, core.right + 1.6
 for net in ("reset", "reset_b"):
     reach[net].append(x_left)
 reach["src_bias"].append(x_right)
 
 # joins at the ends
-x_join = x_left + 0.6
-for net in ("tune", "tune_pump"):
-    reach[net].append(x_join)
-    via(top, (x_join, bus_y[net]), "m2", "m3")
-wire(top, "m3", [(x_join, bus_y["tune"]), (x_join, bus_y["tune_pump"])])
+x_join = {"en": x_left + 0.6, "tune": x_left + 1.2}
+for net in ("tune", "en"):
+    for branch in (net, net + "_pump"):
+        reach[branch].append(x_join[net])
+        via(top, (x_join[net], bus_y[branch]), *(("m2", "m3") if bus_layer[branch] == "m2" else ("m3", "m4")))
+    wire(top, "m3", [(x_join[net], bus_y[net]), (x_join[net], bus_y[net + "_pump"])])
 x_star = {"vdd": x_right - 1.2, "vss": x_right - 0.6}
 for net in ("vdd", "vss"):
     for branch in (net, net + "_switch", net + "_pump", net + "_switch_pump"):
         reach[branch].append(x_star[net])
         via(top, (x_star[net], bus_y[branch]), "m2", "m3")
-    wire(top, "m3", [(x_star[net], bus_y[net + "_switch"]), (x_star[net], bus_bottom)])
+    wire(top, "m3", [(x_star[net], bus_y[net + "_switch"]), (x_star[net], bus_y["vss_pump"])])
 for net, xs in reach.items():
     wire(top, bus_layer[net], [(min(xs), bus_y[net]), (max(xs), bus_y[net])])
 
@@ -949,13 +969,13 @@ label("in", ((array.at("in")[0] + sink.at("in")[0]) / 2, array.at("in")[1]), "m2
 label("inb", ((array.at("inb")[0] + source.at("inb")[0]) / 2, array.at("inb")[1]), "m2")
 for name in ("vcm", "cm_sense", "nbias"):
     label(name, array.at(name), "m3")
-label("en", sink.at("en"), "m3")
+label("en", (x_join["en"], (bus_y["en"] + bus_y["en_pump"]) / 2), "m3")
 label("src_bias", (x_right, bus_y["src_bias"]), "m4")
 label("reset", (x_left, bus_y["reset"]), "m4")
 label("reset_b", (x_left, bus_y["reset_b"]), "m4")
-label("tune", (x_join, (bus_y["tune"] + bus_y["tune_pump"]) / 2), "m3")
+label("tune", (x_join["tune"], (bus_y["tune"] + bus_y["tune_pump"]) / 2), "m3")
 label("vdd", (x_star["vdd"], bus_y["vdd_switch"]), "m3")
-label("vss", (x_star["vss"], bus_bottom), "m3")
+label("vss", (x_star["vss"], bus_y["vss_pump"]), "m3")
 label("out", pump.at("out"), "m4")
 for name in ("dump", "cp_nbias", "cp_pbias"):
     label(name, pump.at(name), "m3")
