@@ -92,23 +92,23 @@ C {lab_pin.sym} 420 480 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 420 450 0 0 {name=l56 lab=vdd}
 T {NOR into 20 fF, series PMOS three times wide} 440 490 0 0 0.2 0.2 {}
 T {RESET DRIVER} 0 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mrbn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mrbn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l57 lab=reset_b}
 C {lab_pin.sym} -20 1000 0 0 {name=l58 lab=single}
 C {lab_pin.sym} 20 1030 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mrbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mrbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 850 0 0 {name=l62 lab=single}
 C {lab_pin.sym} 20 880 0 0 {name=l63 lab=reset_b}
 C {lab_pin.sym} 20 850 0 0 {name=l64 lab=vdd}
-T {own driver, kept off the 20 fF output, sized for the steering and gate-switch load} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mrn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own driver, kept off the 20 fF output, sized for the extracted reset lines of the core (about 15 and 10 fF)} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mrn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l65 lab=reset}
 C {lab_pin.sym} 180 1000 0 0 {name=l66 lab=reset_b}
 C {lab_pin.sym} 220 1030 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=Mrp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=Mrp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 180 850 0 0 {name=l70 lab=reset_b}
 C {lab_pin.sym} 220 880 0 0 {name=l71 lab=reset}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=reset_b}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=sink_drain}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {small steering pair, little charge into in} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msink l=1u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msink l=1u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=sink_drain}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=tune}
 C {lab_pin.sym} 120 230 0 0 {name=l11 lab=sink_source}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 720 30 0 0 {name=l21 lab=replica_drain}
 C {lab_pin.sym} 720 0 0 0 {name=l22 lab=vss}
 T {steering switch held on} 740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mreplica l=1u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mreplica l=1u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l23 lab=replica_drain}
 C {lab_pin.sym} 680 200 0 0 {name=l24 lab=tune}
 C {lab_pin.sym} 720 230 0 0 {name=l25 lab=replica_source}
