@@ -125,3 +125,25 @@ Each note is a design failure met while building the receiver, with its cause an
 - Seen: at slow_cold 18 slips from each rail with the common mode 438 and 420 mV low and the first tail at 0 V; at typical the common mode was 212 and 60 mV low and the duty 48.1 and 46.3 % (signoff sim, receiver bench, three corners, tune_start 0 and 1).
 - Cause: not found in the time given. The larger gate settles through the same transmission gate, so the source delivers less than the diode on average, and the servo runs out of range at slow_cold.
 - Fix: taken back. The source stays 1.3/0.13 um, and source_headroom stays pending.
+
+## Drawing the core
+These came up while drawing receiver_core in layout/receiver_core.py, each found by `signoff extract` or `signoff run signoff/receiver_core.toml`.
+- `pya.DTrans(x, y)` with two floats is read as a rotation and a mirror, so every PCell landed rotated at the origin and Magic extracted wrong sizes. The script places with `DTrans(DVector(x, y))`.
+- Ring contacts and group offsets taken from PCell boxes fell off the 5 nm grid (Cont off grid). Both are snapped.
+- rhigh segments butted box to box left a 0.04 um notch in pSD and EXTBlock between their heads (pSD.b, EXTB.b). They are spaced by SalBlock's 0.42 um beyond the box (Sal.b).
+- A 0.3 by 0.3 um pad inside a via stack broke the metal2 area rule (M2.d), and so did a short track between two nearly aligned taps. Such pads are 0.3 by 0.5 um and such tracks at least 0.5 um long.
+- Two taps of one net almost on top of each other merged their cuts into one 0.28 um Via1 (V1.a). The first cut is kept and the pads are joined.
+- Separate PMOS wells on vdd were flagged (NW.b1, NBL.c, NBL.d) until their vdd returns were joined, because the kit's deck traces nets through the whole metal stack.
+- Lines dropping from the upper groups and lines rising from the pump landed on one metal3 column after a move and shorted vss to tune. Each side has its own bus lines, joined only at the ends.
+- The en bus join landed on the sink's vss drop on metal3 and shorted en to vss, and a join asked for a metal2-to-metal2 via, which draws no cut, and opened tune and en. The joins now pick the via pair from the bus layer and sit outside the tune join.
+- Moffset on one side of the bias array's ring gave in 0.5 fF more than inb. Under the in tap with a symmetric ring, the difference is 0.04 to 0.09 fF over the corners (signoff sim, core_reset bench).
+
+## Reset current range at slow_cold
+- Seen: with the sink at 2 um the extracted core drew 52.6 uA at slow_cold with tune at vdd, against the plan's 60 uA at the top of the tune span (signoff run, receiver_core configuration). At 2.6 um it drew 56.9 uA and at 3 um 59.1 uA.
+- Cause: at 1.08 V the sink, its 2 kOhm degeneration and the two series switches leave little overdrive.
+- Fix: the sink and its replica are 3.4 um, which gives 60.8 uA (signoff sim, core_reset bench, slow_cold). The lock point's tune falls from about 0.65 to 0.57 V at typical.
+
+## Loop delay after extraction
+- Seen: with the extracted core in the receiver bench the loop delay rose from 232 to 278 ps at typical, power from 1362 to 1409 uW, and the lock time from vdd from 17.7 to 24.8 ns (signoff sim, receiver bench, typical).
+- Cause: the core's reset and reset_b lines carry 15.5 and 9.8 fF of extracted wiring on top of the assembly's 5 fF route estimates, and the reset driver had been sized for the gates alone.
+- Fix: the reset driver's inverters went to 2/4 um and 3/6 um. The loop delay fell to 267 ps and the lock time from vdd to 21.8 ns, and power rose to 1425 uW (same bench).
