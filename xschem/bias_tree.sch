@@ -39,7 +39,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l38 lab=cp_nbias}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=cp_source}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vss}
 T {24 uA, a copy of the down source} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mcpp l=1.5u w=13.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mcpp l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 380 200 0 0 {name=l42 lab=cp_pbias}
 C {lab_pin.sym} 420 230 0 0 {name=l43 lab=cp_pbias}
