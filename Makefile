@@ -28,7 +28,7 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/receiver_core_png.py
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/clock_receiver.toml receiver --corner typical
 
 check: netlists layout

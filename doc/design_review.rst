@@ -116,11 +116,11 @@ Second review
      - ``input_common_mode``, a row of the project's configuration on
        ``cm_error_mv`` of the receiver bench from each rail at every corner,
        and the ``cm_servo_stability`` row at the lock point. The row is still
-       missed (-56 mV at slow_cold from ground, +20 mV at typical from vdd,
-       signoff run, receiver bench)
-       for causes other than the lag of the source: the gate-switched
-       source's charge and headroom at slow_cold, and the dip at enable while
-       src_bias and the source gate settle. It stands in the pending list.
+       missed (-33 mV at slow_cold from ground and +42 mV at typical from
+       vdd, signoff run, receiver bench, extracted core). The figure is the
+       tail of a common-mode transient during acquisition that the servo,
+       slew-limited, takes tens of nanoseconds to finish
+       (doc/design_notes.md). It stands in the pending list.
 
 Review of the first circuit
 ---------------------------
@@ -150,8 +150,9 @@ and crossing waveforms of the first whole circuit.
        down source are switched in series at their sources, and the up bias
        copy has a switch of the same size. The keepers hang on iref itself,
        which is never switched. The boost legs of vcm and vcm_ref are switched
-       together with their current sources. src_bias is not parked (see
-       below).
+       together with their current sources. src_bias is not parked, since
+       parking it at vcm while disabled did not move the common-mode figures
+       (doc/design_notes.md).
      - ``bias_start`` (project row, ``receiver.bias_settle_ns`` at most 2 ns
        from each rail at every corner) and ``lock_time`` at every corner and
        at the crossings (``make crossings``).
@@ -188,10 +189,12 @@ and crossing waveforms of the first whole circuit.
        was set between minimum-length devices, and its gate charge into
        src_bias grew with layout and frequency.
      - serious
-     - One attempt (an 8/0.3 um source and diode at 1:1 with a half-size
-       dummy switched the other way) lost the common mode at slow_cold and
-       was taken back (doc/design_notes.md). The budget for source_gate's
-       extracted capacitance is 2 fF. The source stays 1.3/0.13 um.
+     - Three attempts (an 8/0.3 um source and diode at 1:1 with a
+       half-size dummy, switched first in the wrong phase and then in the
+       right one, and a 1/0.13 um source at 1:1 with a dummy) did not hold
+       the common mode better and were taken back (doc/design_notes.md).
+       The source stays 1.3/0.13 um. The budget for source_gate's extracted
+       capacitance is 2 fF, and the drawn core gives 2.3 fF.
      - ``source_headroom`` (project row, ``receiver.source_vsd_min_v`` at
        least 0.25 V) and ``input_common_mode`` at every corner, and the
        1.25 GHz stretch rows. Not met yet, see signoff/pending.

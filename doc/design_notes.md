@@ -147,3 +147,17 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: with the extracted core in the receiver bench the loop delay rose from 232 to 278 ps at typical, power from 1362 to 1409 uW, and the lock time from vdd from 17.7 to 24.8 ns (signoff sim, receiver bench, typical).
 - Cause: the core's reset and reset_b lines carry 15.5 and 9.8 fF of extracted wiring on top of the assembly's 5 fF route estimates, and the reset driver had been sized for the gates alone.
 - Fix: the reset driver's inverters went to 2/4 um and 3/6 um. The loop delay fell to 267 ps and the lock time from vdd to 21.8 ns, and power rose to 1425 uW (same bench).
+
+## Duty spread over the corners
+- Seen: with the extracted core the duty was 47.2 % at fast_hot, 48.6 % at typical and 50.4 % at slow_cold from ground, and six of the ten fast_hot samples fell below 47 % (signoff run, clock_receiver configuration).
+- Cause: mostly the up source's channel-length modulation. Its diode in the bias tree sits at its own gate voltage while the source sees vdd minus tune, which runs from 0.46 V at slow_cold to 0.79 V at fast_hot.
+- Tried: a pass gate that delays the pump's true-phase switches like the inverter delays the others, with no change in the spread (scratch schematic runs of the receiver bench). A 18/2 um up source and diode cut the spread to 1.7 points on the schematic but slowed cp_pbias at enable and the acquisition from ground. 13.5/1.5 um with a 4.1 um down source gave 48.9 to 51.4 % after extraction, but slow_cold from ground then locked in 37.9 ns (signoff sim, receiver bench). 6/1.5 um widened the spread to 4 points, because the higher overdrive runs short of headroom at slow_cold.
+- Fix: the up source stays 9/1 um and the down source is 3.9 um against its 3.8 um copy, which puts the extracted duty between about 48 and 51.5 % over the corners. The margin to the limits with mismatch is therefore below the 1.5 points aimed at (see the README).
+
+## Common-mode transient (C4, attempts 2 and 3, and two more tries)
+- Attempt 2: the 8/0.3 um source and diode at 1:1 with a half-size dummy whose gate is pulled from ground to src_bias while the reset is closed, the same moment the source gate falls from vdd, so that the two charges cancel on src_bias. The common mode was 99 mV low from ground and 58 mV high from vdd at typical (signoff sim, receiver bench, schematic).
+- Attempt 3: the 1/0.13 um source at 1:1 with its diode and a 0.5/0.13 um dummy switched the same way. The common mode was 60 and 56 mV low at slow_cold and 18 mV low and 32 mV high at typical, and slow_cold from ground locked in 30.9 ns (same bench, schematic).
+- Parking src_bias at vcm while disabled, with a shared supply switch for the source and its diode, left the typical figures at 10 mV low and 51 mV high (same bench, schematic).
+- A servo with a third of the trim bound and a third of the compensation locked faster at slow_cold, but its phase margin fell to 52 and 58 degrees at fast_hot and typical (cm_servo bench).
+- Cause: the common mode is not held by the ratio of the source to the sink in steady state, which all of these change, but by a transient. From ground the output stays high for about 15 ns while the photocurrent lifts in above vdd, the servo winds up against it, and after the loop starts switching the common mode undershoots by 0.2 to 0.26 V and recovers with the servo's slew-limited time constant of about 12 ns. From vdd the source is short at the top of the tune range and the servo overshoots the other way.
+- Fix: none kept. The source stays 1.3/0.13 um, and input_common_mode, tail1_headroom and source_headroom stay pending.
