@@ -26,9 +26,9 @@ DEVICES = [
     ("Msource",  "pmos",  "1.3u",  "0.13u", 1, 1, "reset_source"),
     ("Mdiode",   "pmos",  "1u",    "0.13u", 1, 1, "reset_source"),
     ("Csrc",     "cmim",  "10u",   "10u",   1, 1, "reset_source"),
-    ("Mgaten",   "nmos",  "1u",    "0.13u", 1, 1, "reset_source"),
-    ("Mgatep",   "pmos",  "2u",    "0.13u", 1, 1, "reset_source"),
-    ("Mgateoff", "pmos",  "0.5u",  "0.13u", 1, 1, "reset_source"),
+    ("Mgaten",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
+    ("Mgatep",   "pmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
+    ("Mgateoff", "pmos",  "0.5u",  "0.13u", 1, 1, "reset_sink"),
     ("Mup",      "pmos",  "9u",    "1u",    1, 1, "autotune"),
     ("Muptune",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
     ("Mupdump",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
@@ -56,6 +56,7 @@ CUTS = ["via1", "via2", "via3", "via4"]
 WIDTH = 0.3       # signal wires and via pads
 PITCH = 0.6       # routing tracks
 PMOS_GAP = 0.7    # Activ to Activ, so that the pSD of two PMOS PCells stays 0.31 apart
+WELL_GAP = 0.94   # n tap ring to p tap ring, the n-well 0.7 clear of the p+ ring
 
 
 def um(value):
@@ -397,10 +398,20 @@ def build_array():
     return g
 
 
+def height_of(name):
+    return um(DEV[name].unit_params()["w"]) / DEV[name].ng
+
+
+def activ_width(name):
+    probe = layout.create_cell(DEV[name].kind, "SG13_dev", DEV[name].unit_params())
+    return max(r[2] - r[0] for r in shapes_of(probe, "activ", pya.DTrans()))
+
+
 # RESET SINK
 # Msink and Mreplica interleaved as units with a dummy at each end, their
 # degeneration resistors beside each other above them, the enables on top.
-# The steering switches have a tap ring of their own below.
+# The steering and gate switches share a row below, so reset and reset_b stay
+# short and run straight out to their ports at the left.
 
 def build_sink():
     g = Group("reset_sink")
@@ -520,18 +531,20 @@ def build_sink():
         reach = max(0.0, 0.25 - (max(xs) - min(xs)) / 2)
         wire(c, "m2", [(min(xs) - reach, track[net]), (max(xs) + reach, track[net])])
 
-    # steering switches, Mstin towards the array
-    params = DEV["Mstin"].unit_params()
-    assert DEV["Mstvdd"].unit_params() == params, "Mstin and Mstvdd differ"
-    height = um(params["w"]) / DEV["Mstin"].ng
-    probe = layout.create_cell("nmos", "SG13_dev", params)
-    width = probe.dbbox().width()
-    steer_top = main[1] - 0.6
-    sy = steer_top - 0.9 - height
-    x_in = right_edge - 0.9 - width
-    stin = Part(c, "nmos", params, x_in, sy, anchor="activ")
-    stvdd = Part(c, "nmos", params, x_in - 0.6 - width, sy, anchor="activ")
-    ym = sy + height / 2
+    # reset switches in one row, bottoms aligned: Mstin towards the array, then
+    # Mstvdd and Mgaten, and Mgatep and Mgateoff in a well of their own
+    sy = main[1] - WELL_GAP - 0.9 - height_of("Mgatep")
+    row, right = {}, right_edge - 0.9
+    gaps = (("Mstin", 0.6), ("Mstvdd", 0.6), ("Mgaten", 0.9 + WELL_GAP + 0.9), ("Mgatep", PMOS_GAP), ("Mgateoff", 0))
+    for name, gap in gaps:
+        row[name] = Part(c, DEV[name].kind, DEV[name].unit_params(), right - activ_width(name), sy, anchor="activ")
+        right = row[name].activ[0] - gap
+    stin, stvdd, gn, gp, off = row.values()
+    steer_left = gn.activ[0] - 0.9
+    well_right = steer_left - WELL_GAP
+
+    # steering pair
+    ym = sy + height_of("Mstin") / 2
     (xa, _), (xb, _) = stvdd.strip(1), stin.strip(0)
     wire(c, "m1", [(xa, ym), (xb, ym)])
     x_drain = (xa + xb) / 2
@@ -542,17 +555,42 @@ def build_sink():
     x, _ = stin.strip(1)
     via(c, (x, ym), "m1", "m2")
     g.points["in"] = (x, ym)
-    x, _ = stvdd.strip(0)
-    via(c, (x, ym), "m1", "m2")
-    steer_left = stvdd.activ[0] - 0.9
-    x_vdd_steer = steer_left - 0.6
-    wire(c, "m2", [(x, ym), (x_vdd_steer, ym)])
-    via(c, (x_vdd_steer, ym), "m2", "m3")
-    x_reset_b, y_gate = stvdd.gate_pad("bottom")
-    x_reset, _ = stin.gate_pad("bottom")
-    via(c, (x_reset_b, y_gate), "m1", "m3")
-    via(c, (x_reset, y_gate), "m1", "m3")
-    steer = (steer_left, y_gate - 1.0, right_edge, steer_top)
+    x_vdd_steer, _ = stvdd.strip(0)
+    via(c, (x_vdd_steer, ym), "m1", "m3")
+
+    # gate switches, source_gate low and src_bias high across the well gap
+    y_gate = sy + height_of("Mgateoff") / 2
+    y_bias = y_gate + 0.55
+    assert y_bias + 0.15 <= sy + min(height_of("Mgaten"), height_of("Mgatep")), "gate switches too short for two lines"
+    (xa, _), (xb, _) = off.strip(1), gp.strip(0)
+    wire(c, "m1", [(xa, y_gate), (xb, y_gate)])
+    via(c, ((xa + xb) / 2, y_gate), "m1", "m2")
+    x_gate, _ = gn.strip(1)
+    via(c, (x_gate, y_gate), "m1", "m3")
+    wire(c, "m2", [((xa + xb) / 2, y_gate), (x_gate, y_gate)])
+    (xa, _), (xb, _) = gp.strip(1), gn.strip(0)
+    for x in (xa, xb):
+        via(c, (x, y_bias), "m1", "m2")
+    wire(c, "m2", [(xa, y_bias), (xb, y_bias)])
+    x_bias = well_right + WELL_GAP / 2
+    via(c, (x_bias, y_bias), "m2", "m3")
+    x, r = off.strip(0)
+    wire(c, "m1", [(x, (r[1] + r[3]) / 2), (off.activ[0] - 0.7, (r[1] + r[3]) / 2)])
+
+    # reset and reset_b lines under the gate pads
+    # reset_b keeps a free track to reset, because the two always swing in opposite directions.
+    pads = {name: part.gate_pad("bottom") for name, part in row.items()}
+    y_line = {"reset": min(y for _, y in pads.values()) - 0.6}
+    y_line["reset_b"] = y_line["reset"] - 2 * PITCH
+    for name, (x, y) in pads.items():
+        net = "reset_b" if name in ("Mstvdd", "Mgatep") else "reset"
+        wire(c, "m1", [(x, y), (x, y_line[net])])
+        via(c, (x, y_line[net]), "m1", "m2")
+    for net, y in y_line.items():
+        wire(c, "m2", [(pads["Mgateoff"][0], y), (pads["Mstin"][0], y)])
+        g.points[net] = (pads["Mgateoff"][0], y)
+    steer = (steer_left, y_line["reset_b"] - 0.9, right_edge, sy + height_of("Mstin") + 0.9)
+    well = (off.activ[0] - 0.9, steer[1], well_right, main[1] - WELL_GAP)
 
     # drops to the buses, en on metal4 across the sink
     y_exit = steer[1] - 0.6
@@ -560,24 +598,22 @@ def build_sink():
     via(c, (middle, y_exit), "m3", "m4")
     g.points["en"] = (middle, y_exit)
     for net, x, y in (("tune", x_tune, gy), ("src_bias", x_src, y_src), ("vdd", x_vdd, y_pad),
-                      ("vdd_steer", x_vdd_steer, ym), ("reset_b", x_reset_b, y_gate), ("reset", x_reset, y_gate)):
+                      ("vdd_steer", x_vdd_steer, ym), ("source_gate", x_gate, y_gate), ("gate_bias", x_bias, y_bias)):
         wire(c, "m3", [(x, y), (x, y_exit)])
         g.points[net] = (x, y_exit)
 
     ring(c, *main, "p")
     ring(c, *steer, "p")
+    ring(c, *well, "n")
     g.points["vss"] = (main[0] + 0.2, main[1] + 0.2)
     g.points["vss_steer"] = (steer[0] + 0.2, steer[1] + 0.2)
+    g.points["vdd_gate"] = (well[0] + 0.2, well[1] + 0.2)
     return g
 
 
 # RESET SOURCE
 # Msource with its drain towards the array and the diode beside it, Csrc above
-# them, the gate switches in rings of their own below.
-
-def height_of(name):
-    return um(DEV[name].unit_params()["w"]) / DEV[name].ng
-
+# them. The gate switches sit with the steering switches in the sink.
 
 def build_source():
     g = Group("reset_source")
@@ -591,7 +627,7 @@ def build_source():
     x, _ = src.strip(0)
     g.points["inb"] = (x, height_of("Msource") / 2)
     via(c, g.points["inb"], "m1", "m2")
-    x_gate, y_gate = src.gate_pad("bottom")
+    x_gate, y_gate = src.gate_pad("bottom", 0.25)   # off the inb side
     via(c, (x_gate, y_gate), "m1", "m3")
     xd, rd = dio.strip(1)
     xp, yp = dio.gate_pad("top", 0.3)
@@ -600,42 +636,8 @@ def build_source():
     wire(c, "m1", [(x_vdd, y_vdd), (x_vdd, source_ring[1] + 0.2)])
     ring(c, *source_ring, "n")
 
-    # gate switches
-    off_h, p_h, n_h = height_of("Mgateoff"), height_of("Mgatep"), height_of("Mgaten")
-    well_gap = 0.24 + 0.62 + 0.24
-    sw_top = source_ring[1] - well_gap - 0.4 - 0.5
-    off = Part(c, "pmos", DEV["Mgateoff"].unit_params(), 0, sw_top - off_h, anchor="activ")
-    gp = Part(c, "pmos", DEV["Mgatep"].unit_params(), off.activ[2] + PMOS_GAP, sw_top - p_h, anchor="activ")
-    y_sg = sw_top - min(off_h, p_h) / 2
-    (xa, _), (xb, _) = off.strip(1), gp.strip(0)
-    wire(c, "m1", [(xa, y_sg), (xb, y_sg)])
-    x_sg = (xa + xb) / 2
-    via(c, (x_sg, y_sg), "m1", "m2")
-    x, r = off.strip(0)
-    pmos_ring = [off.activ[0] - 0.9, 0, gp.activ[2] + 0.9, sw_top + 0.9]
-    wire(c, "m1", [(x, (r[1] + r[3]) / 2), (pmos_ring[0] + 0.2, (r[1] + r[3]) / 2)])
-    x_reset_off, y_pad = off.gate_pad("bottom")
-    x_reset_b, y_pad_p = gp.gate_pad("bottom")
-    pmos_ring[1] = min(y_pad, y_pad_p) - 1.0
-    gn = Part(c, "nmos", DEV["Mgaten"].unit_params(), pmos_ring[2] + 0.24 + 0.7 + 0.9, sw_top - n_h, anchor="activ")
-    x_reset_n, y_pad_n = gn.gate_pad("bottom")
-    nmos_ring = (gn.activ[0] - 0.9, y_pad_n - 1.0, gn.activ[2] + 0.9, sw_top + 0.9)
-    xn0, _ = gn.strip(0)
-    via(c, (xn0, y_sg), "m1", "m2")
-    wire(c, "m2", [(x_gate, y_sg), (xn0, y_sg)])
-    via(c, (x_gate, y_sg), "m2", "m3")
-    wire(c, "m3", [(x_gate, y_gate), (x_gate, y_sg)])
-
     # src_bias line at the right
-    x_bias = max(nmos_ring[2], source_ring[2]) + 0.6
-    y_bias = sw_top - min(p_h, n_h) + 0.15
-    assert y_sg - y_bias >= 0.51, "the gate switches are too short for two metal2 lines"
-    xp1, _ = gp.strip(1)
-    xn1, _ = gn.strip(1)
-    for x in (xp1, xn1):
-        via(c, (x, y_bias), "m1", "m2")
-    wire(c, "m2", [(xp1, y_bias), (x_bias, y_bias)])
-    via(c, (x_bias, y_bias), "m2", "m3")
+    x_bias = source_ring[2] + 0.6
     via(c, (xd, (rd[1] + rd[3]) / 2), "m1", "m2")
     wire(c, "m2", [(xd, (rd[1] + rd[3]) / 2), (x_bias, (rd[1] + rd[3]) / 2)])
     via(c, (x_bias, (rd[1] + rd[3]) / 2), "m2", "m3")
@@ -656,19 +658,11 @@ def build_source():
     wire(c, "m5", [(x_plate, source_ring[3] - 0.2), (x_plate, plate[1] + 0.3)])
 
     # drops to the buses
-    y_exit = min(pmos_ring[1], nmos_ring[1]) - 0.6
-    for net, x, y in (("reset_off", x_reset_off, y_pad), ("reset_b", x_reset_b, y_pad_p),
-                      ("reset_n", x_reset_n, y_pad_n), ("src_bias", x_bias, y_island)):
-        if net != "src_bias":
-            via(c, (x, y), "m1", "m3")
+    y_exit = source_ring[1] - 0.6
+    for net, x, y in (("source_gate", x_gate, y_gate), ("src_bias", x_bias, y_island)):
         wire(c, "m3", [(x, y), (x, y_exit)])
         g.points[net] = (x, y_exit)
-
-    ring(c, *pmos_ring, "n")
-    ring(c, *nmos_ring, "p")
     g.points["vdd"] = (source_ring[2] - 0.2, source_ring[1] + 0.2)
-    g.points["vdd_gate"] = (pmos_ring[0] + 0.2, pmos_ring[1] + 0.2)
-    g.points["vss_gate"] = (nmos_ring[2] - 0.2, nmos_ring[1] + 0.2)
     return g
 
 
@@ -676,11 +670,6 @@ def build_source():
 # Mup sits above and Mdown below the pump axis, with each steering pair mirrored
 # about it. Tune is on the left towards Ctune and dump on the right. The steering
 # switches and the output inverter sit in rings of their own.
-
-def activ_width(name):
-    probe = layout.create_cell(DEV[name].kind, "SG13_dev", DEV[name].unit_params())
-    return max(r[2] - r[0] for r in shapes_of(probe, "activ", pya.DTrans()))
-
 
 def build_pump():
     g = Group("autotune")
@@ -877,11 +866,12 @@ for group, net, side in ((sink, "in", -1), (source, "inb", 1)):
 # supply returns run apart and meet only at the vdd and vss ports.
 
 SHARED = ["tune", "vdd_switch", "vss_switch", "vdd", "vss"]
-BUSES = [("en", "m4"), ("src_bias", "m4"), ("reset", "m4"), ("reset_b", "m4")] + [(net, "m2") for net in SHARED] + \
+BUSES = [("source_gate", "m4"), ("en", "m4"), ("src_bias", "m4")] + [(net, "m2") for net in SHARED] + \
         [(net + "_pump", "m2") for net in SHARED] + [("en_pump", "m2")]
 
+# source_gate swings rail to rail on every reset, so a free track separates it from en
 bus_top = min(sink.box().bottom, array.box().bottom, source.box().bottom) - 0.6
-bus_y = {net: bus_top - PITCH * k for k, (net, _) in enumerate(BUSES)}
+bus_y = {net: bus_top - PITCH * (k + 1 if k else 0) for k, (net, _) in enumerate(BUSES)}
 bus_layer = dict(BUSES)
 bus_bottom = bus_y[BUSES[-1][0]]
 
@@ -890,19 +880,17 @@ pump.place(array.box().center().x - pump.cell.dbbox().width() / 2, bus_bottom - 
 
 DROPS = [
     ("en", array, "en"), ("en", sink, "en"), ("en_pump", pump, "en"),
-    ("src_bias", sink, "src_bias"), ("src_bias", source, "src_bias"),
-    ("reset", sink, "reset"), ("reset", source, "reset_off"), ("reset", source, "reset_n"),
-    ("reset_b", sink, "reset_b"), ("reset_b", source, "reset_b"),
+    ("src_bias", sink, "src_bias"), ("src_bias", sink, "gate_bias"), ("src_bias", source, "src_bias"),
+    ("source_gate", sink, "source_gate"), ("source_gate", source, "source_gate"),
     ("tune", sink, "tune"), ("tune_pump", pump, "tune"),
-    ("vdd_switch", sink, "vdd_steer"), ("vdd_switch", source, "vdd_gate"),
+    ("vdd_switch", sink, "vdd_steer"), ("vdd_switch", sink, "vdd_gate"),
     ("vdd_switch_pump", pump, "vdd_up"), ("vdd_switch_pump", pump, "vdd_invp"),
-    ("vss_switch", sink, "vss_steer"), ("vss_switch", source, "vss_gate"),
+    ("vss_switch", sink, "vss_steer"),
     ("vss_switch_pump", pump, "vss_dn"), ("vss_switch_pump", pump, "vss_invn"),
     ("vdd", sink, "vdd"), ("vdd", source, "vdd"), ("vdd_pump", pump, "vdd_mup"),
     ("vss", array, "vss"), ("vss", sink, "vss"), ("vss_pump", pump, "vss_mdown"), ("vss_pump", pump, "vss_ctune"),
 ]
-RING_POINTS = {(sink, "vss"), (sink, "vss_steer"), (array, "vss"), (source, "vdd"), (source, "vdd_gate"),
-               (source, "vss_gate")}
+RING_POINTS = {(sink, "vss"), (sink, "vss_steer"), (sink, "vdd_gate"), (array, "vss"), (source, "vdd")}
 
 reach = {net: [] for net in bus_y}
 for net, group, point in DROPS:
@@ -917,9 +905,9 @@ for net, group, point in DROPS:
 
 core = pump.box() + array.box() + sink.box() + source.box()
 x_left, x_right = core.left - 1.6, core.right + 1.6
-for net in ("reset", "reset_b"):
-    reach[net].append(x_left)
 reach["src_bias"].append(x_right)
+for net in ("reset", "reset_b"):
+    wire(top, "m2", [(x_left, sink.at(net)[1]), sink.at(net)])
 
 # joins at the ends
 x_join = {"en": x_left + 0.6, "tune": x_left + 1.2}
@@ -971,8 +959,8 @@ for name in ("vcm", "cm_sense", "nbias"):
     label(name, array.at(name), "m3")
 label("en", (x_join["en"], (bus_y["en"] + bus_y["en_pump"]) / 2), "m3")
 label("src_bias", (x_right, bus_y["src_bias"]), "m4")
-label("reset", (x_left, bus_y["reset"]), "m4")
-label("reset_b", (x_left, bus_y["reset_b"]), "m4")
+label("reset", (x_left, sink.at("reset")[1]), "m2")
+label("reset_b", (x_left, sink.at("reset_b")[1]), "m2")
 label("tune", (x_join["tune"], (bus_y["tune"] + bus_y["tune_pump"]) / 2), "m3")
 label("vdd", (x_star["vdd"], bus_y["vdd_switch"]), "m3")
 label("vss", (x_star["vss"], bus_y["vss_pump"]), "m3")

@@ -147,3 +147,4 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: with the extracted core in the receiver bench the loop delay rose from 232 to 278 ps at typical, power from 1362 to 1409 uW, and the lock time from vdd from 17.7 to 24.8 ns (signoff sim, receiver bench, typical).
 - Cause: the core's reset and reset_b lines carry 15.5 and 9.8 fF of extracted wiring on top of the assembly's 5 fF route estimates, and the reset driver had been sized for the gates alone.
 - Fix: the reset driver's inverters went to 2/4 um and 3/6 um. The loop delay fell to 267 ps and the lock time from vdd to 21.8 ns, and power rose to 1425 uW (same bench).
+- Layout: the gate switches now sit in one row with the steering switches, on a short reset and reset_b pair that runs straight to the ports. The two lines carry 2.8 and 2.9 fF, source_gate rose from 2.3 to 5.3 fF, and the core's wiring fell from 184.1 to 172.8 fF (signoff run, receiver_core configuration). The receiver bench has not been run on this layout yet.
