@@ -147,6 +147,8 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: with the extracted core in the receiver bench the loop delay rose from 232 to 278 ps at typical, power from 1362 to 1409 uW, and the lock time from vdd from 17.7 to 24.8 ns (signoff sim, receiver bench, typical).
 - Cause: the core's reset and reset_b lines carry 15.5 and 9.8 fF of extracted wiring on top of the assembly's 5 fF route estimates, and the reset driver had been sized for the gates alone.
 - Fix: the reset driver's inverters went to 2/4 um and 3/6 um. The loop delay fell to 267 ps and the lock time from vdd to 21.8 ns, and power rose to 1425 uW (same bench).
+- Then, at the crossings, the loop delay reached 390 to 414 ps at ss with 1.08 V, and lock took 32.9 to 34.9 ns there (make crossings). A scratch run of the slow_cold receiver deck with probes split the 421 ps from the input crossing to out into 27 ps for the first stage, 30 ps for the second, 86 ps for the buffer and 219 ps for the reset driver with its lines.
+- Fix: the layout puts the source's gate switches in one row with the sink's steering switches, on a short reset and reset_b pair that runs straight to the ports. The two lines carry 2.8 and 2.9 fF, source_gate rose from 2.3 to 5.3 fF, and the core's wiring fell from 184.1 to 172.8 fF (signoff run, receiver_core configuration). The loop delay fell to 241, 319 and 185 ps at typical, slow_cold and fast_hot, and power to 1387 uW (signoff sim, receiver bench).
 
 ## Duty spread over the corners
 - Seen: with the extracted core the duty was 47.2 % at fast_hot, 48.6 % at typical and 50.4 % at slow_cold from ground, and six of the ten fast_hot samples fell below 47 % (signoff run, clock_receiver configuration).
