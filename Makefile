@@ -69,7 +69,7 @@ $(CROSSING_DIR)/%.log:
 	@start=$$SECONDS; command="$(strip $(crossing_run) --samples 0 $(AT_$(crossing_bench))) --out $(CROSSING_DIR)/$*"; \
 	{ echo "command: $$command"; $$command 2>&1; echo "exit status: $$?"; echo "elapsed: $$((SECONDS - start)) s"; } > $@
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf $(CROSSING_DIR)
 	$(MAKE) --no-print-directory -j2 $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(CROSSING_DIR)/$(bench).%.log))
 	worst=$$($(CROSSING_REPORT) worst-duty $(CROSSING_DIR) --crossings $(CROSSINGS) --count $(DUTY_CROSSINGS)); \

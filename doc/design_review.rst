@@ -116,7 +116,7 @@ Second review
      - ``input_common_mode``, a row of the project's configuration on
        ``cm_error_mv`` of the receiver bench from each rail at every corner,
        and the ``cm_servo_stability`` row at the lock point. The row is still
-       missed (-33 mV at slow_cold from ground and +42 mV at typical from
+       missed (-36 mV at slow_cold from ground and +36 mV at typical from
        vdd, signoff run, receiver bench, extracted core). The figure is the
        tail of a common-mode transient during acquisition that the servo,
        slew-limited, takes tens of nanoseconds to finish
@@ -194,7 +194,9 @@ and crossing waveforms of the first whole circuit.
        right one, and a 1/0.13 um source at 1:1 with a dummy) did not hold
        the common mode better and were taken back (doc/design_notes.md).
        The source stays 1.3/0.13 um. The budget for source_gate's extracted
-       capacitance is 2 fF, and the drawn core gives 2.3 fF.
+       capacitance is 2 fF. The drawn core gave 2.3 fF, and 5.3 fF once its
+       gate switches moved beside the sink's steering switches to shorten
+       the reset lines, so the budget is exceeded.
      - ``source_headroom`` (project row, ``receiver.source_vsd_min_v`` at
        least 0.25 V) and ``input_common_mode`` at every corner, and the
        1.25 GHz stretch rows. Not met yet, see signoff/pending.
@@ -226,7 +228,9 @@ and crossing waveforms of the first whole circuit.
      - At ss, 1.08 V, 85 C with wcs passives the receiver took 30.7 ns to
        lock from ground.
      - serious
-     - C1, and the faster auto-tune of C9.
+     - C1, the faster auto-tune of C9, and short reset lines in the drawn
+       core. That crossing now locks in 23.8 ns from ground and 21.9 ns from
+       vdd with the extracted core.
      - ``make crossings``, recorded in doc/crossings.md.
    * - C9
      - Near lock the auto-tune settled slowly, so the duty was read while

@@ -45,41 +45,41 @@ Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| lock_typical_slips, lock_typical_drift | 0 cycles, 0.1 UI | 0, 0.007 | | | met |
+| lock_typical_slips, lock_typical_drift | 0 cycles, 0.1 UI | 0, 0.005 | | | met |
 | lock_slips | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| lock_drift | 0.1 UI | 0.007 / 0.002 | 0.023 / 0.007 | 0.002 / 0.015 | met |
-| lock_time | 30 ns | 15.6 / 21.8 | 16.8 / 25.9 | 13.5 / 24.7 | met, 20 % margin missed from vdd at slow_cold and fast_hot |
-| tune_overshoot | 20 % | 5.8 / 3.0 | 6.5 / 2.9 | 3.8 / 2.0 | met |
-| duty_cycle, 10 mismatch samples | 47 to 53 % | 48.8 to 50.5 | 50.3 to 52.5 | 47.7 to 48.9 | met, 1.5-point margin missed at slow_cold and fast_hot |
-| jitter (estimate, open and reset parts) | 3 ps | 0.94 (0.67, 0.66) | 0.83 (0.61, 0.57) | 1.10 (0.82, 0.74) | met |
-| power | 1500 uW | 1423 | | | met, 10 % margin missed |
+| lock_drift | 0.1 UI | 0.005 / 0.001 | 0.021 / 0.007 | 0.001 / 0.011 | met |
+| lock_time | 30 ns | 15.6 / 18.8 | 16.7 / 18.9 | 13.5 / 22.7 | met |
+| tune_overshoot | 20 % | 5.4 / 3.2 | 7.6 / 2.9 | 3.2 / 2.0 | met |
+| duty_cycle, 10 mismatch samples | 47 to 53 % | 48.9 to 50.2 | 50.5 to 52.1 | 47.6 to 48.9 | met, 1.5-point margin missed at slow_cold and fast_hot |
+| jitter (estimate, open and reset parts) | 3 ps | 0.90 (0.67, 0.61) | 0.79 (0.60, 0.52) | 1.07 (0.82, 0.69) | met |
+| power | 1500 uW | 1387 | | | met, 10 % margin missed |
 | cm_servo_stability | 60 deg | 65.1 | 81.9 | 69.6 | met |
 | dump_follower_stability | 60 deg | 65.5 | 67.8 | 63.9 | met |
 | model_duty | 1 pp | | | | not built |
 | lock_detector_failures, lock_detector_unknowns | 0 | | | | not built |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
-| lock_20ua (stretch), slips | 0 cycles | 0 | 20 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 20 | 0 | missed at slow_cold |
+| lock_20ua (stretch), slips | 0 cycles | 0 | 4 | 0 | missed at slow_cold |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 12 | 0 | missed at slow_cold |
 
 Rows of the project's own configuration:
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| bias_start, en to the first tail at 90 % | 2 ns | 0.19 / 0.21 | 0.14 / 0.17 | 0.23 / 0.24 | met |
-| duty_from_vdd | 47 to 53 % | 49.9 | 51.4 | 47.9 | met |
+| bias_start, en to the first tail at 90 % | 2 ns | 0.19 / 0.20 | 0.15 / 0.17 | 0.23 / 0.24 | met |
+| duty_from_vdd | 47 to 53 % | 50.0 | 51.4 | 48.1 | met |
 | disabled_supply | 25 uA | 23.6 | 23.4 | 23.8 | met |
 | disabled_out, disabled_reset | 0.12 V | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | met |
-| input_common_mode | 10 mV | -13 / +42 | -33 / +13 | -10 / +30 | missed |
-| tail1_headroom, 10 mismatch samples | 0.16 V | 0.06 to 0.13 | | | missed |
-| source_headroom | 0.25 V | 0.24 / 0.14 | 0.21 / 0.18 | 0.46 / 0.36 | missed |
+| input_common_mode | 10 mV | -10 / +36 | -36 / 0 | -6 / +28 | missed |
+| tail1_headroom, 10 mismatch samples | 0.16 V | 0.07 to 0.13 | 0.03 to 0.07 | 0.11 to 0.17 | missed |
+| source_headroom | 0.25 V | 0.25 / 0.15 | 0.17 / 0.16 | 0.48 / 0.38 | missed |
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 267 ps at typical, 359 ps at slow_cold and 206 ps at fast_hot, against the plan's 170 and 240 ps. The last cycle whose ten-cycle duty is more than 1 point from the window's is cycle 33, 30 and 38 from ground and 43, 39 and 51 from vdd. The largest difference between dump and tune over the window is 25 to 32 mV, about the tune ripple. The core's extracted wiring is 184 fF in all, with 3.0 fF on in and 3.1 fF on inb (6.97 and 6.91 fF with the devices at typical, 0.04 to 0.08 fF apart over the corners, core_reset bench), 15.5 fF on reset, 9.8 fF on reset_b and 2.3 fF on the source gate.
+The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 241 ps at typical, 319 ps at slow_cold and 185 ps at fast_hot, against the plan's 170 and 240 ps. The last cycle whose ten-cycle duty is more than 1 point from the window's is cycle 32, 41 and 38 from ground and 41, 33 and 50 from vdd. The largest difference between dump and tune over the window is 25 to 31 mV, about the tune ripple. The core's extracted wiring is 173 fF in all, with 3.0 fF on in and 3.1 fF on inb (6.97 and 6.91 fF with the devices at typical, 0.04 to 0.08 fF apart over the corners, core_reset bench), 2.8 fF on reset, 2.9 fF on reset_b and 5.3 fF on the source gate.
 
 The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds two parts in quadrature. The open part integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing, taken from a transient (1.52 V/ns at typical). The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weights it over one loop delay from the same transient, and divides the charge by the 40 uA peak photocurrent.
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure.
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
 
 Two planted faults are caught. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift, and leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core.
 

@@ -163,3 +163,9 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - A servo with a third of the trim bound and a third of the compensation locked faster at slow_cold, but its phase margin fell to 52 and 58 degrees at fast_hot and typical (cm_servo bench).
 - Cause: the common mode is not held by the ratio of the source to the sink in steady state, which all of these change, but by a transient. From ground the output stays high for about 15 ns while the photocurrent lifts in above vdd, the servo winds up against it, and after the loop starts switching the common mode undershoots by 0.2 to 0.26 V and recovers with the servo's slew-limited time constant of about 12 ns. From vdd the source is short at the top of the tune range and the servo overshoots the other way.
 - Fix: none kept. The source stays 1.3/0.13 um, and input_common_mode, tail1_headroom and source_headroom stay pending.
+
+## Servo phase margin at ff, 1.32 V, 0 C
+- Seen: 50.3 degrees of phase margin at the crossing ff, 1.32 V, 0 C with bcs passives, at a 26 MHz crossover (make crossings, cm_servo bench). The CI corners give 65 to 82 degrees.
+- Cause: cold devices and low-ohmic degeneration resistors raise the servo's gain, so its crossover nears the non-dominant poles.
+- Tried: 0.39, 0.49 and 0.6 pF of compensation in place of 0.3 pF gave 57.6, 63.3 and 67.6 degrees there (cm_servo bench at that crossing). With 0.49 and 0.6 pF the slower servo let the acquisition transient grow, and slow_cold from ground then locked in 27.9 and 33.9 ns, with the common mode 87 and 109 mV low (receiver bench).
+- Fix: none kept. The compensation stays 0.3 pF, and the crossing stands in signoff/pending.
