@@ -671,36 +671,33 @@ def build_source():
 # about it. Tune is on the left towards Ctune and dump on the right. The steering
 # switches and the output inverter sit in rings of their own.
 
+def steering_pair(c, kind, tune, dump, y):
+    """Tune and dump switches side by side about x = 0, their shared drains joined on metal1."""
+    assert DEV[tune].unit_params() == DEV[dump].unit_params(), f"{tune} and {dump} differ"
+    height, width = height_of(tune), activ_width(tune)
+    left = Part(c, kind, DEV[tune].unit_params(), -PMOS_GAP / 2 - width, y, anchor="activ")
+    right = Part(c, kind, DEV[dump].unit_params(), PMOS_GAP / 2, y, anchor="activ")
+    middle = y + height / 2
+    (xa, _), (xb, _) = left.strip(1), right.strip(0)
+    wire(c, "m1", [(xa, middle), (xb, middle)])
+    via(c, ((xa + xb) / 2, middle), "m1", "m2")
+    return left, right, height, middle, (xa + xb) / 2
+
+
 def build_pump():
     g = Group("autotune")
     c = g.cell
-    gap = PMOS_GAP
 
     # up steering pair
-    assert DEV["Muptune"].unit_params() == DEV["Mupdump"].unit_params(), "Muptune and Mupdump differ"
-    h_up, w_up = height_of("Muptune"), activ_width("Muptune")
-    up_tune = Part(c, "pmos", DEV["Muptune"].unit_params(), -gap / 2 - w_up, 0, anchor="activ")
-    up_dump = Part(c, "pmos", DEV["Mupdump"].unit_params(), gap / 2, 0, anchor="activ")
-    y_up = h_up / 2
-    (xa, _), (xb, _) = up_tune.strip(1), up_dump.strip(0)
-    wire(c, "m1", [(xa, y_up), (xb, y_up)])
-    x_up = (xa + xb) / 2
-    via(c, (x_up, y_up), "m1", "m2")
+    up_tune, up_dump, h_up, y_up, x_up = steering_pair(c, "pmos", "Muptune", "Mupdump", 0)
     pad_ub = up_tune.gate_pad("bottom", 0.3)
     pad_u = up_dump.gate_pad("bottom", -0.3)
     up_ring = (up_tune.activ[0] - 0.9, pad_ub[1] - 1.0, up_dump.activ[2] + 0.9, h_up + 0.9)
 
     # down steering pair
-    assert DEV["Mdntune"].unit_params() == DEV["Mdndump"].unit_params(), "Mdntune and Mdndump differ"
-    h_dn, w_dn = height_of("Mdntune"), activ_width("Mdntune")
+    h_dn = height_of("Mdntune")
     dn_top = up_ring[1] - 0.7 - 0.4 - 0.95
-    dn_tune = Part(c, "nmos", DEV["Mdntune"].unit_params(), -gap / 2 - w_dn, dn_top - h_dn, anchor="activ")
-    dn_dump = Part(c, "nmos", DEV["Mdndump"].unit_params(), gap / 2, dn_top - h_dn, anchor="activ")
-    y_dn = dn_top - h_dn / 2
-    (xa, _), (xb, _) = dn_tune.strip(1), dn_dump.strip(0)
-    wire(c, "m1", [(xa, y_dn), (xb, y_dn)])
-    x_dn = (xa + xb) / 2
-    via(c, (x_dn, y_dn), "m1", "m2")
+    dn_tune, dn_dump, h_dn, y_dn, x_dn = steering_pair(c, "nmos", "Mdntune", "Mdndump", dn_top - h_dn)
     pad_db = dn_tune.gate_pad("top", 0.3)
     pad_d = dn_dump.gate_pad("top", -0.3)
     dn_ring = (min(dn_tune.activ[0], up_tune.activ[0]) - 0.9, dn_top - h_dn - 0.9,

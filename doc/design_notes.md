@@ -169,3 +169,8 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Cause: cold devices and low-ohmic degeneration resistors raise the servo's gain, so its crossover nears the non-dominant poles.
 - Tried: 0.39, 0.49 and 0.6 pF of compensation in place of 0.3 pF gave 57.6, 63.3 and 67.6 degrees there (cm_servo bench at that crossing). With 0.49 and 0.6 pF the slower servo let the acquisition transient grow, and slow_cold from ground then locked in 27.9 and 33.9 ns, with the common mode 87 and 109 mV low (receiver bench).
 - Fix: none kept. The compensation stays 0.3 pF, and the crossing stands in signoff/pending.
+
+## Planted reset swap not caught after extraction
+- Seen: once receiver_core was simulated from its extracted layout, the planted swap of reset and reset_b was no longer caught: no item of lock_typical_drift went from pass to fail (signoff run, clock_receiver configuration, faults).
+- Cause: the patch swapped the two nets in receiver_core.sch, and the benches no longer simulate that schematic.
+- Fix: the patch swaps them where the assembly drives the core (spice/clock_receiver.spice), which every bench simulates. It is caught again (same run).
