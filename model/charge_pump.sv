@@ -4,34 +4,26 @@
 module charge_pump (
   input  logic out,
   input  logic en,
-  input  real  start,           // V, tune at time zero
-  input  real  up_current,      // A at the reference tune
-  input  real  up_slope,        // A/V, change of the up current with tune
-  input  real  down_current,    // A at the reference tune
-  input  real  down_slope,      // A/V
-  input  real  reference,       // V, tune where the currents are given
-  input  real  capacitance,     // F
-  input  real  low_limit,       // V, tune range of the pump
-  input  real  high_limit,      // V
-  output real  tune             // V
+  input  real  capacitance,  // F
+  input  real  low_limit,    // V, tune range of the pump
+  input  real  high_limit,   // V
+  output real  tune          // V
 );
   localparam real STEP = 1.0;  // ps
 
-  real up;
-  real down;
+  real up;    // A
+  real down;  // A
   real change;
 
-  initial tune = start;
+  // I_up(tune) and I_down(tune) from the block bench, loaded by the top
+  tune_table up_table (.tune(tune), .value(up));
+  tune_table down_table (.tune(tune), .value(down));
+
+  initial tune = 0.0;
 
   // C_tune dtune/dt = s I_up - (1 - s) I_down
   always #(STEP) begin
     if (en) begin
-      up = up_current + up_slope * (tune - reference);
-      down = down_current + down_slope * (tune - reference);
-      if (up < 0.0)
-        up = 0.0;
-      if (down < 0.0)
-        down = 0.0;
       change = (out ? up : -down) * STEP * 1.0e-12 / capacitance;
 
       // pump range

@@ -1,4 +1,4 @@
-// Real-number model of the clock receiver, with its parameters read from a file of block figures.
+// Real-number model of the clock receiver, its parameters read from a file of block-bench figures.
 `timescale 1ps/1fs
 
 module clock_receiver_model (
@@ -9,7 +9,7 @@ module clock_receiver_model (
   output real  tune           // V
 );
   // PARAMETERS
-  // Built-in values are the plan's budgets, used when no file is given.
+  // The built-in values are the plan's budgets, for benches that run the model without block figures.
   real vdd = 1.2;
   real input_capacitance = 25.0e-15;
   real input_resistance = 150.0e3;
@@ -18,71 +18,24 @@ module clock_receiver_model (
   real trough_voltage = -0.4;
   real offset = 0.0;
   real delay = 170.0e-12;
-  real reset_threshold = 0.3;
-  real reset_gain = 260.0e-6;
-  real reset_saturation = 1.0;
-  real up_current = 16.0e-6;
-  real up_slope = 0.0;
-  real down_current = 16.0e-6;
-  real down_slope = 0.0;
-  real pump_reference = 0.6;
   real tune_capacitance = 0.4e-12;
+  real tune_step = 0.025;
   real tune_low = 0.0;
   real tune_high = 1.2;
   real tune_start = 0.0;  // share of vdd
 
-  localparam int COUNT = 19;
+  localparam int SCALARS = 13;
 
   string path;
   string name;
   int file;
   int fields;
   int found;
+  int reset_count;
+  int up_count;
+  int down_count;
   real value;
-
-  initial begin
-    if ($value$plusargs("model_parameters=%s", path)) begin
-      file = $fopen(path, "r");
-      if (file == 0)
-        $fatal(1, "cannot open model parameters %s", path);
-      found = 0;
-      while (!$feof(file)) begin
-        fields = $fscanf(file, "%s %f\n", name, value);
-        if (fields == 2) begin
-          found = found + 1;
-          case (name)
-            "vdd": vdd = value;
-            "input_capacitance": input_capacitance = value;
-            "input_resistance": input_resistance = value;
-            "rest_voltage": rest_voltage = value;
-            "knee_voltage": knee_voltage = value;
-            "trough_voltage": trough_voltage = value;
-            "offset": offset = value;
-            "delay": delay = value;
-            "reset_threshold": reset_threshold = value;
-            "reset_gain": reset_gain = value;
-            "reset_saturation": reset_saturation = value;
-            "up_current": up_current = value;
-            "up_slope": up_slope = value;
-            "down_current": down_current = value;
-            "down_slope": down_slope = value;
-            "pump_reference": pump_reference = value;
-            "tune_capacitance": tune_capacitance = value;
-            "tune_low": tune_low = value;
-            "tune_high": tune_high = value;
-            default: $fatal(1, "unknown model parameter %s in %s", name, path);
-          endcase
-        end else if (fields != -1) begin
-          $fatal(1, "unreadable line in model parameters %s", path);
-        end
-      end
-      $fclose(file);
-      if (found != COUNT)
-        $fatal(1, "%0d model parameters in %s, %0d expected", found, path, COUNT);
-    end
-    if ($value$plusargs("tune_start=%f", value))
-      tune_start = value;
-  end
+  real overdrive;
 
   // BLOCKS
   real reset_current;
@@ -98,13 +51,90 @@ module clock_receiver_model (
   );
 
   reset_pair reset_pair (
-    .tune(tune), .threshold(reset_threshold), .gain(reset_gain), .saturation(reset_saturation),
-    .current(reset_current)
+    .tune(tune), .current(reset_current)
   );
 
   charge_pump charge_pump (
-    .out(out), .en(en), .start(tune_start * vdd), .up_current(up_current), .up_slope(up_slope),
-    .down_current(down_current), .down_slope(down_slope), .reference(pump_reference),
-    .capacitance(tune_capacitance), .low_limit(tune_low), .high_limit(tune_high), .tune(tune)
+    .out(out), .en(en), .capacitance(tune_capacitance), .low_limit(tune_low),
+    .high_limit(tune_high), .tune(tune)
   );
+
+  // LOADING
+  initial begin
+    reset_count = 0;
+    up_count = 0;
+    down_count = 0;
+    if ($value$plusargs("model_parameters=%s", path)) begin
+      file = $fopen(path, "r");
+      if (file == 0)
+        $fatal(1, "cannot open model parameters %s", path);
+      found = 0;
+      while (!$feof(file)) begin
+        fields = $fscanf(file, "%s %f\n", name, value);
+        if (fields == 2) begin
+          case (name)
+            "vdd": vdd = value;
+            "input_capacitance": input_capacitance = value;
+            "input_resistance": input_resistance = value;
+            "rest_voltage": rest_voltage = value;
+            "knee_voltage": knee_voltage = value;
+            "trough_voltage": trough_voltage = value;
+            "offset": offset = value;
+            "delay": delay = value;
+            "tune_capacitance": tune_capacitance = value;
+            "tune_step": tune_step = value;
+            "tune_low": tune_low = value;
+            "tune_high": tune_high = value;
+            "reset_current": begin
+              reset_pair.current_table.points[reset_count] = value;
+              reset_count = reset_count + 1;
+            end
+            "up_current": begin
+              charge_pump.up_table.points[up_count] = value;
+              up_count = up_count + 1;
+            end
+            "down_current": begin
+              charge_pump.down_table.points[down_count] = value;
+              down_count = down_count + 1;
+            end
+            default: $fatal(1, "unknown model parameter %s in %s", name, path);
+          endcase
+          if (name != "reset_current" && name != "up_current" && name != "down_current")
+            found = found + 1;
+        end else if (fields != -1) begin
+          $fatal(1, "unreadable line in model parameters %s", path);
+        end
+      end
+      $fclose(file);
+      if (found != SCALARS - 1)
+        $fatal(1, "%0d model parameters in %s, %0d expected", found, path, SCALARS - 1);
+      if (reset_count < 2 || up_count != reset_count || down_count != reset_count)
+        $fatal(1, "tables of %0d, %0d and %0d points in %s", reset_count, up_count, down_count, path);
+    end else begin
+      // plan: 32 uA of reset current near 0.72 V, 16 uA pump sources
+      tune_step = 0.05;
+      reset_count = 25;
+      up_count = 25;
+      down_count = 25;
+      for (int point = 0; point < 25; point++) begin
+        overdrive = point * tune_step > 0.3 ? point * tune_step - 0.3 : 0.0;
+        reset_pair.current_table.points[point] = 260.0e-6 * overdrive * overdrive / (1.0 + overdrive);
+        charge_pump.up_table.points[point] = point < 24 ? 16.0e-6 : 0.0;
+        charge_pump.down_table.points[point] = point > 0 ? 16.0e-6 : 0.0;
+      end
+    end
+    if ($value$plusargs("tune_start=%f", value))
+      tune_start = value;
+
+    reset_pair.current_table.step = tune_step;
+    reset_pair.current_table.count = reset_count;
+    charge_pump.up_table.step = tune_step;
+    charge_pump.up_table.count = up_count;
+    charge_pump.down_table.step = tune_step;
+    charge_pump.down_table.count = down_count;
+
+    // initial state
+    charge_pump.tune = tune_start * vdd;
+    input_node.vin = rest_voltage;
+  end
 endmodule

@@ -16,7 +16,7 @@ module input_node (
 
   real current;
 
-  initial vin = rest_voltage;
+  initial vin = 0.0;
 
   // C dvin/dt = i_pd - s I_reset - (vin - v_rest) / R
   always #(STEP) begin
