@@ -1,6 +1,8 @@
 model_free_run: whole receiver oscillating on unmodulated light
 * A DC photocurrent at the mean of the 40 % pulses makes the loop a relaxation oscillator. Once the
-* auto-tune has set the reset current to twice the photocurrent, it runs at 1 / (4 t_d).
+* auto-tune has set the reset current to twice the photocurrent, it runs at 1 / (4 t_d). The light
+* starts after the operating point, which is then the quiet one of a receiver enabled in the dark
+* with its common-mode servo settled.
 .param tune_start=0.5 mean_current=16u
 
 .include ../spice/clock_receiver.spice
@@ -14,7 +16,7 @@ dphoto in inb photodiode
 .model photodiode d(is=1e-16 cjo=10f)
 cwire_in in 0 5f
 cwire_inb inb 0 5f
-iphoto inb in dc {mean_current}
+iphoto inb in pwl(0 0 0.2n 0 0.23n {mean_current})
 
 xdut vdd 0 in inb iref en out clock_receiver
 cload out 0 20f

@@ -27,7 +27,7 @@ module clock_receiver_model (
   localparam int SCALARS = 13;
 
   string path;
-  string name;
+  reg [8*32-1:0] name;  // parameter name, as text
   int file;
   int fields;
   int found;

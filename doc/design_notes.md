@@ -174,3 +174,13 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: once receiver_core was simulated from its extracted layout, the planted swap of reset and reset_b was no longer caught: no item of lock_typical_drift went from pass to fail (signoff run, clock_receiver configuration, faults).
 - Cause: the patch swapped the two nets in receiver_core.sch, and the benches no longer simulate that schematic.
 - Fix: the patch swaps them where the assembly drives the core (spice/clock_receiver.spice), which every bench simulates. It is caught again (same run).
+
+## Free-running bench without an operating point
+- Seen: at slow_cold the free-running deck stopped with 'timestep too small' on the photodiode before the first time point (model bench, slow_cold).
+- Cause: the deck applied the 16 uA photocurrent and the enable from time zero, so the operating point had to solve a loop that oscillates, with the photodiode forward biased.
+- Fix: the light ramps in at 0.2 ns, after the operating point.
+
+## Free-running period taken before the common mode settled
+- Seen: with the light and the enable both ramped in as in the receiver bench, the free-running period read 1.16 ns at typical and fell still by a few ps each cycle at 30 ns, a loop delay of 290 ps. With the receiver enabled at the operating point it read 1.008 ns (252 ps) from the fifth cycle on (model bench, typical).
+- Cause: the common-mode servo starts at enable and needs tens of nanoseconds (case S1 of the design review), and the stage delays follow the common mode.
+- Fix: the receiver is enabled at the operating point in the dark, so the servo starts settled, and the light alone ramps in. The delays read 252, 319 and 221 ps at typical, slow_cold and fast_hot (signoff sim, model bench, each corner).
