@@ -7,7 +7,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlists sim check signoff lock clean crossings layout layout-png
+.PHONY: netlists sim check signoff lock clean crossings layout layout-png model-sweeps
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,14 @@ check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/clock_receiver.toml
 	signoff run signoff/receiver_core.toml
+
+# MODEL SWEEPS
+# Lock against frequency and photocurrent, and acquisition from any tune start, on the model
+# fitted in a finished run of signoff/clock_receiver.toml. About 5 minutes.
+RUN ?= build/signoff/clock_receiver
+
+model-sweeps:
+	$(PYTHON) analysis/model_sweeps.py $(RUN) --output doc/model_sweeps.md
 
 # CROSSINGS
 

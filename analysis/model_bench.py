@@ -60,21 +60,24 @@ def run_ngspice(folder, name, deck_text):
 
 # MODEL RUNS
 
-def run_model(folder, parameter_file, tune_start):
+def compile_model(folder):
     binary = folder / "model.vvp"
-    if tune_start == min(RAILS.values()):
-        sources = [str(ROOT / "model" / f"{name}.sv") for name in MODEL_FILES] + [str(BENCHES / "model_tb.sv")]
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise BenchError(f"iverilog failed: {compiled.stdout}{compiled.stderr}")
-    waveforms = folder / f"model_{tune_start}.dat"
+    sources = [str(ROOT / "model" / f"{name}.sv") for name in MODEL_FILES] + [str(BENCHES / "model_tb.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stdout}{compiled.stderr}")
+    return binary
+
+
+def run_model(binary, parameter_file, tune_start, name, frequency=1e9, peak=40e-6):
+    folder = binary.parent
+    waveforms = folder / f"{name}.dat"
     result = subprocess.run(["vvp", "-n", str(binary), f"+model_parameters={parameter_file}",
-                             f"+tune_start={tune_start}", f"+waveforms={waveforms}"],
-                            capture_output=True, text=True)
-    (folder / f"model_{tune_start}.log").write_text(result.stdout + result.stderr, encoding="ascii")
+                             f"+tune_start={tune_start}", f"+frequency={frequency}", f"+peak={peak}",
+                             f"+waveforms={waveforms}"], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr, encoding="ascii")
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"the model run from tune_start {tune_start} failed, see model_{tune_start}.log")
+        raise BenchError(f"the model run {name} failed, see {folder / (name + '.log')}")
     return waveforms
 
 
@@ -85,7 +88,7 @@ def read_model_waveforms(path):
     return columns
 
 
-def measure_model(waves, vdd):
+def measure_model(waves):
     """The receiver bench's duty and lock time, read on the model's waveforms."""
     time = waves["time"]
     pulses = receiver_figures.rising_crossings(time, waves["light"], 0.5)
@@ -163,8 +166,10 @@ def main():
 
     # model and transistors from each rail
     model, transistors = {}, {}
+    binary = compile_model(folder)
     for rail, start in RAILS.items():
-        model[rail] = measure_model(read_model_waveforms(run_model(folder, parameter_file, start)), vdd)
+        waveforms = run_model(binary, parameter_file, start, f"model_{rail}")
+        model[rail] = measure_model(read_model_waveforms(waveforms))
         run_folder = folder / f"receiver_{rail}"
         run_ngspice(run_folder, "receiver", compose_deck(BENCHES / "receiver.sp", header, netlist,
                                                          {"tune_start": start}))

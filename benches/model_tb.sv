@@ -26,6 +26,10 @@ module model_tb;
   );
 
   initial begin
+    if ($value$plusargs("frequency=%f", frequency) && frequency <= 0.0)
+      $fatal(1, "+frequency must be positive");
+    if ($value$plusargs("peak=%f", peak) && peak < 0.0)
+      $fatal(1, "+peak must not be negative");
     if (!$value$plusargs("waveforms=%s", path))
       $fatal(1, "no +waveforms=FILE");
     file = $fopen(path, "w");

@@ -39,8 +39,8 @@ First review
      - First pair of 6.5 um near 15 uA/um, vcm from a replica of that pair
        and a tail resistor, 25 fF per side allowed.
      - The receiver bench prints ``vcm_v``, ``tail1_min_v`` and
-       ``source_vsd_min_v`` at every corner in ``signoff run``. The crossings
-       outside CI are not run yet.
+       ``source_vsd_min_v`` at every corner in ``signoff run``, and at the five
+       crossings in ``make crossings``.
    * - R3
      - The gate-switched source's switch node shared charge with inb and moved
        the input common mode by 36 to 90 mV.
@@ -61,8 +61,9 @@ First review
      - Budgets of 170 ps typical and 240 ps slow_cold, and the reset driven by
        its own two inverters off the mirror node.
      - ``loop_delay_ps`` of the receiver bench, the lock rows, and the
-       ss 1.08 V 85 C crossing (not run yet). The free-running frequency
-       comes with the model, which is not built yet.
+       ss 1.08 V 85 C crossing in ``make crossings``. The model bench takes
+       the free-running period on unmodulated light at every corner
+       (``free_run_delay_ps``).
    * - R6
      - Input settling after enable was missing from the lock-time budget, and
        the reset pair ran while disabled.
@@ -74,10 +75,13 @@ First review
    * - R7
      - The model had no clamps.
      - minor
-     - The model is not built yet. Its description carries the clamps at the
-       photodiode knee, the trough and the charge pump's range.
-     - Model acquisition from each rail against the transistors' lock time,
-       with the model (pending).
+     - The model clamps vin at the photodiode knee and at the trough, and
+       tune at the charge pump's range, each taken from the block benches of
+       the same corner (``knee_voltage_v``, ``trough_voltage_v``,
+       ``tune_low_v``, ``tune_high_v``).
+     - The model bench prints the model's own ``lock_time_ns`` and
+       ``duty_pct`` from each rail beside the transistors' at every corner in
+       ``signoff run``, next to the ``model_duty`` row.
    * - R8
      - The lock detector bench could not catch an off-by-one compare.
      - minor

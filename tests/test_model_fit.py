@@ -163,7 +163,7 @@ def model_waves(duty=0.5, lock_cycle=10, phase=0.3e-9, step=1e-12):
 
 
 def test_model_duty_and_lock_time():
-    figures = model_bench.measure_model(model_waves(duty=0.48, lock_cycle=10), VDD)
+    figures = model_bench.measure_model(model_waves(duty=0.48, lock_cycle=10))
     assert figures["duty_pct"] == pytest.approx(48.0, abs=0.05)
     assert figures["slips"] == 0
     # first edge of pulse 11, less the enable at 1.025 ns
@@ -173,7 +173,7 @@ def test_model_duty_and_lock_time():
 def test_model_without_edges_has_no_lock():
     waves = model_waves()
     waves["out"] = np.zeros(len(waves["time"]))
-    figures = model_bench.measure_model(waves, VDD)
+    figures = model_bench.measure_model(waves)
     assert figures["lock_time_ns"] is None
     assert figures["slips"] == 40
 
@@ -181,7 +181,7 @@ def test_model_without_edges_has_no_lock():
 def test_model_run_cut_short_fails():
     waves = {name: values[:40000] for name, values in model_waves().items()}
     with pytest.raises(model_bench.BenchError, match="input pulses"):
-        model_bench.measure_model(waves, VDD)
+        model_bench.measure_model(waves)
 
 
 def test_duty_error_takes_the_worst_rail():
@@ -202,3 +202,12 @@ def test_composed_deck(tmp_path):
     deck.write_text("probe: title\n.param tune_start=0\n")
     with pytest.raises(model_bench.BenchError, match="no .end"):
         model_bench.compose_deck(deck, "/runs/header.spice", "/runs/cells.spice", {})
+
+
+def test_sweeps_need_every_corner(tmp_path):
+    import model_sweeps
+    folder = tmp_path / "spec" / "model" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "model_parameters.txt").write_text("vdd 1.2\n")
+    with pytest.raises(model_bench.BenchError, match="slow_cold"):
+        model_sweeps.parameter_files(tmp_path)
