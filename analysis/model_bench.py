@@ -142,7 +142,7 @@ def main():
     run_ngspice(folder, "blocks", compose_deck(BENCHES / "model_blocks.sp", header, netlist, {}))
     printed = model_fit.read_printed(folder / "blocks.log", ["rest_voltage", "knee_voltage", "input_capacitance",
                                                             "input_resistance", "trough_voltage",
-                                                            "tune_capacitance"])
+                                                            "tune_capacitance", "chain_delay"])
     chain = model_fit.read_columns(folder / "model_chain.dat", ["vin", "chain", "out"])
     reset = model_fit.read_columns(folder / "model_reset.dat", ["tune_v", "reset_current_ua"])
     pump_up = model_fit.read_columns(folder / "model_pump_up.dat", ["tune_v", "up_current_ua"])
@@ -184,6 +184,7 @@ def main():
         "trough_voltage_v": values["trough_voltage"],
         "front_end_gain": gain,
         "offset_mv": values["offset"] * 1e3,
+        "chain_delay_ps": printed["chain_delay"] * 1e12,
         "free_run_delay_ps": values["delay"] * 1e12,
         "tune_capacitance_ff": values["tune_capacitance"] * 1e15,
         "tune_low_v": values["tune_low"],

@@ -1,6 +1,6 @@
 model_blocks: block figures of the receiver for its real-number model
 * Four copies of the blocks, each with its bias tree:
-* fe_  input network and gain chain, reset open, out of the buffer loaded as in the assembly
+* fe_  input network and gain chain, reset open, out and reset of the buffer loaded as in the assembly
 * rs_  reset sink closed and open, in and inb held at vcm_ref through 100 ohm, tune swept
 * tr_  trough with the reset closed, tune at vdd, no light, common-mode servo in its loop
 * cp_  charge pump with out held high and low, tune swept
@@ -19,6 +19,7 @@ cwire_fe_inb fe_inb 0 5f
 xw_fe_in fe_in 0 cparasitic c=6f
 xw_fe_inb fe_inb 0 cparasitic c=6f
 iphoto_fe fe_inb fe_in dc 0 ac 1
+istep_fe fe_inb fe_in pulse(0 40u 1n 30p 30p 1n 10n)
 xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias bias_tree
 xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias en gain_stage1
 xstage2_fe vdd 0 fe_s1p fe_s1n fe_s2p fe_s2n fe_nbias en gain_stage2
@@ -136,5 +137,14 @@ wrdata model_pump_down.dat tune_v down_current_ua
 ac lin 1 1e7 1e7
 let tune_capacitance = imag(-i(vtune_up)) / (2 * pi * 1e7)
 print tune_capacitance
+
+* chain delay, input crossing to the reset edge on a 40 uA step
+tran 1p 2.5n
+let vin = v(fe_in) - v(fe_inb)
+let reset_from_mid = v(fe_reset) - v(vdd) / 2
+meas tran crossing_s when vin=0 rise=1
+meas tran reset_s when reset_from_mid=0 rise=1
+let chain_delay = reset_s - crossing_s
+print chain_delay
 .endc
 .end
