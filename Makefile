@@ -3,11 +3,12 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlists sim check signoff lock clean crossings layout layout-png model-sweeps
+.PHONY: netlists sim check signoff lock clean crossings layout layout-png model-sweeps flow lock-detector
 
 netlists: $(NETLISTS)
 
@@ -35,6 +36,14 @@ check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/clock_receiver.toml
 	signoff run signoff/receiver_core.toml
+
+# LOCK DETECTOR
+# The Icarus benches around the model, and the OpenROAD flow with timing at the slow and fast corners
+lock-detector:
+	bash benches/lock_detector.sh
+
+flow:
+	bash flow/lock_detector.sh
 
 # MODEL SWEEPS
 # Lock against frequency and photocurrent, and acquisition from any tune start, on the model
