@@ -184,3 +184,8 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: with the light and the enable both ramped in as in the receiver bench, the free-running period read 1.16 ns at typical and fell still by a few ps each cycle at 30 ns, a loop delay of 290 ps. With the receiver enabled at the operating point it read 1.008 ns (252 ps) from the fifth cycle on (model bench, typical).
 - Cause: the common-mode servo starts at enable and needs tens of nanoseconds (case S1 of the design review), and the stage delays follow the common mode.
 - Fix: the receiver is enabled at the operating point in the dark, so the servo starts settled, and the light alone ramps in. The delays read 252, 319 and 221 ps at typical, slow_cold and fast_hot (signoff sim, model bench, each corner).
+
+## Sign-off run too long for CI
+- Seen: the planted half-width down source reruns the duty_cycle row, 30 receiver runs, on the two workers that signoff gives each of the four faults. At about 75 s a run, the fault alone took about 17 minutes after a 10-minute spec phase (signoff run, clock_receiver), which left no room for the 30-minute aim.
+- Cause: the receiver bench held ngspice to a 2 ps step over the whole 82 ns, flat stretches included.
+- Fix: a 5 ps step. Against 2 ps, from the same decks, duty moved by at most 0.007 points, the common mode by 0.07 mV, the headroom figures by 0.04 mV and the lock time by 0.2 ps, and a run took 33 to 36 s instead of 75 to 86 s (scratch runs of the composed receiver deck at typical from ground, slow_cold and fast_hot from vdd).
