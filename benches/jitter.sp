@@ -80,6 +80,9 @@ let gain = mag((v(fe_s2p) - v(fe_s2n)) / (v(fe_in) - v(fe_inb)))
 noise v(fe_s2p, fe_s2n) iphoto_fe dec 40 1e6 1e10
 setplot noise1
 let density = onoise_spectrum / ac1.gain
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat density
 let power = integ(density * density)
 let points = length(power)
 let noise_uv = sqrt(power[points - 1]) * 1e6
