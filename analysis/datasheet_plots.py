@@ -202,18 +202,20 @@ def read_receiver(run_folders):
 
 def read_reset_current(run_folders, corners):
     bench = bench_folder(run_folders, "model")
-    model_runs, tables = [], {}
+    folders, views, tables = [], set(), {}
     for corner in corners:
         folder = bench / corner
         path = folder / "reset_current.dat"
         if not path.is_file():
             raise PlotError(f"{path} is missing; the model bench has not written the reset current at {corner}")
-        model_runs.append(Run(folder))
+        folders.append(folder)
+        views.add(core_view(folder / "cells.spice"))
         tables[corner] = read_table(path, ("tune_v", "reset_current_ua"))
         if np.any(np.diff(tables[corner]["tune_v"]) <= 0):
             raise PlotError(f"{path} does not sweep tune_v upward")
-    one_view(model_runs, "the reset current runs")
-    return tables, model_runs
+    if len(views) != 1:
+        raise PlotError("the model runs mix an extracted and a schematic receiver_core")
+    return tables, views.pop(), folders
 
 
 def read_noise(run_folders, corners):
@@ -242,9 +244,9 @@ def new_figure(rows=1):
     return figure, axes[:, 0]
 
 
-def save(figure, output, name, runs):
+def save(figure, output, name, folders):
     path = output / name
-    sources = " and ".join(sorted({str(run.folder.parent) for run in runs}))
+    sources = " and ".join(sorted({str(folder.parent) for folder in folders}))
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, metadata={"Software": f"made by {SOFTWARE} from {sources}"})
     plt.close(figure)
@@ -293,7 +295,7 @@ def plot_acquisition(runs, corner, acquisition, output):
     view = one_view(used, "the receiver runs")
     tune_axis.set_title(f"Acquisition from each tune rail at {corner_label(runs, corner)}\n"
                         f"{view}, {PEAK_CURRENT * 1e6:g} uA at {FREQUENCY / 1e9:g} GHz", fontsize=9)
-    return save(figure, output, f"acquisition_{corner}.png", used)
+    return save(figure, output, f"acquisition_{corner}.png", [run.folder for run in used])
 
 
 def plot_duty(runs, corners, acquisition, samples, output):
@@ -324,10 +326,10 @@ def plot_duty(runs, corners, acquisition, samples, output):
     what = f"{count} mismatch samples and the nominal runs" if count else "nominal runs only, no mismatch samples"
     axis.set_title(f"Duty cycle over {WINDOW} at each corner\n"
                    f"{what}, {view}, {PEAK_CURRENT * 1e6:g} uA at {FREQUENCY / 1e9:g} GHz", fontsize=9)
-    return save(figure, output, "duty_cycle.png", runs)
+    return save(figure, output, "duty_cycle.png", [run.folder for run in runs])
 
 
-def plot_reset_current(runs, corners, tables, model_runs, output):
+def plot_reset_current(runs, corners, tables, view, folders, output):
     figure, (axis,) = new_figure()
     for corner in corners:
         axis.plot(tables[corner]["tune_v"], tables[corner]["reset_current_ua"], linewidth=1.2,
@@ -337,9 +339,8 @@ def plot_reset_current(runs, corners, tables, model_runs, output):
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=8)
     axis.legend(fontsize=7, loc="upper left")
-    view = one_view(model_runs, "the reset current runs")
     axis.set_title(f"Reset current drawn from in against tune, reset closed, at each corner\n{view}", fontsize=9)
-    return save(figure, output, "reset_current.png", model_runs)
+    return save(figure, output, "reset_current.png", folders)
 
 
 def plot_noise(runs, corners, tables, jitter_runs, output):
@@ -360,7 +361,7 @@ def plot_noise(runs, corners, tables, jitter_runs, output):
     view = one_view(jitter_runs, "the jitter runs")
     axis.set_title("Input-referred noise density of the front end behind the jitter estimate\n"
                    f"reset open, at each corner, {view}, rms over the sweep", fontsize=9)
-    return save(figure, output, "input_noise.png", jitter_runs)
+    return save(figure, output, "input_noise.png", [run.folder for run in jitter_runs])
 
 
 def main(arguments=None):
@@ -377,7 +378,7 @@ def main(arguments=None):
                                 "(build/signoff/clock_receiver) or of signoff sim --out")
             print(f"reading {folder}")
         runs, corners, acquisition, samples = read_receiver(options.run_folders)
-        reset_tables, model_runs = read_reset_current(options.run_folders, corners)
+        reset_tables, reset_view, model_folders = read_reset_current(options.run_folders, corners)
         noise_tables, jitter_runs = read_noise(options.run_folders, corners)
 
         # Every input is read before the first file is written, so a failure leaves no partial set.
@@ -385,7 +386,7 @@ def main(arguments=None):
         for corner in corners:
             plot_acquisition(runs, corner, acquisition, options.output)
         plot_duty(runs, corners, acquisition, samples, options.output)
-        plot_reset_current(runs, corners, reset_tables, model_runs, options.output)
+        plot_reset_current(runs, corners, reset_tables, reset_view, model_folders, options.output)
         plot_noise(runs, corners, noise_tables, jitter_runs, options.output)
     except PlotError as error:
         print(f"Error: {error}")
