@@ -5,10 +5,13 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export FLOW_HOME ?= /opt/orfs/flow
 
+# a finished run of signoff/clock_receiver.toml, for plots and model sweeps
+RUN ?= build/signoff/clock_receiver
+
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlists sim check signoff lock clean crossings layout layout-png model-sweeps flow lock-detector
+.PHONY: netlists sim check signoff lock clean crossings layout layout-png model-sweeps flow lock-detector plots
 
 netlists: $(NETLISTS)
 
@@ -45,11 +48,14 @@ lock-detector:
 flow:
 	bash flow/lock_detector.sh
 
+# DATASHEET PLOTS
+# doc/*.png from a finished run of signoff/clock_receiver.toml, all but the layout (make layout-png)
+plots:
+	$(PYTHON) analysis/datasheet_plots.py $(RUN) --output doc
+
 # MODEL SWEEPS
 # Lock against frequency and photocurrent, and acquisition from any tune start, on the model
 # fitted in a finished run of signoff/clock_receiver.toml. About 5 minutes.
-RUN ?= build/signoff/clock_receiver
-
 model-sweeps:
 	$(PYTHON) analysis/model_sweeps.py $(RUN) --output doc/model_sweeps.md
 
