@@ -70,8 +70,9 @@ First review
      - serious
      - vcm is kept alive by a 2 uA replica leg while disabled, and en switches
        off the reset pair, the charge pump and both amplifiers.
-     - The ``lock_time`` row from each rail at every corner. The recorded
-       disabled-state run for the datasheet is not made yet.
+     - The ``lock_time`` row from each rail at every corner, and the disabled
+       bench (rows ``disabled_supply``, ``disabled_out``, ``disabled_reset``),
+       whose figures the datasheet records.
    * - R7
      - The model had no clamps.
      - minor
@@ -85,15 +86,21 @@ First review
    * - R8
      - The lock detector bench could not catch an off-by-one compare.
      - minor
-     - The lock detector is not built yet. Its bench must drive windows of
-       62 to 66 edges.
-     - The planted off-by-one fault, with the logic (pending).
+     - The self-checking bench drives input clocks of N/64 GHz for N of 62
+       to 66, so that every window after relock holds exactly N edges, and
+       checks lock against the 63-to-65 rule in each.
+     - The planted off-by-one compare (tests/faults/window_off_by_one.patch),
+       caught by ``lock_detector_failures`` in ``signoff run`` through the 63
+       and 66 edge windows and the 1.03 GHz check.
    * - R9
      - Full-rate logic at the slow corner has about 0.3 ns after the flops.
      - minor
-     - The lock detector is not built yet. Its full-rate paths must be one or
-       two gates deep.
-     - ``flow_setup_slack`` and ``flow_hold_slack`` (pending).
+     - Full-rate paths are one or two gates deep: a window counter of four
+       2-bit Johnson stages with registered carries, a 7-bit LFSR edge count
+       with its controls decoded a cycle early, and a compare in two
+       registered halves.
+     - ``flow_setup_slack`` (0.065 ns) and ``flow_hold_slack`` (0.119 ns) at
+       the slow and fast corners with a 5 % derate, in ``signoff run``.
 
 Second review
 -------------

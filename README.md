@@ -27,6 +27,8 @@ A forwarded-clock receiver for an optical link on IHP SG13G2 (sg13_lv devices, 1
 | common_mode_servo | xschem/common_mode_servo.sch | two-stage amplifier that trims src_bias with a bounded current |
 | tune_follower | xschem/tune_follower.sch | unity-gain follower that holds the charge-pump dump at tune |
 | clock_receiver | spice/clock_receiver.spice | SPICE assembly with estimated wire loads between blocks |
+| clock_receiver_model | model/*.sv | real-number SystemVerilog model, parameters fitted to block benches at each corner |
+| lock_detector | rtl/lock_detector.sv, flow/lock_detector/ | divide-by-four lock detector in sg13g2_stdcell, through the OpenROAD flow |
 
 | port | direction | description |
 |---|---|---|
@@ -41,7 +43,7 @@ Every current comes from iref: the tails, the pump, the keepers and both amplifi
 
 ## Results
 
-Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo and dump_follower) and `signoff run signoff/receiver_core.toml` (bench core_reset). In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd.
+Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit e1e4db9. The circuits, benches and model have not changed since. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. doc/datasheet.md gathers the same figures by parameter, with its plots.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -55,10 +57,10 @@ Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter
 | power | 1500 uW | 1387 | | | met, 10 % margin missed |
 | cm_servo_stability | 60 deg | 65.1 | 81.9 | 69.6 | met |
 | dump_follower_stability | 60 deg | 65.5 | 67.8 | 63.9 | met |
-| model_duty | 1 pp | | | | not built |
-| lock_detector_failures, lock_detector_unknowns | 0 | | | | not built |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
-| lock_20ua (stretch), slips | 0 cycles | 0 | 4 | 0 | missed at slow_cold |
+| model_duty, model against transistors, worst rail | 1 pp | 0.33 | 0.69 | 0.54 | met |
+| lock_detector_failures, lock_detector_unknowns | 0, 0 | 0, 0 | | | met |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.065, 0.119 | | | met |
+| lock_20ua (stretch), slips | 0 cycles | 0 | 1 | 0 | missed at slow_cold |
 | lock_1g25 (stretch), slips | 0 cycles | 0 | 12 | 0 | missed at slow_cold |
 
 Rows of the project's own configuration:
@@ -67,31 +69,42 @@ Rows of the project's own configuration:
 |---|---|---|---|---|---|
 | bias_start, en to the first tail at 90 % | 2 ns | 0.19 / 0.20 | 0.15 / 0.17 | 0.23 / 0.24 | met |
 | duty_from_vdd | 47 to 53 % | 50.0 | 51.4 | 48.1 | met |
+| model_own_duty, the model's duty from ground | 47 to 53 % | 49.8 | 50.7 | 48.7 | met |
 | disabled_supply | 25 uA | 23.6 | 23.4 | 23.8 | met |
 | disabled_out, disabled_reset | 0.12 V | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | met |
 | input_common_mode | 10 mV | -10 / +36 | -36 / 0 | -6 / +28 | missed |
-| tail1_headroom, 10 mismatch samples | 0.16 V | 0.07 to 0.13 | 0.03 to 0.07 | 0.11 to 0.17 | missed |
+| tail1_headroom, 10 mismatch samples | 0.16 V | 0.07 to 0.13 | 0.02 to 0.07 | 0.11 to 0.17 | missed |
 | source_headroom | 0.25 V | 0.25 / 0.15 | 0.17 / 0.16 | 0.48 / 0.38 | missed |
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 241 ps at typical, 319 ps at slow_cold and 185 ps at fast_hot, against the plan's 170 and 240 ps. The last cycle whose ten-cycle duty is more than 1 point from the window's is cycle 32, 41 and 38 from ground and 41, 33 and 50 from vdd. The largest difference between dump and tune over the window is 25 to 31 mV, about the tune ripple. The core's extracted wiring is 173 fF in all, with 3.0 fF on in and 3.1 fF on inb (6.97 and 6.91 fF with the devices at typical, 0.04 to 0.08 fF apart over the corners, core_reset bench), 2.8 fF on reset, 2.9 fF on reset_b and 5.3 fF on the source gate.
+The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 241 ps at typical, 319 ps at slow_cold and 185 ps at fast_hot, against the plan's 170 and 240 ps. The last cycle whose ten-cycle duty is more than 1 point from the window's is cycle 32, 42 and 38 from ground and 41, 33 and 50 from vdd. The largest difference between dump and tune over the window is 25 to 31 mV, about the tune ripple. The core's extracted wiring is 173 fF in all, with 3.0 fF on in and 3.1 fF on inb (6.97 and 6.91 fF with the devices at typical, 0.04 to 0.08 fF apart over the corners, core_reset bench), 2.8 fF on reset, 2.9 fF on reset_b and 5.3 fF on the source gate.
 
 The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds two parts in quadrature. The open part integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing, taken from a transient (1.52 V/ns at typical). The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weights it over one loop delay from the same transient, and divides the charge by the 40 uA peak photocurrent.
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
+### Model
 
-Two planted faults are caught. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift, and leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core.
+model/ holds the real-number SystemVerilog model, one module a file (input_node, front_end, reset_pair, charge_pump, tune_table, the top clock_receiver_model, and photocurrent_source for benches). It integrates the photocurrent on the input capacitance against the input bias and the reset current, decides on the input after the loop delay, and pumps tune up while the output is high and down while it is low, with clamps at the photodiode knee, the reset trough and the pump's range. The model bench (analysis/model_bench.py, with the fit in analysis/model_fit.py) simulates the blocks at each corner through signoff's header and netlist, the extracted core included (benches/model_blocks.sp, benches/model_free_run.sp), fits the parameters, runs the model in Icarus (benches/model_tb.sv) and the whole receiver from each tune rail, and prints the duty error for the model_duty row. The model's own figures, beside the transistors', are in doc/datasheet.md. From ground the model locks 3 to 4 ns before the transistors, because it has no bias or common-mode settling. Its lock range is wider than the transistors' (doc/model_sweeps.md), because it holds a fixed loop delay and no headroom limit.
+
+### Lock detector
+
+rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 GHz reference domain through a two-flop synchroniser, counts its rising edges over windows of 256 reference cycles and asserts lock for a window of 63 to 65 edges. Full-rate paths are one or two gates deep (a Johnson window counter with registered carries, an LFSR edge count, a compare in two registered halves). benches/lock_detector.sh runs the self-checking bench around the model (benches/lock_detector_tb.sv) and the Icarus reset test (benches/lock_detector_reset_tb.sv). flow/lock_detector.sh takes it through the kit's stock OpenROAD flow for sg13g2_stdcell with the slow and fast corners (the flow's own `make lvs` is left out, as it fails as installed) and times the routed block with OpenSTA at each corner with a 5 % derate.
+
+### Crossings and faults
+
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. That run was made with the receiver bench at a 2 ps step, before the step became 5 ps, and was not repeated. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
+
+Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_cycle and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 
 ## Use
 
 Two commands do all the work on a machine of this project's kind:
 
 - `make sim` builds the netlists and the core's layout and runs the receiver bench at the typical corner, printing its figures.
-- `make check` builds the netlists and the layout, runs the unit tests of the measurement and report code, and runs `signoff run` on both configurations in signoff/.
+- `make check` builds the netlists and the layout, runs the unit tests of the measurement, fit and report code, and runs `signoff run` on both configurations in signoff/.
 
-`.ci/run` installs what these need (make, patch, rsync, numpy and pytest) and runs `make check`. Other targets are `make layout-png`, which redraws doc/receiver_core_layout.png from the built GDS, and `make crossings`, which takes about 25 minutes.
+`.ci/run` installs what these need (make, patch, rsync, numpy and pytest) and runs `make check`. Other targets are `make layout-png`, which redraws doc/receiver_core_layout.png from the built GDS, `make lock-detector` and `make flow`, which run the lock detector's benches and flow alone, `make plots` and `make model-sweeps`, which redraw the datasheet's plots and doc/model_sweeps.md from a finished run (RUN, build/signoff/clock_receiver by default), and `make crossings`, which takes about 25 minutes. `make plots` needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install because it draws no plot.
 
-The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, xschem, KLayout, Magic, netgen and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet with its reason and every part not built yet.
+The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, xschem, KLayout, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts under FLOW_HOME and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet with its reason and every part not built yet.
 
 The limits in signoff/clock_receiver.limits.toml and signoff/receiver_core.limits.toml are exact copies of the locked files, refreshed by hand with `make lock`.
