@@ -189,3 +189,18 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: the planted half-width down source reruns the duty_cycle row, 30 receiver runs, on the two workers that signoff gives each of the four faults. At about 75 s a run, the fault alone took about 17 minutes after a 10-minute spec phase (signoff run, clock_receiver), which left no room for the 30-minute aim.
 - Cause: the receiver bench held ngspice to a 2 ps step over the whole 82 ns, flat stretches included.
 - Fix: a 5 ps step. Against 2 ps, from the same decks, duty moved by at most 0.007 points, the common mode by 0.07 mV, the headroom figures by 0.04 mV and the lock time by 0.2 ps, and a run took 33 to 36 s instead of 75 to 86 s (scratch runs of the composed receiver deck at typical from ground, slow_cold and fast_hot from vdd).
+
+## Lock at 1.03 GHz
+- Seen: with the input clock at 1.03 GHz the lock detector asserted lock for one window in twelve (lock_detector bench, 256 of 3072 reference cycles).
+- Cause: at 1.03 GHz a window of 256 reference cycles holds 65.92 divided edges on average, so about one window in twelve holds 65 edges, which the 64 +/- 1 rule counts as lock. The detector does what the rule says.
+- Fix: none in the logic. The bench checks at 1.03 GHz that lock never holds for two windows running and is high for at most a quarter of the time, and checks that lock stays low at 66/64 GHz (3.1 % off), where every window holds 66 edges.
+
+## Bench failures read as a crashed run
+- Seen: with the planted off-by-one compare, the lock_detector bench gave no value instead of a count of failures (signoff run --only faults on a trial configuration).
+- Cause: the bench printed each failed check on a line starting with ERROR, and signoff takes such a line as a failed simulation.
+- Fix: failed checks print 'FAILED at', and only a run that cannot finish (a compile error, $fatal, a missing figure) prints 'Error:' and exits non-zero.
+
+## Model locks wider than the transistors
+- Seen: the model locks from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner (make model-sweeps on the run of e1e4db9), while the transistors slip at slow_cold at 20 uA and at 1.25 GHz.
+- Cause: the model holds one loop delay, taken from the free-running period, and has no headroom or common-mode limit, so it does not see the reset still closed when the next pulse arrives or the common-mode transient.
+- Fix: none. The model is judged on duty, where it is within 0.7 points at every corner, and the datasheet says that its lock range must not be read as the receiver's.
