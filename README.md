@@ -92,7 +92,7 @@ rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 
 
 ### Crossings and faults
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. That run was made with the receiver bench at a 2 ps step, before the step became 5 ps, and was not repeated. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was run again once the receiver bench moved to a 5 ps step, with the same circuits as the CI figures above, and every conclusion below held. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
 
 Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_cycle and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 

@@ -31,49 +31,49 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | crossing | nominal duty (%) | from 50 % (pp) | samples |
 |---|---|---|---|
 | ss_hot_low | 49.982 | 0.018 |  |
-| ff_hot_low | 49.361 | 0.639 |  |
-| ff_cold_high | 48.296 | 1.7 | run |
+| ff_hot_low | 49.354 | 0.646 |  |
+| ff_cold_high | 48.298 | 1.7 | run |
 | ss_bcs | 51.097 | 1.1 |  |
-| ff_wcs | 48.27 | 1.73 | run |
+| ff_wcs | 48.263 | 1.74 | run |
 
 ## ss_hot_low
 
 | bench | tune start | run | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|---|
 | receiver | 0 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 0 | nominal | drift_ui | 0.050845 | lock_drift | at most 0.1 UI | met |
+| receiver | 0 | nominal | drift_ui | 0.050852 | lock_drift | at most 0.1 UI | met |
 | receiver | 0 | nominal | lock_time_ns | 23.794 | lock_time | at most 30 ns | met |
 | receiver | 0 | nominal | duty_pct | 49.982 | duty_cycle | 47 to 53 % | met |
 | receiver | 0 | nominal | duty_settle_cycle | 39 |  |  | no limit |
 | receiver | 0 | nominal | power_uw | 1090.4 |  |  | no limit |
-| receiver | 0 | nominal | tune_overshoot_pct | 6.2694 | tune_overshoot | at most 20 % | met |
-| receiver | 0 | nominal | cm_error_mv | -75.287 | input_common_mode | -10 to 10 mV | missed |
+| receiver | 0 | nominal | tune_overshoot_pct | 6.2668 | tune_overshoot | at most 20 % | met |
+| receiver | 0 | nominal | cm_error_mv | -75.301 | input_common_mode | -10 to 10 mV | missed |
 | receiver | 0 | nominal | vcm_v | 0.73991 |  |  | no limit |
-| receiver | 0 | nominal | loop_delay_ps | 342.83 |  |  | no limit |
-| receiver | 0 | nominal | tail1_min_v | 0.027376 | tail1_headroom | at least 0.16 V | missed |
-| receiver | 0 | nominal | sink_min_v | 0.40528 |  |  | no limit |
-| receiver | 0 | nominal | source_vsd_min_v | 0.25375 | source_headroom | at least 0.25 V | met |
-| receiver | 0 | nominal | tune_final_v | 0.62165 |  |  | no limit |
-| receiver | 0 | nominal | dump_error_max_mv | 24.351 |  |  | no limit |
-| receiver | 0 | nominal | bias_settle_ns | 0.13103 | bias_start | at most 2 ns | met |
-| receiver | 0 | nominal | phase_ui | 0.67922 |  |  | no limit |
+| receiver | 0 | nominal | loop_delay_ps | 342.93 |  |  | no limit |
+| receiver | 0 | nominal | tail1_min_v | 0.027356 | tail1_headroom | at least 0.16 V | missed |
+| receiver | 0 | nominal | sink_min_v | 0.40534 |  |  | no limit |
+| receiver | 0 | nominal | source_vsd_min_v | 0.25416 | source_headroom | at least 0.25 V | met |
+| receiver | 0 | nominal | tune_final_v | 0.62168 |  |  | no limit |
+| receiver | 0 | nominal | dump_error_max_mv | 24.338 |  |  | no limit |
+| receiver | 0 | nominal | bias_settle_ns | 0.13084 | bias_start | at most 2 ns | met |
+| receiver | 0 | nominal | phase_ui | 0.67938 |  |  | no limit |
 | receiver | 1 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 1 | nominal | drift_ui | 0.011711 | lock_drift | at most 0.1 UI | met |
-| receiver | 1 | nominal | lock_time_ns | 21.939 | lock_time | at most 30 ns | met |
-| receiver | 1 | nominal | duty_pct | 50.612 | duty_from_vdd | 47 to 53 % | met |
+| receiver | 1 | nominal | drift_ui | 0.011684 | lock_drift | at most 0.1 UI | met |
+| receiver | 1 | nominal | lock_time_ns | 21.938 | lock_time | at most 30 ns | met |
+| receiver | 1 | nominal | duty_pct | 50.611 | duty_from_vdd | 47 to 53 % | met |
 | receiver | 1 | nominal | duty_settle_cycle | 41 |  |  | no limit |
 | receiver | 1 | nominal | power_uw | 1101.5 |  |  | no limit |
-| receiver | 1 | nominal | tune_overshoot_pct | 2.3856 | tune_overshoot | at most 20 % | met |
-| receiver | 1 | nominal | cm_error_mv | -7.103 | input_common_mode | -10 to 10 mV | met |
+| receiver | 1 | nominal | tune_overshoot_pct | 2.3851 | tune_overshoot | at most 20 % | met |
+| receiver | 1 | nominal | cm_error_mv | -7.2332 | input_common_mode | -10 to 10 mV | met |
 | receiver | 1 | nominal | vcm_v | 0.73894 |  |  | no limit |
-| receiver | 1 | nominal | loop_delay_ps | 340.96 |  |  | no limit |
-| receiver | 1 | nominal | tail1_min_v | 0.10056 |  |  | no limit |
-| receiver | 1 | nominal | sink_min_v | 0.56879 |  |  | no limit |
-| receiver | 1 | nominal | source_vsd_min_v | 0.2376 | source_headroom | at least 0.25 V | missed |
-| receiver | 1 | nominal | tune_final_v | 0.61102 |  |  | no limit |
-| receiver | 1 | nominal | dump_error_max_mv | 22.771 |  |  | no limit |
-| receiver | 1 | nominal | bias_settle_ns | 0.18084 | bias_start | at most 2 ns | met |
-| receiver | 1 | nominal | phase_ui | 0.67072 |  |  | no limit |
+| receiver | 1 | nominal | loop_delay_ps | 341.08 |  |  | no limit |
+| receiver | 1 | nominal | tail1_min_v | 0.10047 |  |  | no limit |
+| receiver | 1 | nominal | sink_min_v | 0.56876 |  |  | no limit |
+| receiver | 1 | nominal | source_vsd_min_v | 0.23809 | source_headroom | at least 0.25 V | missed |
+| receiver | 1 | nominal | tune_final_v | 0.61106 |  |  | no limit |
+| receiver | 1 | nominal | dump_error_max_mv | 22.753 |  |  | no limit |
+| receiver | 1 | nominal | bias_settle_ns | 0.18032 | bias_start | at most 2 ns | met |
+| receiver | 1 | nominal | phase_ui | 0.6709 |  |  | no limit |
 | jitter |  | nominal | below_s | 3.0377e-08 |  |  | no limit |
 | jitter |  | nominal | above_s | 3.0444e-08 |  |  | no limit |
 | jitter |  | nominal | slope_v_per_ns | 1.4817 |  |  | no limit |
@@ -112,39 +112,39 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | bench | tune start | run | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|---|
 | receiver | 0 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 0 | nominal | drift_ui | 0.0019687 | lock_drift | at most 0.1 UI | met |
+| receiver | 0 | nominal | drift_ui | 0.0019781 | lock_drift | at most 0.1 UI | met |
 | receiver | 0 | nominal | lock_time_ns | 16.613 | lock_time | at most 30 ns | met |
-| receiver | 0 | nominal | duty_pct | 49.361 | duty_cycle | 47 to 53 % | met |
+| receiver | 0 | nominal | duty_pct | 49.354 | duty_cycle | 47 to 53 % | met |
 | receiver | 0 | nominal | duty_settle_cycle | 37 |  |  | no limit |
-| receiver | 0 | nominal | power_uw | 1196.5 |  |  | no limit |
-| receiver | 0 | nominal | tune_overshoot_pct | 3.8525 | tune_overshoot | at most 20 % | met |
-| receiver | 0 | nominal | cm_error_mv | -13.881 | input_common_mode | -10 to 10 mV | missed |
+| receiver | 0 | nominal | power_uw | 1196.7 |  |  | no limit |
+| receiver | 0 | nominal | tune_overshoot_pct | 3.8552 | tune_overshoot | at most 20 % | met |
+| receiver | 0 | nominal | cm_error_mv | -13.925 | input_common_mode | -10 to 10 mV | missed |
 | receiver | 0 | nominal | vcm_v | 0.63038 |  |  | no limit |
-| receiver | 0 | nominal | loop_delay_ps | 250.55 |  |  | no limit |
-| receiver | 0 | nominal | tail1_min_v | 0.10725 | tail1_headroom | at least 0.16 V | missed |
-| receiver | 0 | nominal | sink_min_v | 0.44985 |  |  | no limit |
-| receiver | 0 | nominal | source_vsd_min_v | 0.25099 | source_headroom | at least 0.25 V | met |
-| receiver | 0 | nominal | tune_final_v | 0.51746 |  |  | no limit |
-| receiver | 0 | nominal | dump_error_max_mv | 26.049 |  |  | no limit |
-| receiver | 0 | nominal | bias_settle_ns | 0.23274 | bias_start | at most 2 ns | met |
-| receiver | 0 | nominal | phase_ui | 0.49993 |  |  | no limit |
+| receiver | 0 | nominal | loop_delay_ps | 250.56 |  |  | no limit |
+| receiver | 0 | nominal | tail1_min_v | 0.10713 | tail1_headroom | at least 0.16 V | missed |
+| receiver | 0 | nominal | sink_min_v | 0.44992 |  |  | no limit |
+| receiver | 0 | nominal | source_vsd_min_v | 0.25116 | source_headroom | at least 0.25 V | met |
+| receiver | 0 | nominal | tune_final_v | 0.51745 |  |  | no limit |
+| receiver | 0 | nominal | dump_error_max_mv | 26.034 |  |  | no limit |
+| receiver | 0 | nominal | bias_settle_ns | 0.23239 | bias_start | at most 2 ns | met |
+| receiver | 0 | nominal | phase_ui | 0.50006 |  |  | no limit |
 | receiver | 1 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 1 | nominal | drift_ui | 0.011399 | lock_drift | at most 0.1 UI | met |
+| receiver | 1 | nominal | drift_ui | 0.011441 | lock_drift | at most 0.1 UI | met |
 | receiver | 1 | nominal | lock_time_ns | 18.763 | lock_time | at most 30 ns | met |
-| receiver | 1 | nominal | duty_pct | 49.341 | duty_from_vdd | 47 to 53 % | met |
+| receiver | 1 | nominal | duty_pct | 49.335 | duty_from_vdd | 47 to 53 % | met |
 | receiver | 1 | nominal | duty_settle_cycle | 51 |  |  | no limit |
-| receiver | 1 | nominal | power_uw | 1197 |  |  | no limit |
-| receiver | 1 | nominal | tune_overshoot_pct | 2.5479 | tune_overshoot | at most 20 % | met |
-| receiver | 1 | nominal | cm_error_mv | 34.69 | input_common_mode | -10 to 10 mV | missed |
+| receiver | 1 | nominal | power_uw | 1197.1 |  |  | no limit |
+| receiver | 1 | nominal | tune_overshoot_pct | 2.5438 | tune_overshoot | at most 20 % | met |
+| receiver | 1 | nominal | cm_error_mv | 34.656 | input_common_mode | -10 to 10 mV | missed |
 | receiver | 1 | nominal | vcm_v | 0.62951 |  |  | no limit |
-| receiver | 1 | nominal | loop_delay_ps | 250.06 |  |  | no limit |
-| receiver | 1 | nominal | tail1_min_v | 0.13869 |  |  | no limit |
-| receiver | 1 | nominal | sink_min_v | 0.50226 |  |  | no limit |
-| receiver | 1 | nominal | source_vsd_min_v | 0.17499 | source_headroom | at least 0.25 V | missed |
-| receiver | 1 | nominal | tune_final_v | 0.50902 |  |  | no limit |
-| receiver | 1 | nominal | dump_error_max_mv | 28.823 |  |  | no limit |
-| receiver | 1 | nominal | bias_settle_ns | 0.28625 | bias_start | at most 2 ns | met |
-| receiver | 1 | nominal | phase_ui | 0.49798 |  |  | no limit |
+| receiver | 1 | nominal | loop_delay_ps | 250.09 |  |  | no limit |
+| receiver | 1 | nominal | tail1_min_v | 0.13865 |  |  | no limit |
+| receiver | 1 | nominal | sink_min_v | 0.50247 |  |  | no limit |
+| receiver | 1 | nominal | source_vsd_min_v | 0.17524 | source_headroom | at least 0.25 V | missed |
+| receiver | 1 | nominal | tune_final_v | 0.50901 |  |  | no limit |
+| receiver | 1 | nominal | dump_error_max_mv | 28.818 |  |  | no limit |
+| receiver | 1 | nominal | bias_settle_ns | 0.28599 | bias_start | at most 2 ns | met |
+| receiver | 1 | nominal | phase_ui | 0.4981 |  |  | no limit |
 | jitter |  | nominal | below_s | 3.0333e-08 |  |  | no limit |
 | jitter |  | nominal | above_s | 3.0399e-08 |  |  | no limit |
 | jitter |  | nominal | slope_v_per_ns | 1.5092 |  |  | no limit |
@@ -183,39 +183,39 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | bench | tune start | run | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|---|
 | receiver | 0 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 0 | nominal | drift_ui | 0.0036851 | lock_drift | at most 0.1 UI | met |
+| receiver | 0 | nominal | drift_ui | 0.0037119 | lock_drift | at most 0.1 UI | met |
 | receiver | 0 | nominal | lock_time_ns | 12.506 | lock_time | at most 30 ns | met |
-| receiver | 0 | nominal | duty_pct | 48.296 | duty_cycle | 47 to 53 % | met |
+| receiver | 0 | nominal | duty_pct | 48.298 | duty_cycle | 47 to 53 % | met |
 | receiver | 0 | nominal | duty_settle_cycle | 31 |  |  | no limit |
-| receiver | 0 | nominal | power_uw | 1684.8 |  |  | no limit |
-| receiver | 0 | nominal | tune_overshoot_pct | 6.6157 | tune_overshoot | at most 20 % | met |
-| receiver | 0 | nominal | cm_error_mv | 1.112 | input_common_mode | -10 to 10 mV | met |
+| receiver | 0 | nominal | power_uw | 1685.1 |  |  | no limit |
+| receiver | 0 | nominal | tune_overshoot_pct | 6.6155 | tune_overshoot | at most 20 % | met |
+| receiver | 0 | nominal | cm_error_mv | 1.137 | input_common_mode | -10 to 10 mV | met |
 | receiver | 0 | nominal | vcm_v | 0.72125 |  |  | no limit |
-| receiver | 0 | nominal | loop_delay_ps | 183.22 |  |  | no limit |
-| receiver | 0 | nominal | tail1_min_v | 0.16585 | tail1_headroom | at least 0.16 V | met |
-| receiver | 0 | nominal | sink_min_v | 0.57035 |  |  | no limit |
-| receiver | 0 | nominal | source_vsd_min_v | 0.39851 | source_headroom | at least 0.25 V | met |
-| receiver | 0 | nominal | tune_final_v | 0.52146 |  |  | no limit |
-| receiver | 0 | nominal | dump_error_max_mv | 34.952 |  |  | no limit |
-| receiver | 0 | nominal | bias_settle_ns | 0.21878 | bias_start | at most 2 ns | met |
-| receiver | 0 | nominal | phase_ui | 0.39608 |  |  | no limit |
+| receiver | 0 | nominal | loop_delay_ps | 183.24 |  |  | no limit |
+| receiver | 0 | nominal | tail1_min_v | 0.16579 | tail1_headroom | at least 0.16 V | met |
+| receiver | 0 | nominal | sink_min_v | 0.57042 |  |  | no limit |
+| receiver | 0 | nominal | source_vsd_min_v | 0.39865 | source_headroom | at least 0.25 V | met |
+| receiver | 0 | nominal | tune_final_v | 0.5214 |  |  | no limit |
+| receiver | 0 | nominal | dump_error_max_mv | 34.927 |  |  | no limit |
+| receiver | 0 | nominal | bias_settle_ns | 0.21863 | bias_start | at most 2 ns | met |
+| receiver | 0 | nominal | phase_ui | 0.39614 |  |  | no limit |
 | receiver | 1 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 1 | nominal | drift_ui | 0.0040964 | lock_drift | at most 0.1 UI | met |
+| receiver | 1 | nominal | drift_ui | 0.0041152 | lock_drift | at most 0.1 UI | met |
 | receiver | 1 | nominal | lock_time_ns | 19.652 | lock_time | at most 30 ns | met |
-| receiver | 1 | nominal | duty_pct | 48.741 | duty_from_vdd | 47 to 53 % | met |
+| receiver | 1 | nominal | duty_pct | 48.745 | duty_from_vdd | 47 to 53 % | met |
 | receiver | 1 | nominal | duty_settle_cycle | 51 |  |  | no limit |
-| receiver | 1 | nominal | power_uw | 1675.8 |  |  | no limit |
-| receiver | 1 | nominal | tune_overshoot_pct | 4.8762 | tune_overshoot | at most 20 % | met |
-| receiver | 1 | nominal | cm_error_mv | 3.364 | input_common_mode | -10 to 10 mV | met |
+| receiver | 1 | nominal | power_uw | 1676.1 |  |  | no limit |
+| receiver | 1 | nominal | tune_overshoot_pct | 4.8675 | tune_overshoot | at most 20 % | met |
+| receiver | 1 | nominal | cm_error_mv | 3.4364 | input_common_mode | -10 to 10 mV | met |
 | receiver | 1 | nominal | vcm_v | 0.72198 |  |  | no limit |
-| receiver | 1 | nominal | loop_delay_ps | 183.52 |  |  | no limit |
-| receiver | 1 | nominal | tail1_min_v | 0.16104 |  |  | no limit |
-| receiver | 1 | nominal | sink_min_v | 0.55925 |  |  | no limit |
-| receiver | 1 | nominal | source_vsd_min_v | 0.29861 | source_headroom | at least 0.25 V | met |
-| receiver | 1 | nominal | tune_final_v | 0.52171 |  |  | no limit |
-| receiver | 1 | nominal | dump_error_max_mv | 34.102 |  |  | no limit |
-| receiver | 1 | nominal | bias_settle_ns | 0.22246 | bias_start | at most 2 ns | met |
-| receiver | 1 | nominal | phase_ui | 0.39703 |  |  | no limit |
+| receiver | 1 | nominal | loop_delay_ps | 183.51 |  |  | no limit |
+| receiver | 1 | nominal | tail1_min_v | 0.16099 |  |  | no limit |
+| receiver | 1 | nominal | sink_min_v | 0.55926 |  |  | no limit |
+| receiver | 1 | nominal | source_vsd_min_v | 0.29816 | source_headroom | at least 0.25 V | met |
+| receiver | 1 | nominal | tune_final_v | 0.52165 |  |  | no limit |
+| receiver | 1 | nominal | dump_error_max_mv | 34.086 |  |  | no limit |
+| receiver | 1 | nominal | bias_settle_ns | 0.22229 | bias_start | at most 2 ns | met |
+| receiver | 1 | nominal | phase_ui | 0.39708 |  |  | no limit |
 | jitter |  | nominal | below_s | 3.0309e-08 |  |  | no limit |
 | jitter |  | nominal | above_s | 3.0375e-08 |  |  | no limit |
 | jitter |  | nominal | slope_v_per_ns | 1.5161 |  |  | no limit |
@@ -249,61 +249,61 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | disabled |  | nominal | supply_ua | 24.333 | disabled_supply | at most 25 uA | met |
 | disabled |  | nominal | input_cm_error_mv | -0.2697 |  |  | no limit |
 | receiver | 0 | 10 samples | slips | 0 |  |  | no limit |
-| receiver | 0 | 10 samples | drift_ui | 0.0021871 to 0.0050153 (sigma 0.00104) |  |  | no limit |
+| receiver | 0 | 10 samples | drift_ui | 0.002195 to 0.0050268 (sigma 0.00104) |  |  | no limit |
 | receiver | 0 | 10 samples | lock_time_ns | 11.507 to 13.529 (sigma 0.477) |  |  | no limit |
-| receiver | 0 | 10 samples | duty_pct | 47.754 to 49.22 (sigma 0.442) | duty_cycle | 47 to 53 % | met |
-| receiver | 0 | 10 samples | duty_settle_cycle | 29 to 44 (sigma 6.22) |  |  | no limit |
-| receiver | 0 | 10 samples | power_uw | 1591 to 1743 (sigma 45.3) |  |  | no limit |
-| receiver | 0 | 10 samples | tune_overshoot_pct | 4.407 to 7.2255 (sigma 0.847) |  |  | no limit |
-| receiver | 0 | 10 samples | cm_error_mv | -7.5936 to 17.014 (sigma 9.16) |  |  | no limit |
+| receiver | 0 | 10 samples | duty_pct | 47.751 to 49.222 (sigma 0.442) | duty_cycle | 47 to 53 % | met |
+| receiver | 0 | 10 samples | duty_settle_cycle | 29 to 44 (sigma 6.15) |  |  | no limit |
+| receiver | 0 | 10 samples | power_uw | 1591.4 to 1743.3 (sigma 45.3) |  |  | no limit |
+| receiver | 0 | 10 samples | tune_overshoot_pct | 4.4006 to 7.2203 (sigma 0.85) |  |  | no limit |
+| receiver | 0 | 10 samples | cm_error_mv | -7.5749 to 17.035 (sigma 9.16) |  |  | no limit |
 | receiver | 0 | 10 samples | vcm_v | 0.67699 to 0.76383 (sigma 0.0251) |  |  | no limit |
-| receiver | 0 | 10 samples | loop_delay_ps | 168.62 to 190.43 (sigma 6.96) |  |  | no limit |
-| receiver | 0 | 10 samples | tail1_min_v | 0.12463 to 0.20557 (sigma 0.0259) | tail1_headroom | at least 0.16 V | missed |
-| receiver | 0 | 10 samples | sink_min_v | 0.49762 to 0.61685 (sigma 0.0405) |  |  | no limit |
-| receiver | 0 | 10 samples | source_vsd_min_v | 0.3578 to 0.41333 (sigma 0.0169) |  |  | no limit |
-| receiver | 0 | 10 samples | tune_final_v | 0.50584 to 0.53679 (sigma 0.011) |  |  | no limit |
-| receiver | 0 | 10 samples | dump_error_max_mv | 32.303 to 58.048 (sigma 8.52) |  |  | no limit |
-| receiver | 0 | 10 samples | bias_settle_ns | 0.20744 to 0.23904 (sigma 0.0119) |  |  | no limit |
-| receiver | 0 | 10 samples | phase_ui | 0.3899 to 0.40894 (sigma 0.00673) |  |  | no limit |
+| receiver | 0 | 10 samples | loop_delay_ps | 168.63 to 190.45 (sigma 6.96) |  |  | no limit |
+| receiver | 0 | 10 samples | tail1_min_v | 0.12458 to 0.20551 (sigma 0.0259) | tail1_headroom | at least 0.16 V | missed |
+| receiver | 0 | 10 samples | sink_min_v | 0.498 to 0.61686 (sigma 0.0404) |  |  | no limit |
+| receiver | 0 | 10 samples | source_vsd_min_v | 0.35796 to 0.41352 (sigma 0.0169) |  |  | no limit |
+| receiver | 0 | 10 samples | tune_final_v | 0.5058 to 0.53674 (sigma 0.011) |  |  | no limit |
+| receiver | 0 | 10 samples | dump_error_max_mv | 32.289 to 58.015 (sigma 8.52) |  |  | no limit |
+| receiver | 0 | 10 samples | bias_settle_ns | 0.20732 to 0.23901 (sigma 0.012) |  |  | no limit |
+| receiver | 0 | 10 samples | phase_ui | 0.39 to 0.40903 (sigma 0.00673) |  |  | no limit |
 
 ## ss_bcs
 
 | bench | tune start | run | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|---|
 | receiver | 0 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 0 | nominal | drift_ui | 0.0059559 | lock_drift | at most 0.1 UI | met |
+| receiver | 0 | nominal | drift_ui | 0.0059545 | lock_drift | at most 0.1 UI | met |
 | receiver | 0 | nominal | lock_time_ns | 16.874 | lock_time | at most 30 ns | met |
 | receiver | 0 | nominal | duty_pct | 51.097 | duty_cycle | 47 to 53 % | met |
 | receiver | 0 | nominal | duty_settle_cycle | 37 |  |  | no limit |
 | receiver | 0 | nominal | power_uw | 1139.3 |  |  | no limit |
-| receiver | 0 | nominal | tune_overshoot_pct | 11.615 | tune_overshoot | at most 20 % | met |
-| receiver | 0 | nominal | cm_error_mv | -6.2913 | input_common_mode | -10 to 10 mV | met |
+| receiver | 0 | nominal | tune_overshoot_pct | 11.604 | tune_overshoot | at most 20 % | met |
+| receiver | 0 | nominal | cm_error_mv | -6.2787 | input_common_mode | -10 to 10 mV | met |
 | receiver | 0 | nominal | vcm_v | 0.79199 |  |  | no limit |
-| receiver | 0 | nominal | loop_delay_ps | 359.91 |  |  | no limit |
-| receiver | 0 | nominal | tail1_min_v | 0.096645 | tail1_headroom | at least 0.16 V | missed |
-| receiver | 0 | nominal | sink_min_v | 0.64269 |  |  | no limit |
-| receiver | 0 | nominal | source_vsd_min_v | 0.19579 | source_headroom | at least 0.25 V | missed |
-| receiver | 0 | nominal | tune_final_v | 0.59562 |  |  | no limit |
-| receiver | 0 | nominal | dump_error_max_mv | 30.291 |  |  | no limit |
-| receiver | 0 | nominal | bias_settle_ns | 0.21052 | bias_start | at most 2 ns | met |
-| receiver | 0 | nominal | phase_ui | 0.68197 |  |  | no limit |
+| receiver | 0 | nominal | loop_delay_ps | 360.01 |  |  | no limit |
+| receiver | 0 | nominal | tail1_min_v | 0.096629 | tail1_headroom | at least 0.16 V | missed |
+| receiver | 0 | nominal | sink_min_v | 0.64277 |  |  | no limit |
+| receiver | 0 | nominal | source_vsd_min_v | 0.19627 | source_headroom | at least 0.25 V | missed |
+| receiver | 0 | nominal | tune_final_v | 0.59564 |  |  | no limit |
+| receiver | 0 | nominal | dump_error_max_mv | 30.276 |  |  | no limit |
+| receiver | 0 | nominal | bias_settle_ns | 0.21045 | bias_start | at most 2 ns | met |
+| receiver | 0 | nominal | phase_ui | 0.68208 |  |  | no limit |
 | receiver | 1 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 1 | nominal | drift_ui | 0.0047189 | lock_drift | at most 0.1 UI | met |
+| receiver | 1 | nominal | drift_ui | 0.0047216 | lock_drift | at most 0.1 UI | met |
 | receiver | 1 | nominal | lock_time_ns | 15.921 | lock_time | at most 30 ns | met |
-| receiver | 1 | nominal | duty_pct | 51.133 | duty_from_vdd | 47 to 53 % | met |
+| receiver | 1 | nominal | duty_pct | 51.134 | duty_from_vdd | 47 to 53 % | met |
 | receiver | 1 | nominal | duty_settle_cycle | 24 |  |  | no limit |
 | receiver | 1 | nominal | power_uw | 1137.5 |  |  | no limit |
-| receiver | 1 | nominal | tune_overshoot_pct | 4.5075 | tune_overshoot | at most 20 % | met |
-| receiver | 1 | nominal | cm_error_mv | 5.7749 | input_common_mode | -10 to 10 mV | met |
+| receiver | 1 | nominal | tune_overshoot_pct | 4.4949 | tune_overshoot | at most 20 % | met |
+| receiver | 1 | nominal | cm_error_mv | 5.7812 | input_common_mode | -10 to 10 mV | met |
 | receiver | 1 | nominal | vcm_v | 0.79175 |  |  | no limit |
-| receiver | 1 | nominal | loop_delay_ps | 360.52 |  |  | no limit |
-| receiver | 1 | nominal | tail1_min_v | 0.11079 |  |  | no limit |
+| receiver | 1 | nominal | loop_delay_ps | 360.61 |  |  | no limit |
+| receiver | 1 | nominal | tail1_min_v | 0.11077 |  |  | no limit |
 | receiver | 1 | nominal | sink_min_v | 0.66661 |  |  | no limit |
-| receiver | 1 | nominal | source_vsd_min_v | 0.17884 | source_headroom | at least 0.25 V | missed |
-| receiver | 1 | nominal | tune_final_v | 0.59459 |  |  | no limit |
-| receiver | 1 | nominal | dump_error_max_mv | 30.102 |  |  | no limit |
-| receiver | 1 | nominal | bias_settle_ns | 0.22 | bias_start | at most 2 ns | met |
-| receiver | 1 | nominal | phase_ui | 0.6821 |  |  | no limit |
+| receiver | 1 | nominal | source_vsd_min_v | 0.17896 | source_headroom | at least 0.25 V | missed |
+| receiver | 1 | nominal | tune_final_v | 0.59461 |  |  | no limit |
+| receiver | 1 | nominal | dump_error_max_mv | 30.086 |  |  | no limit |
+| receiver | 1 | nominal | bias_settle_ns | 0.21979 | bias_start | at most 2 ns | met |
+| receiver | 1 | nominal | phase_ui | 0.68222 |  |  | no limit |
 | jitter |  | nominal | below_s | 3.0359e-08 |  |  | no limit |
 | jitter |  | nominal | above_s | 3.0425e-08 |  |  | no limit |
 | jitter |  | nominal | slope_v_per_ns | 1.5244 |  |  | no limit |
@@ -342,39 +342,39 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | bench | tune start | run | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|---|
 | receiver | 0 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 0 | nominal | drift_ui | 0.0019509 | lock_drift | at most 0.1 UI | met |
+| receiver | 0 | nominal | drift_ui | 0.0019418 | lock_drift | at most 0.1 UI | met |
 | receiver | 0 | nominal | lock_time_ns | 15.512 | lock_time | at most 30 ns | met |
-| receiver | 0 | nominal | duty_pct | 48.27 | duty_cycle | 47 to 53 % | met |
+| receiver | 0 | nominal | duty_pct | 48.263 | duty_cycle | 47 to 53 % | met |
 | receiver | 0 | nominal | duty_settle_cycle | 43 |  |  | no limit |
-| receiver | 0 | nominal | power_uw | 1652.2 |  |  | no limit |
-| receiver | 0 | nominal | tune_overshoot_pct | 2.2508 | tune_overshoot | at most 20 % | met |
-| receiver | 0 | nominal | cm_error_mv | -11.531 | input_common_mode | -10 to 10 mV | missed |
+| receiver | 0 | nominal | power_uw | 1652.6 |  |  | no limit |
+| receiver | 0 | nominal | tune_overshoot_pct | 2.246 | tune_overshoot | at most 20 % | met |
+| receiver | 0 | nominal | cm_error_mv | -11.708 | input_common_mode | -10 to 10 mV | missed |
 | receiver | 0 | nominal | vcm_v | 0.6505 |  |  | no limit |
 | receiver | 0 | nominal | loop_delay_ps | 186.8 |  |  | no limit |
-| receiver | 0 | nominal | tail1_min_v | 0.15401 | tail1_headroom | at least 0.16 V | missed |
-| receiver | 0 | nominal | sink_min_v | 0.48901 |  |  | no limit |
-| receiver | 0 | nominal | source_vsd_min_v | 0.48635 | source_headroom | at least 0.25 V | met |
-| receiver | 0 | nominal | tune_final_v | 0.54275 |  |  | no limit |
-| receiver | 0 | nominal | dump_error_max_mv | 23.66 |  |  | no limit |
-| receiver | 0 | nominal | bias_settle_ns | 0.18171 | bias_start | at most 2 ns | met |
-| receiver | 0 | nominal | phase_ui | 0.41324 |  |  | no limit |
+| receiver | 0 | nominal | tail1_min_v | 0.15371 | tail1_headroom | at least 0.16 V | missed |
+| receiver | 0 | nominal | sink_min_v | 0.48862 |  |  | no limit |
+| receiver | 0 | nominal | source_vsd_min_v | 0.48647 | source_headroom | at least 0.25 V | met |
+| receiver | 0 | nominal | tune_final_v | 0.54277 |  |  | no limit |
+| receiver | 0 | nominal | dump_error_max_mv | 23.641 |  |  | no limit |
+| receiver | 0 | nominal | bias_settle_ns | 0.18137 | bias_start | at most 2 ns | met |
+| receiver | 0 | nominal | phase_ui | 0.41337 |  |  | no limit |
 | receiver | 1 | nominal | slips | 0 | lock_slips | at most 0 cycles | met |
-| receiver | 1 | nominal | drift_ui | 0.024565 | lock_drift | at most 0.1 UI | met |
+| receiver | 1 | nominal | drift_ui | 0.024637 | lock_drift | at most 0.1 UI | met |
 | receiver | 1 | nominal | lock_time_ns | 27.675 | lock_time | at most 30 ns | met |
-| receiver | 1 | nominal | duty_pct | 47.263 | duty_from_vdd | 47 to 53 % | met |
+| receiver | 1 | nominal | duty_pct | 47.254 | duty_from_vdd | 47 to 53 % | met |
 | receiver | 1 | nominal | duty_settle_cycle | 80 |  |  | no limit |
-| receiver | 1 | nominal | power_uw | 1651.3 |  |  | no limit |
-| receiver | 1 | nominal | tune_overshoot_pct | 2.074 | tune_overshoot | at most 20 % | met |
-| receiver | 1 | nominal | cm_error_mv | 62.332 | input_common_mode | -10 to 10 mV | missed |
+| receiver | 1 | nominal | power_uw | 1651.6 |  |  | no limit |
+| receiver | 1 | nominal | tune_overshoot_pct | 2.0708 | tune_overshoot | at most 20 % | met |
+| receiver | 1 | nominal | cm_error_mv | 62.259 | input_common_mode | -10 to 10 mV | missed |
 | receiver | 1 | nominal | vcm_v | 0.64969 |  |  | no limit |
-| receiver | 1 | nominal | loop_delay_ps | 186.42 |  |  | no limit |
-| receiver | 1 | nominal | tail1_min_v | 0.18307 |  |  | no limit |
-| receiver | 1 | nominal | sink_min_v | 0.53209 |  |  | no limit |
-| receiver | 1 | nominal | source_vsd_min_v | 0.34965 | source_headroom | at least 0.25 V | met |
-| receiver | 1 | nominal | tune_final_v | 0.53493 |  |  | no limit |
-| receiver | 1 | nominal | dump_error_max_mv | 31.161 |  |  | no limit |
-| receiver | 1 | nominal | bias_settle_ns | 0.2105 | bias_start | at most 2 ns | met |
-| receiver | 1 | nominal | phase_ui | 0.41269 |  |  | no limit |
+| receiver | 1 | nominal | loop_delay_ps | 186.43 |  |  | no limit |
+| receiver | 1 | nominal | tail1_min_v | 0.18302 |  |  | no limit |
+| receiver | 1 | nominal | sink_min_v | 0.5321 |  |  | no limit |
+| receiver | 1 | nominal | source_vsd_min_v | 0.35026 | source_headroom | at least 0.25 V | met |
+| receiver | 1 | nominal | tune_final_v | 0.53494 |  |  | no limit |
+| receiver | 1 | nominal | dump_error_max_mv | 31.148 |  |  | no limit |
+| receiver | 1 | nominal | bias_settle_ns | 0.21038 | bias_start | at most 2 ns | met |
+| receiver | 1 | nominal | phase_ui | 0.41281 |  |  | no limit |
 | jitter |  | nominal | below_s | 3.0328e-08 |  |  | no limit |
 | jitter |  | nominal | above_s | 3.0396e-08 |  |  | no limit |
 | jitter |  | nominal | slope_v_per_ns | 1.4641 |  |  | no limit |
@@ -408,52 +408,52 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | disabled |  | nominal | supply_ua | 23.814 | disabled_supply | at most 25 uA | met |
 | disabled |  | nominal | input_cm_error_mv | -1.7829 |  |  | no limit |
 | receiver | 0 | 10 samples | slips | 0 |  |  | no limit |
-| receiver | 0 | 10 samples | drift_ui | 0.00089088 to 0.0041743 (sigma 0.00102) |  |  | no limit |
+| receiver | 0 | 10 samples | drift_ui | 0.00088396 to 0.0041336 (sigma 0.00101) |  |  | no limit |
 | receiver | 0 | 10 samples | lock_time_ns | 15.506 to 16.537 (sigma 0.522) |  |  | no limit |
-| receiver | 0 | 10 samples | duty_pct | 47.74 to 48.972 (sigma 0.389) | duty_cycle | 47 to 53 % | met |
+| receiver | 0 | 10 samples | duty_pct | 47.735 to 48.965 (sigma 0.388) | duty_cycle | 47 to 53 % | met |
 | receiver | 0 | 10 samples | duty_settle_cycle | 41 to 45 (sigma 1.32) |  |  | no limit |
-| receiver | 0 | 10 samples | power_uw | 1581.1 to 1692.4 (sigma 34.4) |  |  | no limit |
-| receiver | 0 | 10 samples | tune_overshoot_pct | 2.1722 to 2.5797 (sigma 0.148) |  |  | no limit |
-| receiver | 0 | 10 samples | cm_error_mv | -24.956 to 20.78 (sigma 13.6) |  |  | no limit |
+| receiver | 0 | 10 samples | power_uw | 1581.2 to 1692.8 (sigma 34.4) |  |  | no limit |
+| receiver | 0 | 10 samples | tune_overshoot_pct | 2.1624 to 2.577 (sigma 0.149) |  |  | no limit |
+| receiver | 0 | 10 samples | cm_error_mv | -24.928 to 20.803 (sigma 13.6) |  |  | no limit |
 | receiver | 0 | 10 samples | vcm_v | 0.60947 to 0.67403 (sigma 0.0194) |  |  | no limit |
-| receiver | 0 | 10 samples | loop_delay_ps | 170.56 to 194.16 (sigma 7.17) |  |  | no limit |
-| receiver | 0 | 10 samples | tail1_min_v | 0.12145 to 0.16915 (sigma 0.0142) | tail1_headroom | at least 0.16 V | missed |
-| receiver | 0 | 10 samples | sink_min_v | 0.42219 to 0.51667 (sigma 0.0272) |  |  | no limit |
-| receiver | 0 | 10 samples | source_vsd_min_v | 0.46677 to 0.48966 (sigma 0.0089) |  |  | no limit |
-| receiver | 0 | 10 samples | tune_final_v | 0.52769 to 0.56232 (sigma 0.011) |  |  | no limit |
-| receiver | 0 | 10 samples | dump_error_max_mv | 21.309 to 47.273 (sigma 8.68) |  |  | no limit |
-| receiver | 0 | 10 samples | bias_settle_ns | 0.14422 to 0.20677 (sigma 0.0222) |  |  | no limit |
-| receiver | 0 | 10 samples | phase_ui | 0.41036 to 0.42259 (sigma 0.00458) |  |  | no limit |
+| receiver | 0 | 10 samples | loop_delay_ps | 170.55 to 194.18 (sigma 7.18) |  |  | no limit |
+| receiver | 0 | 10 samples | tail1_min_v | 0.12133 to 0.16883 (sigma 0.0142) | tail1_headroom | at least 0.16 V | missed |
+| receiver | 0 | 10 samples | sink_min_v | 0.42216 to 0.51629 (sigma 0.0271) |  |  | no limit |
+| receiver | 0 | 10 samples | source_vsd_min_v | 0.46687 to 0.49 (sigma 0.00894) |  |  | no limit |
+| receiver | 0 | 10 samples | tune_final_v | 0.52768 to 0.56231 (sigma 0.011) |  |  | no limit |
+| receiver | 0 | 10 samples | dump_error_max_mv | 21.29 to 47.243 (sigma 8.68) |  |  | no limit |
+| receiver | 0 | 10 samples | bias_settle_ns | 0.14356 to 0.20668 (sigma 0.0226) |  |  | no limit |
+| receiver | 0 | 10 samples | phase_ui | 0.41051 to 0.42268 (sigma 0.00455) |  |  | no limit |
 
 ## Runs
 
 | log | exit status | time |
 |---|---|---|
-| receiver.ss_hot_low.log | 1 | 200 s |
-| jitter.ss_hot_low.log | 0 | 131 s |
-| cm_servo.ss_hot_low.log | 0 | 2 s |
-| dump_follower.ss_hot_low.log | 0 | 2 s |
-| disabled.ss_hot_low.log | 0 | 26 s |
-| receiver.ff_hot_low.log | 1 | 174 s |
-| jitter.ff_hot_low.log | 0 | 97 s |
+| receiver.ss_hot_low.log | 1 | 75 s |
+| jitter.ss_hot_low.log | 0 | 109 s |
+| cm_servo.ss_hot_low.log | 0 | 3 s |
+| dump_follower.ss_hot_low.log | 0 | 3 s |
+| disabled.ss_hot_low.log | 0 | 35 s |
+| receiver.ff_hot_low.log | 1 | 77 s |
+| jitter.ff_hot_low.log | 0 | 112 s |
 | cm_servo.ff_hot_low.log | 0 | 3 s |
-| dump_follower.ff_hot_low.log | 0 | 2 s |
-| disabled.ff_hot_low.log | 0 | 27 s |
-| receiver.ff_cold_high.log | 1 | 179 s |
-| jitter.ff_cold_high.log | 0 | 101 s |
+| dump_follower.ff_hot_low.log | 0 | 3 s |
+| disabled.ff_hot_low.log | 0 | 37 s |
+| receiver.ff_cold_high.log | 1 | 73 s |
+| jitter.ff_cold_high.log | 0 | 122 s |
 | cm_servo.ff_cold_high.log | 1 | 2 s |
-| dump_follower.ff_cold_high.log | 0 | 2 s |
-| disabled.ff_cold_high.log | 0 | 29 s |
-| receiver.ss_bcs.log | 1 | 175 s |
-| jitter.ss_bcs.log | 0 | 97 s |
+| dump_follower.ff_cold_high.log | 0 | 3 s |
+| disabled.ff_cold_high.log | 0 | 33 s |
+| receiver.ss_bcs.log | 1 | 72 s |
+| jitter.ss_bcs.log | 0 | 136 s |
 | cm_servo.ss_bcs.log | 0 | 2 s |
-| dump_follower.ss_bcs.log | 0 | 2 s |
-| disabled.ss_bcs.log | 0 | 29 s |
-| receiver.ff_wcs.log | 1 | 176 s |
-| jitter.ff_wcs.log | 0 | 95 s |
-| cm_servo.ff_wcs.log | 0 | 2 s |
-| dump_follower.ff_wcs.log | 0 | 2 s |
-| disabled.ff_wcs.log | 0 | 27 s |
-| receiver.ff_wcs.samples.log | 1 | 748 s |
-| receiver.ff_cold_high.samples.log | 1 | 749 s |
+| dump_follower.ss_bcs.log | 0 | 3 s |
+| disabled.ss_bcs.log | 0 | 37 s |
+| receiver.ff_wcs.log | 1 | 67 s |
+| jitter.ff_wcs.log | 0 | 137 s |
+| cm_servo.ff_wcs.log | 0 | 3 s |
+| dump_follower.ff_wcs.log | 0 | 3 s |
+| disabled.ff_wcs.log | 0 | 32 s |
+| receiver.ff_wcs.samples.log | 1 | 367 s |
+| receiver.ff_cold_high.samples.log | 1 | 362 s |
 
