@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.ticker import FuncFormatter
 
+import model_fit
 import receiver_figures
 
 PEAK_CURRENT = 40e-6  # A
@@ -133,25 +134,10 @@ def corner_label(runs, corner):
 
 
 def read_table(path, columns):
-    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
-    if not lines:
-        raise PlotError(f"{path} is empty")
-    names = lines[0]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise PlotError(f"{path} has no column {', '.join(missing)}")
-    if len(lines) < 3:
-        raise PlotError(f"{path} holds fewer than two data rows")
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path} line {number} has {len(fields)} fields for {len(names)} columns")
     try:
-        table = np.array(lines[1:], dtype=float)
-    except ValueError:
-        raise PlotError(f"{path} holds a field that is not a number")
-    if not np.isfinite(table).all():
-        raise PlotError(f"{path} holds a value that is not finite")
-    return {name: table[:, names.index(name)] for name in columns}
+        return model_fit.read_columns(path, columns)
+    except model_fit.FitError as error:
+        raise PlotError(str(error))
 
 
 # INPUTS

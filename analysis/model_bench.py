@@ -91,15 +91,7 @@ def read_model_waveforms(path):
 def measure_model(waves):
     """The receiver bench's duty and lock time, read on the model's waveforms."""
     time = waves["time"]
-    pulses = receiver_figures.rising_crossings(time, waves["light"], 0.5)
-    last, first = receiver_figures.LAST_PULSE, receiver_figures.FIRST_PULSE
-    if len(pulses) < last:
-        raise BenchError(f"{len(pulses)} input pulses in the model run, {last} needed")
-    period = float(np.median(np.diff(pulses)))
-    pulses = pulses[:last]
-    window = pulses[first - 1:]
-    start = float(window[0])
-    stop = start + (last - first + 1) * period
+    pulses, period, window, start, stop = receiver_figures.pulse_window(time, waves["light"])
     if time[-1] < stop:
         raise BenchError("the model run ends before its window closes")
 
@@ -149,14 +141,13 @@ def main():
     pump_down = model_fit.read_columns(folder / "model_pump_down.dat", ["tune_v", "down_current_ua"])
 
     # free-running loop, started near its own balance point
-    reset_table = model_fit.tune_table(reset["tune_v"], reset["reset_current_ua"] * 1e-6, vdd)
-    balance = model_fit.tune_at(reset_table, 2 * MEAN_CURRENT)
+    tables = model_fit.current_tables(reset, pump_up, pump_down, vdd)
+    balance = model_fit.tune_at(tables["reset_current"], 2 * MEAN_CURRENT)
     run_ngspice(folder, "free_run", compose_deck(BENCHES / "model_free_run.sp", header, netlist,
                                                  {"tune_start": f"{balance / vdd:.4f}"}))
     free_run = model_fit.read_columns(folder / "model_free_run.dat", ["time", "out"])
 
-    values, tables, gain = model_fit.parameters(printed, chain, reset, pump_up, pump_down, free_run, vdd)
-    values["tune_low"], values["tune_high"] = model_fit.pump_range(tables["up_current"], tables["down_current"])
+    values, gain = model_fit.parameters(printed, chain, tables, free_run, vdd)
     parameter_file = folder / "model_parameters.txt"
     model_fit.write_parameters(parameter_file, values, tables)
     with open(folder / "reset_current.dat", "w", encoding="ascii") as handle:

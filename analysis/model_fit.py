@@ -148,13 +148,17 @@ def balance_duty(up, down):
 
 # PARAMETERS
 
-def parameters(printed, chain, reset, pump_up, pump_down, free_run, vdd):
-    """The model's parameters and tables, in SI units."""
-    tables = {
+def current_tables(reset, pump_up, pump_down, vdd):
+    """Reset, up and down currents against tune on the model's grid, in A."""
+    return {
         "reset_current": tune_table(reset["tune_v"], reset["reset_current_ua"] * 1e-6, vdd),
         "up_current": tune_table(pump_up["tune_v"], pump_up["up_current_ua"] * 1e-6, vdd),
         "down_current": tune_table(pump_down["tune_v"], pump_down["down_current_ua"] * 1e-6, vdd),
     }
+
+
+def parameters(printed, chain, tables, free_run, vdd):
+    """The model's scalar parameters in SI units, and the gain of the two stages."""
     offset = switching_offset(chain["vin"], chain["out"], vdd)
     values = {
         "vdd": vdd,
@@ -168,13 +172,14 @@ def parameters(printed, chain, reset, pump_up, pump_down, free_run, vdd):
         "tune_capacitance": printed["tune_capacitance"],
         "tune_step": TUNE_STEP,
     }
+    values["tune_low"], values["tune_high"] = pump_range(tables["up_current"], tables["down_current"])
     for name in ("input_capacitance", "input_resistance", "tune_capacitance"):
         if values[name] <= 0:
             raise FitError(f"{name} is not positive ({values[name]:.4g})")
     if not values["trough_voltage"] < values["rest_voltage"] < values["knee_voltage"]:
         raise FitError("the rest voltage does not lie between the trough and the knee")
     gain = chain_gain(chain["vin"], chain["chain"], offset)
-    return values, tables, gain
+    return values, gain
 
 
 def write_parameters(path, values, tables):

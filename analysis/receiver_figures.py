@@ -208,20 +208,23 @@ def loop_delay(waves, threshold, start, stop, period):
     return float(np.median(delays))
 
 
-def measure(waves):
-    time = waves["time"]
-    vdd = float(np.median(waves["vdd"]))
-    threshold = vdd / 2
-
-    # pulses and window
-    pulses = rising_crossings(time, waves["light"], 0.5)
+def pulse_window(time, light):
+    """The first 80 input pulses, their period, pulses 41 to 80, and the window those pulses own."""
+    pulses = rising_crossings(time, light, 0.5)
     if len(pulses) < LAST_PULSE:
         raise MeasurementError(f"{len(pulses)} input pulses, {LAST_PULSE} needed")
     period = float(np.median(np.diff(pulses)))
     pulses = pulses[:LAST_PULSE]
     window = pulses[FIRST_PULSE - 1:]
     start = float(window[0])
-    stop = start + (LAST_PULSE - FIRST_PULSE + 1) * period
+    return pulses, period, window, start, start + (LAST_PULSE - FIRST_PULSE + 1) * period
+
+
+def measure(waves):
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    threshold = vdd / 2
+    pulses, period, window, start, stop = pulse_window(time, waves["light"])
 
     enables = rising_crossings(time, waves["en"], threshold)
     if not enables.size:

@@ -72,6 +72,9 @@ module clock_receiver_model (
       while (!$feof(file)) begin
         fields = $fscanf(file, "%s %f\n", name, value);
         if (fields == 2) begin
+          if (reset_count == reset_pair.current_table.SIZE || up_count == reset_pair.current_table.SIZE
+              || down_count == reset_pair.current_table.SIZE)
+            $fatal(1, "a table in %s is longer than %0d points", path, reset_pair.current_table.SIZE);
           case (name)
             "vdd": vdd = value;
             "input_capacitance": input_capacitance = value;

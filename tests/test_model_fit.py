@@ -180,7 +180,7 @@ def test_model_without_edges_has_no_lock():
 
 def test_model_run_cut_short_fails():
     waves = {name: values[:40000] for name, values in model_waves().items()}
-    with pytest.raises(model_bench.BenchError, match="input pulses"):
+    with pytest.raises(model_bench.receiver_figures.MeasurementError, match="input pulses"):
         model_bench.measure_model(waves)
 
 
