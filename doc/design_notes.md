@@ -204,3 +204,18 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: the model locks from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner (make model-sweeps on the run of e1e4db9), while the transistors slip at slow_cold at 20 uA and at 1.25 GHz.
 - Cause: the model holds one loop delay, taken from the free-running period, and has no headroom or common-mode limit, so it does not see the reset still closed when the next pulse arrives or the common-mode transient.
 - Fix: none. The model is judged on duty, where it is within 0.7 points at every corner, and the datasheet says that its lock range must not be read as the receiver's.
+
+## Reset current as a square law
+- Seen: a fit of I = k u^2 / (1 + theta u), u = tune - V_t, to the reset current against tune was off by up to 8.5 % between 2 uA and 80 uA, 4 % at the lock point (model bench's DC sweep at typical, fitted in a scratch script).
+- Cause: the sink leaves the square law at both ends, in weak inversion below about 0.3 V and through its steering switch above about 0.75 V.
+- Fix: the model holds the reset current and both pump currents as tables against tune on a 25 mV grid, read from the block benches, and interpolates them.
+
+## Model parameters not read in Icarus
+- Seen: the model stopped with tables of 0, 0 and 0 points, and vvp reported operand width errors, on the first model bench run at typical.
+- Cause: the parameter names were read with $fscanf into a string variable and compared in a case statement, which Icarus 13 does not handle.
+- Fix: the names are read into a packed vector of 32 characters.
+
+## Pump range on a median threshold
+- Seen: the unit test with an up source that conducts over less than half of the tune sweep found a pump range where there was none (tests/test_model_fit.py).
+- Cause: the range edges were where each source fell below a tenth of its median current, and the median of a table that is mostly zero is zero.
+- Fix: a tenth of the largest current, and a table with no current fails.
