@@ -78,7 +78,7 @@ Rows of the project's own configuration:
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, the two stretch rows miss at slow_cold, and nothing of the specification is left to build. Three project rows and one crossing are not met, and they stand in signoff/pending with their best figures, which CI prints. input_common_mode, tail1_headroom and source_headroom all miss because the common-mode servo, which the bulk reset pair needs, is slew limited and has not finished its transient after enable by cycle 41, so the window mean of the common mode and the window minima of the two headroom figures still hold it. The servo's phase margin at ff, 1.32 V, 0 C with bcs passives (50.3 degrees) is the fourth: more compensation there slows acquisition at slow_cold past the lock-time budget. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists the same four under its heading "Not met".
+Every binding row of the specification is met at every corner, the two stretch rows miss at slow_cold, and nothing of the specification is left to build. Three project rows and one crossing are not met, and they stand in signoff/pending with their best figures, which CI prints. input_common_mode, tail1_headroom and source_headroom all miss because the common-mode servo, which the bulk reset pair needs, is slew limited and has not finished its transient after enable by cycle 41, so the window mean of the common mode and the window minima of the two headroom figures still hold it. The servo's phase margin at ff, 1.32 V, 0 C with bcs passives (50.3 degrees, cm_servo bench in `make crossings`) is the fourth: more compensation there slows acquisition at slow_cold past the lock-time budget. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists the same four under its heading "Not met".
 
 The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 241 ps at typical, 319 ps at slow_cold and 185 ps at fast_hot, against the plan's 170 and 240 ps. The last cycle whose ten-cycle duty is more than 1 point from the window's is cycle 32, 42 and 38 from ground and 41, 33 and 50 from vdd. The largest difference between dump and tune over the window is 25 to 31 mV, about the tune ripple. The core's extracted wiring is 173 fF in all, with 3.0 fF on in and 3.1 fF on inb (6.97 and 6.91 fF with the devices at typical, 0.04 to 0.08 fF apart over the corners, core_reset bench), 2.8 fF on reset, 2.9 fF on reset_b and 5.3 fF on the source gate.
 

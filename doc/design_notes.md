@@ -191,7 +191,7 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Fix: a 5 ps step. Against 2 ps, from the same decks, duty moved by at most 0.007 points, the common mode by 0.07 mV, the headroom figures by 0.04 mV and the lock time by 0.2 ps, and a run took 33 to 36 s instead of 75 to 86 s (scratch runs of the composed receiver deck at typical from ground, slow_cold and fast_hot from vdd).
 
 ## Lock at 1.03 GHz
-- Seen: with the input clock at 1.03 GHz the lock detector asserted lock for one window in twelve (lock_detector bench, 256 of 3072 reference cycles).
+- Seen: with the input clock at 1.03 GHz the lock detector asserted lock for one window in twelve (lock_detector bench in the signoff run of e1e4db9, 256 of 3072 reference cycles).
 - Cause: at 1.03 GHz a window of 256 reference cycles holds 65.92 divided edges on average, so about one window in twelve holds 65 edges, which the 64 +/- 1 rule counts as lock. The detector does what the rule says.
 - Fix: none in the logic. The bench checks at 1.03 GHz that lock never holds for two windows running and is high for at most a quarter of the time, and checks that lock stays low at 66/64 GHz (3.1 % off), where every window holds 66 edges.
 
