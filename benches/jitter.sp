@@ -32,8 +32,8 @@ cwire_fe_inb fe_inb 0 5f
 xw_fe_in fe_in 0 cparasitic c=6f
 xw_fe_inb fe_inb 0 cparasitic c=6f
 iphoto_fe fe_inb fe_in dc 0 ac 1
-xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias bias_tree
-xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias en gain_stage1
+xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias fe_pkeep bias_tree
+xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias en fe_pkeep gain_stage1
 xstage2_fe vdd 0 fe_s1p fe_s1n fe_s2p fe_s2n fe_nbias en gain_stage2
 cload_fe_p fe_s2p 0 10f
 cload_fe_n fe_s2n 0 10f

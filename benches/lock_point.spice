@@ -10,7 +10,7 @@ venable en vss {vdd}
 vreset reset vss {vdd}
 vreset_b reset_b vss 0
 vout out vss {vdd/2}
-xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias bias_tree
+xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias pkeep bias_tree
 xcore vdd vss in inb vcm cm_core src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias receiver_core
 xservo vdd vss cm_servo vcm_ref src_bias nbias en common_mode_servo
 xfollower vdd vss tune dump feedback nbias en tune_follower

@@ -20,8 +20,8 @@ xw_fe_in fe_in 0 cparasitic c=6f
 xw_fe_inb fe_inb 0 cparasitic c=6f
 iphoto_fe fe_inb fe_in dc 0 ac 1
 istep_fe fe_inb fe_in pulse(0 40u 1n 30p 30p 1n 10n)
-xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias bias_tree
-xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias en gain_stage1
+xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias fe_pkeep bias_tree
+xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias en fe_pkeep gain_stage1
 xstage2_fe vdd 0 fe_s1p fe_s1n fe_s2p fe_s2n fe_nbias en gain_stage2
 xbuffer_fe vdd 0 fe_s2p fe_s2n fe_nbias en fe_out fe_reset fe_reset_b output_buffer
 cload_fe fe_out 0 20f
@@ -35,7 +35,7 @@ vsrc_fe fe_src_bias 0 {vdd}
 * RESET SINK AGAINST TUNE
 iref_rs vdd rs_iref dc 20u
 rref_rs vdd rs_iref 10meg
-xbias_rs vdd 0 rs_iref en rs_nbias rs_vcm rs_vcm_ref rs_cp_nbias rs_cp_pbias bias_tree
+xbias_rs vdd 0 rs_iref en rs_nbias rs_vcm rs_vcm_ref rs_cp_nbias rs_cp_pbias rs_pkeep bias_tree
 xclosed vdd 0 closed_in closed_inb rs_vcm closed_cm closed_src vdd 0 0 rs_tune closed_dump rs_cp_nbias rs_cp_pbias en rs_nbias receiver_core
 xopen vdd 0 open_in open_inb rs_vcm open_cm open_src 0 vdd 0 rs_tune open_dump rs_cp_nbias rs_cp_pbias en rs_nbias receiver_core
 ecm_hold cm_hold 0 rs_vcm_ref 0 1
@@ -57,8 +57,8 @@ rref_tr vdd tr_iref 10meg
 dphoto_tr tr_in tr_inb photodiode
 cwire_tr_in tr_in 0 5f
 cwire_tr_inb tr_inb 0 5f
-xbias_tr vdd 0 tr_iref en tr_nbias tr_vcm tr_vcm_ref tr_cp_nbias tr_cp_pbias bias_tree
-xstage1_tr vdd 0 tr_in tr_inb tr_s1p tr_s1n tr_nbias en gain_stage1
+xbias_tr vdd 0 tr_iref en tr_nbias tr_vcm tr_vcm_ref tr_cp_nbias tr_cp_pbias tr_pkeep bias_tree
+xstage1_tr vdd 0 tr_in tr_inb tr_s1p tr_s1n tr_nbias en tr_pkeep gain_stage1
 xcore_tr vdd 0 tr_in tr_inb tr_vcm tr_cm_sense tr_src_bias vdd 0 0 tr_tune tr_dump tr_cp_nbias tr_cp_pbias en tr_nbias receiver_core
 xservo_tr vdd 0 tr_cm_sense tr_vcm_ref tr_src_bias tr_nbias en common_mode_servo
 vtune_tr tr_tune 0 {vdd}
@@ -67,7 +67,7 @@ vdump_tr tr_dump 0 {vdd}
 * CHARGE PUMP, OUT HIGH AND LOW
 iref_cp vdd cp_iref dc 20u
 rref_cp vdd cp_iref 10meg
-xbias_cp vdd 0 cp_iref en cp_nbias cp_vcm cp_vcm_ref cp_cp_nbias cp_cp_pbias bias_tree
+xbias_cp vdd 0 cp_iref en cp_nbias cp_vcm cp_vcm_ref cp_cp_nbias cp_cp_pbias cp_pkeep bias_tree
 xup vdd 0 up_in up_inb cp_vcm up_cm up_src 0 vdd vdd up_tune up_dump cp_cp_nbias cp_cp_pbias en cp_nbias receiver_core
 xfollower_up vdd 0 up_tune up_dump up_dump cp_nbias en tune_follower
 xdown vdd 0 down_in down_inb cp_vcm down_cm down_src 0 vdd 0 down_tune down_dump cp_cp_nbias cp_cp_pbias en cp_nbias receiver_core

@@ -2,10 +2,10 @@
 .subckt clock_receiver vdd vss in inb iref en out
 
 * BIAS
-xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias bias_tree
+xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias pkeep bias_tree
 
 * SIGNAL PATH
-xstage1 vdd vss in inb stage1_p stage1_n nbias en gain_stage1
+xstage1 vdd vss in inb stage1_p stage1_n nbias en pkeep gain_stage1
 xstage2 vdd vss stage1_p stage1_n stage2_p stage2_n nbias en gain_stage2
 xbuffer vdd vss stage2_p stage2_n nbias en out reset reset_b output_buffer
 
@@ -37,4 +37,5 @@ xw_vcm_ref vcm_ref vss cparasitic c=6f
 xw_nbias nbias vss cparasitic c=10f
 xw_cp_nbias cp_nbias vss cparasitic c=4f
 xw_cp_pbias cp_pbias vss cparasitic c=4f
+xw_pkeep pkeep vss cparasitic c=4f
 .ends clock_receiver

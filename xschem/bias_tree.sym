@@ -38,3 +38,6 @@ L 7 100 60 120 60 {}
 T {cp_pbias} 95 55 0 1 0.2 0.2 {}
 T {@symname} -40 -85 0 0 0.25 0.25 {}
 T {@name} -40 70 0 0 0.25 0.25 {}
+B 5 117.5 77.5 122.5 82.5 {name=pkeep dir=out}
+L 7 100 80 120 80 {}
+T {pkeep} 95 75 0 1 0.2 0.2 {}

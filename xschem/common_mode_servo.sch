@@ -11,13 +11,13 @@ C {ipin.sym} -400 -660 0 0 {name=p4 lab=vcm}
 C {opin.sym} -400 -630 0 0 {name=p5 lab=src_bias}
 C {ipin.sym} -400 -600 0 0 {name=p6 lab=nbias}
 C {ipin.sym} -400 -570 0 0 {name=p7 lab=en}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5 uA/um, weak inversion, a light gate on cm_sense} -20 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.4 uA/um, weak inversion, so the pair works with its gates near 0.6 V at slow_cold} -20 55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mirror1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=cm_sense}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=degeneration1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M1} 680 55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=out1}
 C {lab_pin.sym} 680 0 0 0 {name=l6 lab=vcm}
@@ -35,8 +35,8 @@ C {lab_pin.sym} 720 -280 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 680 -250 0 0 {name=l14 lab=mirror1}
 C {lab_pin.sym} 720 -220 0 1 {name=l15 lab=out1}
 C {lab_pin.sym} 720 -250 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {about 1.7 uA, L=1u holds it over corners} -20 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 3 uA, L=1u holds it over corners, enough slew to unwind after enable} -20 305 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 220 0 1 {name=l17 lab=tail1}
 C {lab_pin.sym} -20 250 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 20 280 0 1 {name=l19 lab=vss}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 20 420 0 1 {name=l21 lab=source1}
 C {lab_pin.sym} -20 450 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 20 480 0 1 {name=l23 lab=tail1}
 C {lab_pin.sym} 20 450 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-T {about 0.3 pF, crossover 7 to 15 MHz at the lock point, bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {about 0.38 pF, crossover 15 to 18 MHz at the lock point, bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -280 0 1 {name=l25 lab=out1}
 C {lab_pin.sym} 1400 -220 0 1 {name=l26 lab=mirror1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M7 l=1u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -81,8 +81,8 @@ C {lab_pin.sym} 1420 -530 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1380 -500 0 0 {name=l44 lab=up_mirror}
 C {lab_pin.sym} 1420 -470 0 1 {name=l45 lab=up_mirror}
 C {lab_pin.sym} 1420 -500 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=M12 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two fingers of M11, twice its current} 2080 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of M11, a trim bound of about 17 uA, enough for mismatch alone} 2080 -445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -530 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 2080 -500 0 0 {name=l48 lab=up_mirror}
 C {lab_pin.sym} 2120 -470 0 1 {name=l49 lab=src_bias}
@@ -105,8 +105,8 @@ C {lab_pin.sym} 2820 220 0 1 {name=l59 lab=sink_mirror}
 C {lab_pin.sym} 2780 250 0 0 {name=l60 lab=sink_mirror}
 C {lab_pin.sym} 2820 280 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 2820 250 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 250 0 0 {name=M16 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two fingers of M15, twice its current} 3480 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 250 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M15} 3480 305 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3520 220 0 1 {name=l63 lab=src_bias}
 C {lab_pin.sym} 3480 250 0 0 {name=l64 lab=sink_mirror}
 C {lab_pin.sym} 3520 280 0 1 {name=l65 lab=vss}
@@ -135,10 +135,10 @@ C {lab_pin.sym} 720 -780 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 680 -750 0 0 {name=l80 lab=en}
 C {lab_pin.sym} 720 -720 0 1 {name=l81 lab=out1}
 C {lab_pin.sym} 720 -750 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R1 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 100 0 0 {name=R1 w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=l101 lab=degeneration1}
 C {lab_pin.sym} 300 130 0 0 {name=l102 lab=source1}
-C {sg13g2_pr/rhigh.sym} 450 100 0 0 {name=R2 w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 450 100 0 0 {name=R2 w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 70 0 0 {name=l103 lab=degeneration2}
 C {lab_pin.sym} 450 130 0 0 {name=l104 lab=source1}
-T {150 kOhm each, a quarter of the pair's gm, so the loop crosses near 5 MHz} 470 100 0 0 0.2 0.2 {}
+T {50 kOhm each, halves the pair's gm and drops only 40 mV} 470 100 0 0 0.2 0.2 {}

@@ -35,3 +35,6 @@ T {@name} -40 55 0 0 0.25 0.25 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=en dir=in}
 L 7 -100 60 -80 60 {}
 T {en} -75 55 0 0 0.2 0.2 {}
+B 5 37.5 -102.5 42.5 -97.5 {name=pkeep dir=in}
+L 7 40 -100 40 -80 {}
+T {pkeep} 35 -75 0 0 0.2 0.2 {}

@@ -13,18 +13,18 @@ C {ipin.sym} -400 -250 0 0 {name=p6 lab=reset_b}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=tune}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=src_bias}
 C {ipin.sym} -400 -160 0 0 {name=p9 lab=en}
-T {SINK ON IN, STEERED TO VDD WHEN OPEN} 0 -120 0 0 0.3 0.3 {}
+T {SINK STEERED BETWEEN IN AND INB} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mstin l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=reset}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sink_drain}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mstvdd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mstinb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=inb}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=reset_b}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=sink_drain}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {small steering pair, little charge into in} 240 40 0 0 0.2 0.2 {}
+T {small steering pair, little charge into in and inb} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msink l=1u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=sink_drain}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=tune}
@@ -62,37 +62,15 @@ C {lab_pin.sym} 720 470 0 0 {name=l29 lab=replica_enable}
 C {lab_pin.sym} 680 500 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 720 530 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 720 500 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=Mdiode l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=Mdiode l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 880 -250 0 0 {name=l34 lab=src_bias}
 C {lab_pin.sym} 920 -220 0 0 {name=l35 lab=src_bias}
 C {lab_pin.sym} 920 -250 0 0 {name=l36 lab=vdd}
-T {Msource over 1.3, minimum length} 940 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -250 0 0 {name=Csrc w=10u l=10u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1100 -280 0 0 {name=l37 lab=src_bias}
-C {lab_pin.sym} 1100 -220 0 0 {name=l38 lab=vdd}
-T {0.15 pF takes the gate switch's charge} 1120 -250 0 0 0.2 0.2 {}
-T {SOURCE ON INB, SWITCHED AT ITS GATE} 600 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=Msource l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Msource at 1:1} 940 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=Msource l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 680 800 0 0 {name=l40 lab=source_gate}
+C {lab_pin.sym} 680 800 0 0 {name=l40 lab=src_bias}
 C {lab_pin.sym} 720 830 0 0 {name=l41 lab=inb}
 C {lab_pin.sym} 720 800 0 0 {name=l42 lab=vdd}
-T {1.3 times the diode for the gate charge and turn-on it loses, minimum length for the least gate charge, no switch node on inb} 740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=Mgaten l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l43 lab=src_bias}
-C {lab_pin.sym} 880 1000 0 0 {name=l44 lab=reset}
-C {lab_pin.sym} 920 1030 0 0 {name=l45 lab=source_gate}
-C {lab_pin.sym} 920 1000 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=Mgatep l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 970 0 0 {name=l47 lab=src_bias}
-C {lab_pin.sym} 1080 1000 0 0 {name=l48 lab=reset_b}
-C {lab_pin.sym} 1120 1030 0 0 {name=l49 lab=source_gate}
-C {lab_pin.sym} 1120 1000 0 0 {name=l50 lab=vdd}
-T {transmission gate to src_bias while reset} 1140 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mgateoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 880 800 0 0 {name=l52 lab=reset}
-C {lab_pin.sym} 920 830 0 0 {name=l53 lab=source_gate}
-C {lab_pin.sym} 920 800 0 0 {name=l54 lab=vdd}
-T {gate to vdd while open} 940 840 0 0 0.2 0.2 {}
+T {same as Mdiode, below 0.25 V of saturation voltage at 32 uA at slow_cold, never switched, so the common mode sees no switching charge} 740 840 0 0 0.2 0.2 {}
