@@ -1,5 +1,8 @@
-jitter: front-end noise with the reset open and reset-pair noise with it closed, referred to the input crossing
-.param first_pulse=0.2n period=1n lock_tune=0.72 peak_current=40u
+jitter: front end through the output buffer, photocurrent shot noise, reset pair and tune at lock, referred to the input crossing
+.param first_pulse=0.2n period=1n edge=30p lock_tune=0.72 peak_current=40u
+.csparam first_pulse={first_pulse}
+.csparam period={period}
+.csparam edge={edge}
 .csparam peak_current={peak_current}
 
 .include ../spice/clock_receiver.spice
@@ -15,15 +18,15 @@ dphoto in inb photodiode
 .model photodiode d(is=1e-16 cjo=10f)
 cwire_in in 0 5f
 cwire_inb inb 0 5f
-iphoto inb in pulse(0 {peak_current} {first_pulse} 30p 30p {0.4*period-30p} {period})
+iphoto inb in pulse(0 {peak_current} {first_pulse} {edge} {edge} {0.4*period-edge} {period})
 xreceiver vdd 0 in inb iref en out clock_receiver
 cload out 0 20f
 .ic v(xreceiver.tune)={lock_tune}
 
-* NOISE OF THE FRONT END AT THE CROSSING
-* The reset is held open and the output low, as they are when the input crosses zero on its way up.
-* A DC-only loop (1 MH against 1 F) cancels the offset current so that the pairs sit balanced,
-* and it is open at every frequency that .noise sweeps.
+* FRONT END AT THE UPWARD CROSSING
+* The reset is held open and the core's output low, as they are when the input crosses zero on its way up.
+* A DC-only loop (1 MH against 1 F) cancels the offset current so that the buffer pair sits balanced
+* (single at mirror), and it is open at every frequency that .noise sweeps.
 iref_fe vdd fe_iref dc 20u
 rref_fe vdd fe_iref 10meg
 dphoto_fe fe_in fe_inb photodiode
@@ -35,21 +38,34 @@ iphoto_fe fe_inb fe_in dc 0 ac 1
 xbias_fe vdd 0 fe_iref en fe_nbias fe_vcm fe_vcm_ref fe_cp_nbias fe_cp_pbias bias_tree
 xstage1_fe vdd 0 fe_in fe_inb fe_s1p fe_s1n fe_nbias en gain_stage1
 xstage2_fe vdd 0 fe_s1p fe_s1n fe_s2p fe_s2n fe_nbias en gain_stage2
-cload_fe_p fe_s2p 0 10f
-cload_fe_n fe_s2n 0 10f
+xbuffer_fe vdd 0 fe_s2p fe_s2n fe_nbias en fe_out fe_reset fe_reset_b output_buffer
 xcore_fe vdd 0 fe_in fe_inb fe_vcm fe_cm_sense fe_src_bias 0 vdd 0 fe_tune fe_dump fe_cp_nbias fe_cp_pbias en fe_nbias receiver_core
 xfollower_fe vdd 0 fe_tune fe_dump fe_dump fe_nbias en tune_follower
+xw_fe_s1p fe_s1p 0 cparasitic c=3f
+xw_fe_s1n fe_s1n 0 cparasitic c=3f
+xw_fe_s2p fe_s2p 0 cparasitic c=3f
+xw_fe_s2n fe_s2n 0 cparasitic c=3f
+xw_fe_out fe_out 0 cparasitic c=5f
+xw_fe_reset fe_reset 0 cparasitic c=5f
+xw_fe_reset_b fe_reset_b 0 cparasitic c=5f
+cload_fe fe_out 0 20f
 vtune_fe fe_tune 0 {lock_tune}
-ebalance_sense balance_error 0 fe_in fe_inb 1
+ebalance_sense balance_error 0 xbuffer_fe.single xbuffer_fe.mirror 1
 lbalance balance_error balance_hold 1meg
 cbalance balance_hold 0 1
 gbalance fe_in fe_inb balance_hold 0 1m
 
-* NOISE OF THE RESET PAIR AT LOCK
-* Noise current on the input between its downward crossing and the reset opening one loop delay later
-* stays as charge until the next upward crossing, which it moves by that charge over the peak
-* photocurrent. Earlier noise only moves the downward crossing, which the reset follows. The current
-* noise, referred to the photocurrent, is weighted by the window of one loop delay, |sin(pi f t) / (pi f)|^2.
+* SHOT NOISE OF THE PHOTOCURRENT
+* A diode carrying the peak photocurrent makes 2 q I at any temperature. Its noise current returns
+* through 1 uF, and fshot copies it onto the front-end input beside the photocurrent.
+ishot_bias 0 shot_anode dc {peak_current}
+dshot shot_anode 0 shot_generator
+.model shot_generator d(is=1e-16)
+cshot_return shot_anode shot_return 1u
+vshot_sense shot_return 0 dc 0
+fshot fe_inb fe_in vshot_sense 1
+
+* RESET PAIR AND TUNE AT LOCK
 xpoint vdd 0 point_cm point_cm point_dump point_dump lock_point
 
 .option method=gear reltol=1e-4
@@ -67,7 +83,10 @@ let reset_from_mid = v(xreceiver.reset) - v(vdd) / 2
 meas tran falling_s when vin=0 fall=1 td=30n
 meas tran opening_s when reset_from_mid=0 fall=1 td=$&falling_s
 let loop_delay_ps = (opening_s - falling_s) * 1e12
-print loop_delay_ps
+meas tran rising_s when vin=0 rise=1 td=30n
+let light_s = first_pulse + floor((rising_s - first_pulse) / period) * period + edge / 2
+let light_ps = (rising_s - light_s) * 1e12
+print loop_delay_ps light_ps
 
 op
 let offset_mv = (v(fe_in) - v(fe_inb)) * 1e3
@@ -75,9 +94,16 @@ let lock_offset_mv = (v(xpoint.in) - v(xpoint.inb)) * 1e3
 let lock_tune_v = v(xpoint.tune)
 print offset_mv lock_offset_mv lock_tune_v
 
+* OPEN PART
+* Noise of the balanced front end at the buffer pair's output (single), which the inverters read
+* against their own threshold, referred to the input by the gain to that node at each frequency and
+* divided by the input slope. It counts the stages, the buffer pair, the bias and the input resistors
+* as a stationary voltage on the input, and leaves out the inverters after single. The referred density
+* rises where the gain rolls off above a few gigahertz, so this part reads high.
 ac dec 40 1e6 1e10
-let gain = mag((v(fe_s2p) - v(fe_s2n)) / (v(fe_in) - v(fe_inb)))
-noise v(fe_s2p, fe_s2n) iphoto_fe dec 40 1e6 1e10
+let gain = mag(v(xbuffer_fe.single) / (v(fe_in) - v(fe_inb)))
+alter fshot gain=0
+noise v(xbuffer_fe.single) iphoto_fe dec 40 1e6 1e10
 setplot noise1
 let density = onoise_spectrum / ac1.gain
 set wr_singlescale
@@ -89,24 +115,61 @@ let noise_uv = sqrt(power[points - 1]) * 1e6
 let jitter_open_ps = noise_uv * 1e-6 / tran1.slope_v_per_s * 1e12
 print noise_uv jitter_open_ps
 
+* SHOT PART
+* Shot noise of the light from its edge (mid-ramp) to the upward crossing stays on the input as charge
+* and moves that crossing by the charge over the peak photocurrent. Later shot noise only moves the
+* downward crossing, which the reset follows. The density is read on the input with and without fshot
+* and weighted by the window of light_ps.
+noise v(fe_in, fe_inb) iphoto_fe dec 40 1e6 1e10
+alter fshot gain=1
+noise v(fe_in, fe_inb) iphoto_fe dec 40 1e6 1e10
+setplot noise5
+let shot_density = sqrt(inoise_spectrum^2 - noise3.inoise_spectrum^2)
+let shot_density_ratio = mean(shot_density) / sqrt(2 * 1.602177e-19 * peak_current)
+let window_s = tran1.light_ps * 1e-12
+let shot_window = (sin(pi * frequency * window_s) / (pi * frequency))^2
+let shot_power = integ(shot_density^2 * shot_window)
+let shot_points = length(shot_power)
+let jitter_shot_ps = sqrt(shot_power[shot_points - 1]) / peak_current * 1e12
+print shot_density_ratio jitter_shot_ps
+
+* RESET AND TUNE PARTS
+* Noise current on the input between its downward crossing and the reset opening one loop delay later
+* stays as charge until the next upward crossing, which it moves by that charge over the peak
+* photocurrent. Earlier noise only moves the downward crossing, which the reset follows. The current
+* noise, referred to the photocurrent, is weighted by the window of one loop delay, |sin(pi f t) / (pi f)|^2.
+* The reset part holds tune through the 1 pH of ltune and counts the reset pair, the bias, the servo
+* and the input resistors. The tune part is what a free tune adds (ltune at 1 MH), mostly the charge
+* pump. With out at mid-rail each pump source feeds tune half its current all the time, where in
+* operation it feeds it wholly half the time, so the pump's power is counted at half. The autotune
+* loop, which holds tune below its bandwidth, is left out, so this part reads high.
 * The lock-point photocurrent has no AC value of its own, because cm_servo runs its loop gain on the
 * same subcircuit, and .noise fails to converge on an input source without one.
 alter @i.xpoint.iphoto[acmag] = 1
 noise v(xpoint.in, xpoint.inb) i.xpoint.iphoto dec 100 1e6 1e10
-setplot noise3
+alter @l.xpoint.ltune[inductance] = 1e6
+noise v(xpoint.in, xpoint.inb) i.xpoint.iphoto dec 100 1e6 1e10
+setplot noise9
 let hold_s = tran1.loop_delay_ps * 1e-12
 let window = (sin(pi * frequency * hold_s) / (pi * frequency))^2
-let charge_power = integ(inoise_spectrum * inoise_spectrum * window)
-let charge_points = length(charge_power)
-let charge_c = sqrt(charge_power[charge_points - 1])
-let jitter_reset_ps = charge_c / peak_current * 1e12
-print jitter_reset_ps
+let reset_power = integ(noise7.inoise_spectrum^2 * window)
+let free_power = integ(inoise_spectrum^2 * window)
+let reset_points = length(reset_power)
+let reset_c = sqrt(reset_power[reset_points - 1])
+let tune_power = free_power[reset_points - 1] - reset_power[reset_points - 1]
+if tune_power < 0
+  let tune_power = 0
+end
+let tune_c = sqrt(tune_power)
+let jitter_reset_ps = reset_c / peak_current * 1e12
+let jitter_tune_ps = tune_c / peak_current * 1e12
+print jitter_reset_ps jitter_tune_ps
 
-let jitter_ps = sqrt(noise1.jitter_open_ps^2 + jitter_reset_ps^2)
+let jitter_ps = sqrt(noise1.jitter_open_ps^2 + noise5.jitter_shot_ps^2 + jitter_reset_ps^2 + jitter_tune_ps^2)
 * Tune reaches a bound before the offset does, so an offset of 3 mV or more means the lock point was
 * not balanced, for instance after a transient operating point.
 if abs(op1.lock_offset_mv) < 3
-  echo "jitter_ps below is an estimate from .noise, the open and the reset part in quadrature, no periodic noise"
+  echo "jitter_ps below is an estimate from .noise, the open, shot, reset and tune parts in quadrature, no periodic noise"
   print jitter_ps
 else
   echo "lock point off balance, no jitter_ps"

@@ -3,6 +3,9 @@
 * A DC-only loop (1 MH against 1 F, open above a millihertz) moves tune until the reset current
 * equals the 32 uA photocurrent, so the input sits balanced at every corner. Tune is kept
 * between 0.4 and 1.1 V so that the operating point cannot settle on a dead state.
+* The loop sets tune through ltune, a short as drawn. The jitter bench raises it to 1 MH for its last
+* .noise run, so that the charge pump's noise reaches the reset current. It does so only after its
+* transient, which stops with a timestep too small while 1 MH sits on tune.
 .subckt lock_point vdd vss cm_core cm_servo dump feedback
 iref vdd iref dc 20u
 rref_source vdd iref 10meg
@@ -26,5 +29,6 @@ iphoto inb in dc 32u
 ebalance balance_error vss in inb 100
 lbalance balance_error balance_hold 1meg
 cbalance balance_hold vss 1
-btune tune vss v = max(0.4, min(1.1, 0.7 + v(balance_hold)))
+btune tune_set vss v = max(0.4, min(1.1, 0.7 + v(balance_hold)))
+ltune tune_set tune 1p
 .ends lock_point

@@ -219,3 +219,13 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Seen: the unit test with an up source that conducts over less than half of the tune sweep found a pump range where there was none (tests/test_model_fit.py).
 - Cause: the range edges were where each source fell below a tenth of its median current, and the median of a table that is mostly zero is zero.
 - Fix: a tenth of the largest current, and a table with no current fails.
+
+## Choke on tune stopped the jitter transient
+- Seen: with 1 MH between the lock point's tune source and tune in the netlist, the jitter bench's transient stopped at 20 fs with 'timestep too small' on the lock point's photodiode (signoff sim, jitter bench, typical).
+- Cause: the choke sat on tune through the transient as well, where the lock point plays no part. The failure was not traced further.
+- Fix: ltune is 1 pH as drawn, so the lock point is unchanged for the loop benches, and the jitter bench raises it to 1 MH with alter after its transient. The cm_servo and dump_follower benches gave 65.07 and 65.49 degrees at typical before and after (signoff sim, each bench, typical).
+
+## Tune noise without the autotune loop
+- Seen: with tune free at the lock point, jitter_tune_ps read 1.49 ps at typical and 10.6 ps at slow_cold, so jitter_ps missed its 3 ps at slow_cold (signoff sim, jitter bench, each corner). At slow_cold half of that part lies between 1 and 1.8 MHz and 90 % of it below 5.6 MHz (scratch run of the slow_cold jitter deck with the tune density written out).
+- Cause: the lock point holds the output at mid-rail, so the autotune loop is open and the pump's noise current integrates on tune's capacitor down to the bottom of the sweep. In operation the loop, which locks in under 30 ns, holds tune at those frequencies.
+- Fix: none yet. A noiseless stand-in for the loop on tune, sized from the pump currents and the slope of the reset current against tune, would take the low end out of this part.
