@@ -13,6 +13,7 @@ MIN_TUNE_TRAVEL = 1e-3  # volts
 BIAS_SHARE = 0.9
 DUTY_BLOCK = 10  # cycles
 DUTY_SETTLED_PP = 1.0
+DUMP_FOLLOW_START = 5e-9  # after enable
 
 
 class MeasurementError(Exception):
@@ -267,6 +268,7 @@ def measure(waves):
     figures["tune_final_v"] = final_tune
     dump_error = np.abs(waves["dump"] - waves["tune"])
     figures["dump_error_max_mv"] = window_max(time, dump_error, start, stop) * 1e3
+    figures["dump_follow_max_mv"] = window_max(time, dump_error, enables[0] + DUMP_FOLLOW_START, time[-1]) * 1e3
     tail_drop = waves["vdd"] - (waves["stage1_p"] + waves["stage1_n"]) / 2
     figures["bias_settle_ns"] = bias_settle(time, tail_drop, enables[0],
                                             window_mean(time, tail_drop, start, stop))

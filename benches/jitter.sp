@@ -1,9 +1,10 @@
 jitter: front end through the output buffer, photocurrent shot noise, reset pair and tune at lock, referred to the input crossing
-.param first_pulse=0.2n period=1n edge=30p lock_tune=0.72 peak_current=40u
+.param tune_loop_hz=20e6 first_pulse=0.2n period=1n edge=30p lock_tune=0.72 peak_current=40u
 .csparam first_pulse={first_pulse}
 .csparam period={period}
 .csparam edge={edge}
 .csparam peak_current={peak_current}
+.csparam tune_loop_hz={tune_loop_hz}
 
 .include ../spice/clock_receiver.spice
 .include lock_point.spice
@@ -142,7 +143,9 @@ print shot_density_ratio jitter_shot_ps
 * and the input resistors. The tune part is what a free tune adds (ltune at 1 MH), mostly the charge
 * pump. With out at mid-rail each pump source feeds tune half its current all the time, where in
 * operation it feeds it wholly half the time, so the pump's power is counted at half. The autotune
-* loop, which holds tune below its bandwidth, is left out, so this part reads high.
+* loop holds tune below its crossover, near 40 MHz from 48 uA of pump current on 0.3 pF against 0.1 mS of
+* reset slope at 32 uA and 50 % duty. The tune noise is weighted by a first-order loop at half that
+* crossover, (f/ft)^2 / (1 + (f/ft)^2), so this part still reads high.
 * The lock-point photocurrent has no AC value of its own, because cm_servo runs its loop gain on the
 * same subcircuit, and .noise fails to converge on an input source without one.
 alter @i.xpoint.iphoto[acmag] = 1
@@ -153,14 +156,13 @@ setplot noise9
 let hold_s = tran1.loop_delay_ps * 1e-12
 let window = (sin(pi * frequency * hold_s) / (pi * frequency))^2
 let reset_power = integ(noise7.inoise_spectrum^2 * window)
-let free_power = integ(inoise_spectrum^2 * window)
 let reset_points = length(reset_power)
 let reset_c = sqrt(reset_power[reset_points - 1])
-let tune_power = free_power[reset_points - 1] - reset_power[reset_points - 1]
-if tune_power < 0
-  let tune_power = 0
-end
-let tune_c = sqrt(tune_power)
+let tune_density_power = inoise_spectrum^2 - noise7.inoise_spectrum^2
+let tune_density_power = (tune_density_power + abs(tune_density_power)) / 2
+let tune_loop = (frequency / tune_loop_hz)^2 / (1 + (frequency / tune_loop_hz)^2)
+let tune_power = integ(tune_density_power * window * tune_loop)
+let tune_c = sqrt(tune_power[reset_points - 1])
 let jitter_reset_ps = reset_c / peak_current * 1e12
 let jitter_tune_ps = tune_c / peak_current * 1e12
 print jitter_reset_ps jitter_tune_ps

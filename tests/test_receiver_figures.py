@@ -149,6 +149,7 @@ def test_locked_run(tmp_path):
     assert figures["sink_min_v"] == pytest.approx(0.705, abs=1e-6)
     assert figures["source_vsd_min_v"] == pytest.approx(0.345, abs=1e-6)
     assert figures["dump_error_max_mv"] == pytest.approx(26, abs=1e-3)
+    assert figures["dump_follow_max_mv"] == pytest.approx(204, abs=1e-3)
     assert figures["bias_settle_ns"] == pytest.approx(1.35, abs=1e-3)
     assert figures["duty_settle_cycle"] == 11  # cycles 1 and 2 have no output pulse
 
@@ -297,6 +298,17 @@ def test_dump_error_in_both_orders(tmp_path, blips):
     assert measured(tmp_path, dump_blips=blips)["dump_error_max_mv"] == pytest.approx(26, abs=1e-3)
 
 
+def test_dump_follow_starts_after_enable(tmp_path):
+    blips = ((5.5e-9, 0.5), (7e-9, 0.1), (65e-9, -0.03))
+    assert measured(tmp_path, dump_blips=blips)["dump_follow_max_mv"] == pytest.approx(104, abs=1e-3)
+    assert measured(tmp_path, dump_blips=blips, enable_at=0.2e-9)["dump_follow_max_mv"] == pytest.approx(504, abs=1e-3)
+
+
+@pytest.mark.parametrize("blips", [((20e-9, 0.12), (70e-9, -0.15)), ((20e-9, -0.15), (70e-9, 0.12))])
+def test_dump_follow_in_both_orders(tmp_path, blips):
+    assert measured(tmp_path, dump_blips=blips)["dump_follow_max_mv"] == pytest.approx(146, abs=1e-3)
+
+
 # BIAS START AND DUTY SETTLING
 
 def test_bias_settle_follows_ramp(tmp_path):
@@ -331,7 +343,7 @@ def test_script_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["slips"]) == 0
     assert float(lines["duty_pct"]) == pytest.approx(50, abs=1e-3)
-    assert len(lines) == 17
+    assert len(lines) == 18
 
 
 @pytest.mark.parametrize("path", [
