@@ -14,8 +14,8 @@ DEVICES = [
     ("Rsense2",  "rhigh", "0.5u",  "50u",   1, 4, "input_bias"),
     ("Moffset",  "nmos",  "0.15u", "2u",    1, 1, "input_bias"),
     ("Moffseten", "nmos", "0.5u",  "0.13u", 1, 1, "input_bias"),
-    ("Mstin",    "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
-    ("Mstvdd",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
+    ("Mstin",    "nmos",  "1u",    "0.13u", 1, 1, "reset_steer"),
+    ("Mstinb",   "nmos",  "1u",    "0.13u", 1, 1, "reset_steer"),
     ("Msink",    "nmos",  "3.4u",  "1u",    1, 2, "reset_sink"),
     ("Mreplica", "nmos",  "3.4u",  "1u",    1, 2, "reset_sink"),
     ("Rsink",    "rppd",  "0.5u",  "3.6u",  1, 1, "reset_sink"),
@@ -23,12 +23,8 @@ DEVICES = [
     ("Msinken",  "nmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
     ("Mrepen",   "nmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
     ("Mrepsw",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
-    ("Msource",  "pmos",  "1.3u",  "0.13u", 1, 1, "reset_source"),
-    ("Mdiode",   "pmos",  "1u",    "0.13u", 1, 1, "reset_source"),
-    ("Csrc",     "cmim",  "10u",   "10u",   1, 1, "reset_source"),
-    ("Mgaten",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
-    ("Mgatep",   "pmos",  "2u",    "0.13u", 1, 1, "reset_sink"),
-    ("Mgateoff", "pmos",  "0.5u",  "0.13u", 1, 1, "reset_sink"),
+    ("Msource",  "pmos",  "4u",    "0.5u",  1, 2, "reset_source"),
+    ("Mdiode",   "pmos",  "4u",    "0.5u",  1, 2, "reset_source"),
     ("Mup",      "pmos",  "9u",    "1u",    1, 1, "autotune"),
     ("Muptune",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
     ("Mupdump",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
@@ -410,8 +406,6 @@ def activ_width(name):
 # RESET SINK
 # Msink and Mreplica interleaved as units with a dummy at each end, their
 # degeneration resistors beside each other above them, the enables on top.
-# The steering and gate switches share a row below, so reset and reset_b stay
-# short and run straight out to their ports at the left.
 
 def build_sink():
     g = Group("reset_sink")
@@ -531,138 +525,135 @@ def build_sink():
         reach = max(0.0, 0.25 - (max(xs) - min(xs)) / 2)
         wire(c, "m2", [(min(xs) - reach, track[net]), (max(xs) + reach, track[net])])
 
-    # reset switches in one row, bottoms aligned: Mstin towards the array, then
-    # Mstvdd and Mgaten, and Mgatep and Mgateoff in a well of their own
-    sy = main[1] - WELL_GAP - 0.9 - height_of("Mgatep")
-    row, right = {}, right_edge - 0.9
-    gaps = (("Mstin", 0.6), ("Mstvdd", 0.6), ("Mgaten", 0.9 + WELL_GAP + 0.9), ("Mgatep", PMOS_GAP), ("Mgateoff", 0))
-    for name, gap in gaps:
-        row[name] = Part(c, DEV[name].kind, DEV[name].unit_params(), right - activ_width(name), sy, anchor="activ")
-        right = row[name].activ[0] - gap
-    stin, stvdd, gn, gp, off = row.values()
-    steer_left = gn.activ[0] - 0.9
-    well_right = steer_left - WELL_GAP
-
-    # steering pair
-    ym = sy + height_of("Mstin") / 2
-    (xa, _), (xb, _) = stvdd.strip(1), stin.strip(0)
-    wire(c, "m1", [(xa, ym), (xb, ym)])
-    x_drain = (xa + xb) / 2
-    via(c, (x_drain, ym), "m1", "m3")
+    # sink_drain down to the bus, the steering pair being under the array
+    x_drain = max(taps["sink_drain"])
     via(c, (x_drain, track["sink_drain"]), "m2", "m3")
-    wire(c, "m3", [(x_drain, ym), (x_drain, track["sink_drain"])])
-    wire(c, "m2", [(x_drain, track["sink_drain"]), (min(taps["sink_drain"]), track["sink_drain"])])
-    x, _ = stin.strip(1)
-    via(c, (x, ym), "m1", "m2")
-    g.points["in"] = (x, ym)
-    x_vdd_steer, _ = stvdd.strip(0)
-    via(c, (x_vdd_steer, ym), "m1", "m3")
-
-    # gate switches, source_gate low and src_bias high across the well gap
-    y_gate = sy + height_of("Mgateoff") / 2
-    y_bias = y_gate + 0.55
-    assert y_bias + 0.15 <= sy + min(height_of("Mgaten"), height_of("Mgatep")), "gate switches too short for two lines"
-    (xa, _), (xb, _) = off.strip(1), gp.strip(0)
-    wire(c, "m1", [(xa, y_gate), (xb, y_gate)])
-    via(c, ((xa + xb) / 2, y_gate), "m1", "m2")
-    x_gate, _ = gn.strip(1)
-    via(c, (x_gate, y_gate), "m1", "m3")
-    wire(c, "m2", [((xa + xb) / 2, y_gate), (x_gate, y_gate)])
-    (xa, _), (xb, _) = gp.strip(1), gn.strip(0)
-    for x in (xa, xb):
-        via(c, (x, y_bias), "m1", "m2")
-    wire(c, "m2", [(xa, y_bias), (xb, y_bias)])
-    x_bias = well_right + WELL_GAP / 2
-    via(c, (x_bias, y_bias), "m2", "m3")
-    x, r = off.strip(0)
-    wire(c, "m1", [(x, (r[1] + r[3]) / 2), (off.activ[0] - 0.7, (r[1] + r[3]) / 2)])
-
-    # reset and reset_b lines under the gate pads
-    # reset_b keeps a free track to reset, because the two always swing in opposite directions.
-    pads = {name: part.gate_pad("bottom") for name, part in row.items()}
-    y_line = {"reset": min(y for _, y in pads.values()) - 0.6}
-    y_line["reset_b"] = y_line["reset"] - 2 * PITCH
-    for name, (x, y) in pads.items():
-        net = "reset_b" if name in ("Mstvdd", "Mgatep") else "reset"
-        wire(c, "m1", [(x, y), (x, y_line[net])])
-        via(c, (x, y_line[net]), "m1", "m2")
-    for net, y in y_line.items():
-        wire(c, "m2", [(pads["Mgateoff"][0], y), (pads["Mstin"][0], y)])
-        g.points[net] = (pads["Mgateoff"][0], y)
-    steer = (steer_left, y_line["reset_b"] - 0.9, right_edge, sy + height_of("Mstin") + 0.9)
-    well = (off.activ[0] - 0.9, steer[1], well_right, main[1] - WELL_GAP)
 
     # drops to the buses, en on metal4 across the sink
-    y_exit = steer[1] - 0.6
+    y_exit = main[1] - 0.6
     wire(c, "m4", [(middle, en_pads[0][1]), (middle, y_exit)])
     via(c, (middle, y_exit), "m3", "m4")
     g.points["en"] = (middle, y_exit)
     for net, x, y in (("tune", x_tune, gy), ("src_bias", x_src, y_src), ("vdd", x_vdd, y_pad),
-                      ("vdd_steer", x_vdd_steer, ym), ("source_gate", x_gate, y_gate), ("gate_bias", x_bias, y_bias)):
+                      ("sink_drain", x_drain, track["sink_drain"])):
         wire(c, "m3", [(x, y), (x, y_exit)])
         g.points[net] = (x, y_exit)
 
     ring(c, *main, "p")
-    ring(c, *steer, "p")
-    ring(c, *well, "n")
     g.points["vss"] = (main[0] + 0.2, main[1] + 0.2)
-    g.points["vss_steer"] = (steer[0] + 0.2, steer[1] + 0.2)
-    g.points["vdd_gate"] = (well[0] + 0.2, well[1] + 0.2)
+    return g
+
+
+# RESET STEERING PAIR
+# Mstin and Mstinb under the array, mirrored about its axis (x = 0 here), each
+# drain below its own tap and the shared source in the middle. reset and reset_b
+# leave to the left under the gate pads.
+
+def build_steer(reach):
+    g = Group("reset_steer")
+    c = g.cell
+    params = DEV["Mstin"].unit_params()
+    assert DEV["Mstinb"].unit_params() == params, "Mstin and Mstinb differ"
+    probe = layout.create_cell("nmos", "SG13_dev", params)
+    activ = max(shapes_of(probe, "activ", pya.DTrans()), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+    strips = sorted(shapes_of(probe, "m1", pya.DTrans()))
+    left_strip = (strips[0][0] + strips[0][2]) / 2 - activ[0]
+    right_strip = (strips[-1][0] + strips[-1][2]) / 2 - activ[0]
+    stin = Part(c, "nmos", params, snap(-reach - left_strip), 0, anchor="activ")
+    stinb = Part(c, "nmos", params, snap(reach - right_strip), 0, anchor="activ")
+    assert stinb.activ[0] - stin.activ[2] >= 0.6, "taps too close for the steering pair"
+
+    # shared source, drains towards the taps
+    ym = height_of("Mstin") / 2
+    (xa, _), (xb, _) = stin.strip(1), stinb.strip(0)
+    wire(c, "m1", [(xa, ym), (xb, ym)])
+    via(c, (0, ym), "m1", "m3")
+    for net, part, k in (("in", stin, 0), ("inb", stinb, 1)):
+        x, _ = part.strip(k)
+        via(c, (x, ym), "m1", "m3")
+        g.points[net] = (x, ym)
+
+    # reset and reset_b, a free track between them
+    pads = {"reset": stin.gate_pad("bottom"), "reset_b": stinb.gate_pad("bottom")}
+    y_reset = min(y for _, y in pads.values()) - 0.6
+    y_line = {"reset": y_reset, "reset_b": y_reset - 2 * PITCH}
+    for net, (x, y) in pads.items():
+        wire(c, "m1", [(x, y), (x, y_line[net])])
+        via(c, (x, y_line[net]), "m1", "m2")
+        g.points[net] = (x, y_line[net])
+    steer = (stin.activ[0] - 0.9, y_line["reset_b"] - 0.9, stinb.activ[2] + 0.9, stin.activ[3] + 0.9)
+
+    y_exit = steer[1] - 0.6
+    wire(c, "m3", [(0, ym), (0, y_exit)])
+    g.points["sink_drain"] = (0, y_exit)
+    ring(c, *steer, "p")
+    g.points["vss"] = (steer[0] + 0.2, steer[1] + 0.2)
     return g
 
 
 # RESET SOURCE
-# Msource with its drain towards the array and the diode beside it, Csrc above
-# them. The gate switches sit with the steering switches in the sink.
+# Msource and Mdiode as two units each in the order S D D S, common centroid,
+# with a dummy at each end on vdd. Drains go down to inb and src_bias, sources
+# to the ring, and the gates join on metal2 above.
 
 def build_source():
     g = Group("reset_source")
     c = g.cell
-    src = Part(c, "pmos", DEV["Msource"].unit_params(), 0, 0, anchor="activ")
-    dio = Part(c, "pmos", DEV["Mdiode"].unit_params(), src.activ[2] + PMOS_GAP, 0, anchor="activ")
-    y_vdd = min(height_of("Msource"), height_of("Mdiode")) / 2
-    (xa, _), (xb, _) = src.strip(1), dio.strip(0)
-    wire(c, "m1", [(xa, y_vdd), (xb, y_vdd)])
-    x_vdd = (xa + xb) / 2
-    x, _ = src.strip(0)
-    g.points["inb"] = (x, height_of("Msource") / 2)
-    via(c, g.points["inb"], "m1", "m2")
-    x_gate, y_gate = src.gate_pad("bottom", 0.25)   # off the inb side
-    via(c, (x_gate, y_gate), "m1", "m3")
-    xd, rd = dio.strip(1)
-    xp, yp = dio.gate_pad("top", 0.3)
-    wire(c, "m1", [(xd, (rd[1] + rd[3]) / 2), (xd, yp)], 0.16)
-    source_ring = (src.activ[0] - 0.9, y_gate - 1.0, dio.activ[2] + 0.9, max(src.activ[3], yp + 0.15) + 0.85)
-    wire(c, "m1", [(x_vdd, y_vdd), (x_vdd, source_ring[1] + 0.2)])
-    ring(c, *source_ring, "n")
+    unit = DEV["Msource"].unit_params()
+    assert DEV["Mdiode"].unit_params() == unit, "Msource and Mdiode units differ"
+    assert DEV["Msource"].units == DEV["Mdiode"].units, "Msource and Mdiode differ in units"
+    assert DEV["Msource"].units % 2 == 0, "Msource needs an even number of units"
+    order = ["dummy"] + ["Msource", "Mdiode"] * (DEV["Msource"].units // 2)
+    order += order[:0:-1] + ["dummy"]
+    width = activ_width("Msource")
+    units = [Part(c, "pmos", unit, i * (width + PMOS_GAP), 0, anchor="activ") for i in range(len(order))]
+    y0, half = units[0].activ[1], len(order) // 2
+    left_edge, right_edge = units[0].activ[0] - 0.9, units[-1].activ[2] + 0.9
 
-    # src_bias line at the right
-    x_bias = source_ring[2] + 0.6
-    via(c, (xd, (rd[1] + rd[3]) / 2), "m1", "m2")
-    wire(c, "m2", [(xd, (rd[1] + rd[3]) / 2), (x_bias, (rd[1] + rd[3]) / 2)])
-    via(c, (x_bias, (rd[1] + rd[3]) / 2), "m2", "m3")
+    # gates on src_bias, dummies on vdd
+    pads = [part.gate_pad("top") for part in units]
+    gy = pads[0][1]
+    for i in (0, len(order) - 1):
+        part = units[i]
+        for k in (0, 1):
+            x, r = part.strip(k)
+            wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, gy)], 0.16)
+        edge = left_edge + 0.2 if i == 0 else right_edge - 0.2
+        wire(c, "m1", [(edge, gy), (part.strip(0 if i else 1)[0], gy)])
+    for x, y in pads[1:-1]:
+        via(c, (x, y), "m1", "m2")
+    x_bias = right_edge + 0.6
+    wire(c, "m2", [(pads[1][0], gy), (x_bias, gy)])
 
-    cap = Part(c, "cmim", DEV["Csrc"].unit_params(), source_ring[0], source_ring[3] + 0.6)
-    plate, top_plate = cap.plate, cap.top_plate
-    x_island = plate[2] + 0.21 + 0.31
-    y_island = (top_plate[1] + top_plate[3]) / 2
-    box(c, "tm1", top_plate[2] - 0.1, y_island - 0.82, x_island + 0.73, y_island + 0.82)
-    box(c, "topvia1", x_island - 0.21, y_island - 0.21, x_island + 0.21, y_island + 0.21)
-    box(c, "m5", x_island - 0.31, y_island - 0.31, x_island + 0.31, y_island + 0.31)
-    via(c, (x_island, y_island), "m3", "m5")
-    wire(c, "m3", [(x_island, y_island), (x_bias, y_island)])
+    # drains down to inb and src_bias, sources to the ring
+    # a free track between inb and src_bias keeps their coupling low
+    track = {"inb": y0 - PITCH, "src_bias": y0 - 3 * PITCH}
+    ring_box = (left_edge, track["src_bias"] - 0.9, right_edge, gy + 1.0)
+    taps = {net: [] for net in track}
+    for i, name in enumerate(order):
+        if name == "dummy":
+            continue
+        source, drain = (0, 1) if i < half else (1, 0)
+        x, r = units[i].strip(source)
+        wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, ring_box[1] + 0.2)])
+        net = "inb" if name == "Msource" else "src_bias"
+        x, r = units[i].strip(drain)
+        wire(c, "m1", [(x, (r[1] + r[3]) / 2), (x, track[net])])
+        via(c, (x, track[net]), "m1", "m2")
+        taps[net].append(x)
+    g.points["inb"] = (left_edge + 0.2, track["inb"])
+    wire(c, "m2", [g.points["inb"], (max(taps["inb"]), track["inb"])])
+    wire(c, "m2", [(min(taps["src_bias"]), track["src_bias"]), (x_bias, track["src_bias"])])
 
-    # Csrc bottom plate to vdd
-    x_plate = source_ring[0] + 1.0
-    via(c, (x_plate, source_ring[3] - 0.2), "m1", "m5")
-    wire(c, "m5", [(x_plate, source_ring[3] - 0.2), (x_plate, plate[1] + 0.3)])
+    # diode connection and the drop to the bus
+    y_exit = ring_box[1] - 0.6
+    via(c, (x_bias, gy), "m2", "m3")
+    via(c, (x_bias, track["src_bias"]), "m2", "m3")
+    wire(c, "m3", [(x_bias, gy), (x_bias, y_exit)])
+    g.points["src_bias"] = (x_bias, y_exit)
 
-    # drops to the buses
-    y_exit = source_ring[1] - 0.6
-    for net, x, y in (("source_gate", x_gate, y_gate), ("src_bias", x_bias, y_island)):
-        wire(c, "m3", [(x, y), (x, y_exit)])
-        g.points[net] = (x, y_exit)
-    g.points["vdd"] = (source_ring[2] - 0.2, source_ring[1] + 0.2)
+    ring(c, *ring_box, "n")
+    g.points["vdd"] = (ring_box[2] - 0.2, ring_box[1] + 0.2)
     return g
 
 
@@ -840,21 +831,32 @@ def build_pump():
 
 
 # PLACEMENT
-# The switch groups sit at the same distance from the array, so in and inb run
-# the same length.
+# The steering pair sits under the array on its axis. The source hangs on inb at
+# the right, and in carries a stub of the same length at the left, so in and inb
+# see the same trunk. The sink sits beyond the stub.
 
 array = build_array()
 array.place(0, 0)
+axis = (array.at("in_tap")[0] + array.at("inb_tap")[0]) / 2
+steer = build_steer((array.at("inb_tap")[0] - array.at("in_tap")[0]) / 2)
 sink = build_sink()
 source = build_source()
+steer.place(0, 0)
 sink.place(0, 0)
 source.place(0, 0)
-trunk_length = max(sink.box().right - sink.at("in")[0], source.at("inb")[0] - source.box().left) + 1.0
-for group, net, side in ((sink, "in", -1), (source, "inb", 1)):
-    x, y = array.at(net)
-    px, py = group.at(net)
-    b = group.box()
-    group.place(x + side * trunk_length - (px - b.left), y - (py - b.bottom))
+steer_box = steer.cell.dbbox()
+steer.place(axis + steer_box.left, array.box().bottom - 0.6 - steer_box.height())
+
+
+def mirror(x):
+    return 2 * axis - x
+
+
+x, y = array.at("inb")
+px, py = source.at("inb")
+b = source.box()
+source.place(x + 1.0, y - (py - b.bottom))
+sink.place(mirror(source.box().left) - 1.0 - sink.cell.dbbox().width(), array.box().bottom)
 
 # BUSES
 # A bus region between the upper groups and the pump carries the shared nets.
@@ -862,12 +864,13 @@ for group, net, side in ((sink, "in", -1), (source, "inb", 1)):
 # the ends, so the two can never meet on metal3. The quiet and the switching
 # supply returns run apart and meet only at the vdd and vss ports.
 
-SHARED = ["tune", "vdd_switch", "vss_switch", "vdd", "vss"]
-BUSES = [("source_gate", "m4"), ("en", "m4"), ("src_bias", "m4")] + [(net, "m2") for net in SHARED] + \
-        [(net + "_pump", "m2") for net in SHARED] + [("en_pump", "m2")]
+SHARED = ["tune", "vss_switch", "vdd", "vss"]
+PUMP_SHARED = ["tune", "vdd_switch", "vss_switch", "vdd", "vss"]
+BUSES = [("sink_drain", "m4"), ("en", "m4"), ("src_bias", "m4")] + [(net, "m2") for net in SHARED] + \
+        [(net + "_pump", "m2") for net in PUMP_SHARED] + [("en_pump", "m2")]
 
-# source_gate swings rail to rail on every reset, so a free track separates it from en
-bus_top = min(sink.box().bottom, array.box().bottom, source.box().bottom) - 0.6
+# sink_drain moves on every reset, so a free track separates it from en
+bus_top = min(group.box().bottom for group in (sink, array, source, steer)) - 0.6
 bus_y = {net: bus_top - PITCH * (k + 1 if k else 0) for k, (net, _) in enumerate(BUSES)}
 bus_layer = dict(BUSES)
 bus_bottom = bus_y[BUSES[-1][0]]
@@ -877,17 +880,23 @@ pump.place(array.box().center().x - pump.cell.dbbox().width() / 2, bus_bottom - 
 
 DROPS = [
     ("en", array, "en"), ("en", sink, "en"), ("en_pump", pump, "en"),
-    ("src_bias", sink, "src_bias"), ("src_bias", sink, "gate_bias"), ("src_bias", source, "src_bias"),
-    ("source_gate", sink, "source_gate"), ("source_gate", source, "source_gate"),
+    ("src_bias", sink, "src_bias"), ("src_bias", source, "src_bias"),
+    ("sink_drain", sink, "sink_drain"), ("sink_drain", steer, "sink_drain"),
     ("tune", sink, "tune"), ("tune_pump", pump, "tune"),
-    ("vdd_switch", sink, "vdd_steer"), ("vdd_switch", sink, "vdd_gate"),
     ("vdd_switch_pump", pump, "vdd_up"), ("vdd_switch_pump", pump, "vdd_invp"),
-    ("vss_switch", sink, "vss_steer"),
+    ("vss_switch", steer, "vss"),
     ("vss_switch_pump", pump, "vss_dn"), ("vss_switch_pump", pump, "vss_invn"),
     ("vdd", sink, "vdd"), ("vdd", source, "vdd"), ("vdd_pump", pump, "vdd_mup"),
     ("vss", array, "vss"), ("vss", sink, "vss"), ("vss_pump", pump, "vss_mdown"), ("vss_pump", pump, "vss_ctune"),
 ]
-RING_POINTS = {(sink, "vss"), (sink, "vss_steer"), (sink, "vdd_gate"), (array, "vss"), (source, "vdd")}
+RING_POINTS = {(sink, "vss"), (steer, "vss"), (array, "vss"), (source, "vdd")}
+
+# The array's en drops beyond the steering pair, because a straight drop would
+# run beside the inb riser and load inb alone.
+x, y = array.at("en")
+x_en = steer.box().right + 0.6
+wire(top, "m3", [(x, y), (x_en, y)])
+array.points["en"] = (x_en - array.offset.x, y - array.offset.y)
 
 reach = {net: [] for net in bus_y}
 for net, group, point in DROPS:
@@ -900,11 +909,11 @@ for net, group, point in DROPS:
     via(top, (x, bus_y[net]), lower, upper)
     reach[net].append(x)
 
-core = pump.box() + array.box() + sink.box() + source.box()
+core = pump.box() + array.box() + sink.box() + source.box() + steer.box()
 x_left, x_right = core.left - 1.6, core.right + 1.6
 reach["src_bias"].append(x_right)
 for net in ("reset", "reset_b"):
-    wire(top, "m2", [(x_left, sink.at(net)[1]), sink.at(net)])
+    wire(top, "m2", [(x_left, steer.at(net)[1]), steer.at(net)])
 
 # joins at the ends
 x_join = {"en": x_left + 0.6, "tune": x_left + 1.2}
@@ -915,26 +924,35 @@ for net in ("tune", "en"):
     wire(top, "m3", [(x_join[net], bus_y[net]), (x_join[net], bus_y[net + "_pump"])])
 x_star = {"vdd": x_right - 1.2, "vss": x_right - 0.6}
 for net in ("vdd", "vss"):
-    for branch in (net, net + "_switch", net + "_pump", net + "_switch_pump"):
+    branches = [b for b in (net, net + "_switch", net + "_pump", net + "_switch_pump") if b in bus_y]
+    for branch in branches:
         reach[branch].append(x_star[net])
         via(top, (x_star[net], bus_y[branch]), "m2", "m3")
-    wire(top, "m3", [(x_star[net], bus_y[net + "_switch"]), (x_star[net], bus_y["vss_pump"])])
+    wire(top, "m3", [(x_star[net], max(bus_y[b] for b in branches)), (x_star[net], bus_y["vss_pump"])])
 for net, xs in reach.items():
     wire(top, bus_layer[net], [(min(xs), bus_y[net]), (max(xs), bus_y[net])])
 
 # in and inb trunks, grounded metal2 either side
-for net, group in (("in", sink), ("inb", source)):
-    start, end = array.at(net), group.at(net)
-    wire(top, "m2", [start, end])
+trunk_end = {"inb": source.at("inb")[0], "in": mirror(source.at("inb")[0])}
+shield_end = {"inb": source.box().left - 0.3, "in": mirror(source.box().left - 0.3)}
+for net in ("in", "inb"):
+    start = array.at(net)
+    wire(top, "m2", [start, (trunk_end[net], start[1])])
     side = 1 if net == "in" else -1
     x_ring = array.ring[0] + array.offset.x if net == "in" else array.ring[2] + array.offset.x
     x_via = x_ring - side * 0.45
-    x_far = group.box().right + 0.3 if net == "in" else group.box().left - 0.3
     for dy in (PITCH, -PITCH):
         y = start[1] + dy
         wire(top, "m1", [(x_ring + side * 0.2, y), (x_via, y)])
         via(top, (x_via, y), "m1", "m2")
-        wire(top, "m2", [(x_via, y), (x_far, y)])
+        wire(top, "m2", [(x_via, y), (shield_end[net], y)])
+
+# steering drains up to the taps
+for net in ("in", "inb"):
+    x, y = steer.at(net)
+    y_tap = array.at(net + "_tap")[1]
+    wire(top, "m3", [(x, y), (x, y_tap)])
+    via(top, (x, y_tap), "m2", "m3")
 
 
 # PORT LABELS
@@ -950,16 +968,16 @@ def label(name, point, metal):
     top.shapes(layout.layer(layer, 25)).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
 
 
-label("in", ((array.at("in")[0] + sink.at("in")[0]) / 2, array.at("in")[1]), "m2")
-label("inb", ((array.at("inb")[0] + source.at("inb")[0]) / 2, array.at("inb")[1]), "m2")
+label("in", ((array.at("in")[0] + trunk_end["in"]) / 2, array.at("in")[1]), "m2")
+label("inb", ((array.at("inb")[0] + trunk_end["inb"]) / 2, array.at("inb")[1]), "m2")
 for name in ("vcm", "cm_sense", "nbias"):
     label(name, array.at(name), "m3")
 label("en", (x_join["en"], (bus_y["en"] + bus_y["en_pump"]) / 2), "m3")
 label("src_bias", (x_right, bus_y["src_bias"]), "m4")
-label("reset", (x_left, sink.at("reset")[1]), "m2")
-label("reset_b", (x_left, sink.at("reset_b")[1]), "m2")
+label("reset", (x_left, steer.at("reset")[1]), "m2")
+label("reset_b", (x_left, steer.at("reset_b")[1]), "m2")
 label("tune", (x_join["tune"], (bus_y["tune"] + bus_y["tune_pump"]) / 2), "m3")
-label("vdd", (x_star["vdd"], bus_y["vdd_switch"]), "m3")
+label("vdd", (x_star["vdd"], bus_y["vdd"]), "m3")
 label("vss", (x_star["vss"], bus_y["vss_pump"]), "m3")
 label("out", pump.at("out"), "m4")
 for name in ("dump", "cp_nbias", "cp_pbias"):

@@ -137,6 +137,8 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 - Lines dropping from the upper groups and lines rising from the pump landed on one metal3 column after a move and shorted vss to tune. Each side has its own bus lines, joined only at the ends.
 - The en bus join landed on the sink's vss drop on metal3 and shorted en to vss, and a join asked for a metal2-to-metal2 via, which draws no cut, and opened tune and en. The joins now pick the via pair from the bus layer and sit outside the tune join.
 - Moffset on one side of the bias array's ring gave in 0.5 fF more than inb. Under the in tap with a symmetric ring, the difference is 0.04 to 0.09 fF over the corners (signoff sim, core_reset bench).
+- When the array's en drop was moved off its via stack to clear the inb riser, the stack's metal3 pad was left on its own and broke the metal3 area rule (M3.d at the en pad, signoff run, receiver_core configuration). The moved drop now starts on metal3 from that pad.
+- With the steering pair under the array, in and inb differ by 1.8 fF of wiring (3.28 and 5.07 fF, signoff extract). Most of it is the source group's vdd and src_bias lines beside inb. The bench's input capacitances differ by 5.7 to 7.5 fF over the corners (6.97 to 7.80 fF on in, 12.65 to 15.25 fF on inb, signoff run, core_reset bench), mostly from the 4/0.5 um source's drain on inb, which the schematic puts there.
 
 ## Reset current range at slow_cold
 - Seen: with the sink at 2 um the extracted core drew 52.6 uA at slow_cold with tune at vdd, against the plan's 60 uA at the top of the tune span (signoff run, receiver_core configuration). At 2.6 um it drew 56.9 uA and at 3 um 59.1 uA.
