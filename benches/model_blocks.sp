@@ -1,6 +1,6 @@
 model_blocks: block figures of the receiver for its real-number model
 * Four copies of the blocks, each with its bias tree:
-* fe_  input network and gain chain, reset open, out and reset of the buffer loaded as in the assembly
+* fe_  input network and gain chain, reset open (sink and source both on inb), out and reset of the buffer loaded as in the assembly
 * rs_  reset sink closed and open, in and inb held at vcm_ref through 100 ohm, tune swept
 * tr_  trough with the reset closed, tune at vdd, no light, common-mode servo in its loop
 * cp_  charge pump with out held high and low, tune swept
@@ -30,7 +30,6 @@ cload_fe_reset_b fe_reset_b 0 5f
 xcore_fe vdd 0 fe_in fe_inb fe_vcm fe_cm_sense fe_src_bias 0 vdd 0 fe_tune fe_dump fe_cp_nbias fe_cp_pbias en fe_nbias receiver_core
 xfollower_fe vdd 0 fe_tune fe_dump fe_dump fe_nbias en tune_follower
 vtune_fe fe_tune 0 {first_tune}
-vsrc_fe fe_src_bias 0 {vdd}
 
 * RESET SINK AGAINST TUNE
 iref_rs vdd rs_iref dc 20u

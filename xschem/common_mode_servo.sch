@@ -47,8 +47,8 @@ C {lab_pin.sym} 20 420 0 1 {name=l21 lab=source1}
 C {lab_pin.sym} -20 450 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 20 480 0 1 {name=l23 lab=tail1}
 C {lab_pin.sym} 20 450 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-T {about 0.38 pF, crossover 15 to 18 MHz at the lock point, bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {about 0.6 pF, crossover 10 to 17 MHz at the lock point and the crossings, bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -280 0 1 {name=l25 lab=out1}
 C {lab_pin.sym} 1400 -220 0 1 {name=l26 lab=mirror1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M7 l=1u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
