@@ -24,7 +24,7 @@ xdut vdd 0 in inb iref en out clock_receiver
 cload out 0 20f
 
 .ic v(xdut.tune)={tune_start*vdd}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=500
 .save v(light) v(en) v(out) v(xdut.reset) v(in) v(inb) v(xdut.vcm_ref) v(xdut.tune) v(vdd) i(vsupply) v(xdut.xstage1.tail) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.dump)
 * A 5 ps step moved no figure by more than 0.01 pp of duty or 0.1 mV against 2 ps, at less than half the time.
 .tran 5p {first_pulse + 81.5*period}

@@ -111,3 +111,26 @@ C {lab_pin.sym} -20 900 0 0 {name=l64 lab=en}
 C {lab_pin.sym} 20 930 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=l66 lab=vss}
 T {tail off while disabled, nbias stays alive} 40 940 0 0 0.2 0.2 {}
+T {PARKING WHILE DISABLED} 2400 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=Minvn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum inverter} 2510 -710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -730 0 1 {name=l301 lab=en_b}
+C {lab_pin.sym} 2380 -700 0 1 {name=l302 lab=en}
+C {lab_pin.sym} 2420 -670 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 2420 -700 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=Minvp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -530 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 2380 -500 0 1 {name=l306 lab=en}
+C {lab_pin.sym} 2420 -470 0 1 {name=l307 lab=en_b}
+C {lab_pin.sym} 2420 -500 0 1 {name=l308 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Mparkn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump held at tune while disabled, so it starts at tune at enable} 2510 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -330 0 1 {name=l309 lab=dump}
+C {lab_pin.sym} 2380 -300 0 1 {name=l310 lab=en_b}
+C {lab_pin.sym} 2420 -270 0 1 {name=l311 lab=tune}
+C {lab_pin.sym} 2420 -300 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=Mparkp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l313 lab=tune}
+C {lab_pin.sym} 2380 -100 0 1 {name=l314 lab=en}
+C {lab_pin.sym} 2420 -70 0 1 {name=l315 lab=dump}
+C {lab_pin.sym} 2420 -100 0 1 {name=l316 lab=vdd}
