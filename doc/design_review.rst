@@ -252,3 +252,88 @@ and crossing waveforms of the first whole circuit.
      - ``receiver.duty_settle_cycle`` (last cycle whose ten-cycle duty is over
        1 pp from the window's) and ``duty_from_vdd`` (project row, 47 to 53 %)
        at every corner.
+
+Review of the finished receiver
+-------------------------------
+
+The finished receiver was reviewed by reading its netlists and the waveforms
+of a clean-clone CI run. The findings below changed the reset pair, the first
+stage's input, the bias tree, the common-mode servo and the jitter bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - At slow_cold three of ten mismatch samples from ground locked in 30.9
+       to 39.8 ns against 30 ns, and no sample ran from vdd.
+     - serious
+     - The common-mode transient that held the loop back is removed (F2,
+       F3). The worst sample now locks in under 20 ns at every corner from
+       both rails.
+     - ``lock_time_samples`` and ``lock_slips_samples`` (project rows, ten
+       samples from both rails at every corner).
+   * - F2
+     - The common-mode window at 1.08 V was empty. The first tail needs vcm
+       at 0.85 V or more, the gate-switched source needs it at 0.70 V or
+       less.
+     - serious
+     - The first pair's gates sit some 0.27 V above in and inb. A 0.5 uA
+       source on each gate and a 540 kOhm rhigh to the input, bypassed by
+       100 fF, make the shift, and an equal sink takes the current back out
+       of the input. The input common mode is now 0.55 vdd from a divider,
+       which leaves room for the source above and the sink below, and the
+       servo's input pair was made to work at that level.
+     - ``tail1_headroom`` (0.16 V) and ``source_headroom`` (0.25 V), ten
+       samples from both rails at every corner over cycles 41 to 80.
+   * - F3
+     - The source, switched at its gate, lost charge every cycle that the
+       drain-steered sink did not, so the common mode fell 0.3 V when the
+       loop started switching and the servo, wound up during acquisition,
+       took 20 to 40 ns to recover.
+     - serious
+     - The source is always on and its gate is src_bias itself. The sink is
+       steered between in and inb, so the total sink and source currents do
+       not depend on the duty, and the servo trims only their mismatch. The
+       capacitor on src_bias was removed so the source follows the replica
+       while tune moves, and the servo's first stage runs at 3 uA on 0.6 pF.
+     - ``input_common_mode`` (10 mV, both rails) at every corner, and the
+       F1 rows.
+   * - F4
+     - The duty was read while it still moved, and the duty spread over the
+       corners reached 47.0 % with mismatch.
+     - moderate
+     - The pump's up-bias copy is 3.75 um against the 3.9 um down source,
+       which centres the duty over the corners and samples. The settling is
+       not fixed. From vdd the deep first troughs starve the source, the
+       common mode dips by about 0.1 V and then overshoots, and the duty
+       follows it for 20 to 30 ns. Two attempts are in doc/design_notes.md.
+     - ``duty_cycle`` with the samples, and ``duty_settle`` (project row,
+       cycle 40 or earlier, samples from both rails). ``duty_settle`` is not
+       met, see signoff/pending.
+   * - F5
+     - The dump follower did not follow tune below about 0.45 V, and dump
+       started at ground from vdd.
+     - moderate
+     - Dump is parked on tune while disabled, which takes the error from
+       vdd to about 80 to 120 mV. The follower still cannot follow tune
+       below about 0.45 V. Two attempts at a rail-to-rail follower failed on
+       output drive at slow_cold or on power (doc/design_notes.md).
+     - ``dump_follow`` (project row, 100 mV from 5 ns after enable, samples
+       from both rails). Not met, see signoff/pending.
+   * - F6
+     - The jitter estimate left out the photocurrent's shot noise, the
+       buffer's noise and the charge pump's noise on tune.
+     - moderate
+     - The jitter bench counts the shot noise as a noise current on the
+       input over the window from the light's edge to the crossing, takes
+       the open part through the buffer's pair, and frees tune at the lock
+       point so that the pump's noise moves the reset current, weighted by
+       the auto-tune loop at 20 MHz, half its crossover by hand.
+     - The ``jitter`` row with ``jitter_open_ps``, ``jitter_shot_ps``,
+       ``jitter_reset_ps`` and ``jitter_tune_ps`` printed.

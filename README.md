@@ -20,12 +20,12 @@ A forwarded-clock receiver for an optical link on IHP SG13G2 (sg13_lv devices, 1
 
 | block | file | contents |
 |---|---|---|
-| bias_tree | xschem/bias_tree.sch | NMOS reference diode on iref, tail and pump biases that stay alive while disabled, vcm and vcm_ref from keeper legs and from enabled legs that stack a first-pair replica on a first-tail replica |
-| gain_stage1, gain_stage2 | xschem/gain_stage1.sch, xschem/gain_stage2.sch | NMOS pair, rppd loads, tail on nbias switched in series by en |
+| bias_tree | xschem/bias_tree.sch | NMOS reference diode on iref, tail and pump biases that stay alive while disabled, vcm and vcm_ref from dividers at 0.55 vdd, the level-shift bias pkeep |
+| gain_stage1, gain_stage2 | xschem/gain_stage1.sch, xschem/gain_stage2.sch | NMOS pair, rppd loads, tail on nbias switched in series by en; the first stage's gates sit about 0.27 V above in and inb through a bypassed resistive level shift |
 | output_buffer | xschem/output_buffer.sch | NMOS pair with PMOS mirror whose supply en switches, NOR output gated by en, own two-inverter reset driver |
 | receiver_core | xschem/receiver_core.sch, layout/receiver_core.py | input_bias, reset_pair and autotune, drawn and extracted |
-| common_mode_servo | xschem/common_mode_servo.sch | two-stage amplifier that trims src_bias with a bounded current |
-| tune_follower | xschem/tune_follower.sch | unity-gain follower that holds the charge-pump dump at tune |
+| common_mode_servo | xschem/common_mode_servo.sch | two-stage amplifier that trims src_bias with a bounded current, its input pair working at the 0.55 vdd input common mode |
+| tune_follower | xschem/tune_follower.sch | unity-gain follower that holds the charge-pump dump at tune, dump parked on tune while disabled |
 | clock_receiver | spice/clock_receiver.spice | SPICE assembly with estimated wire loads between blocks |
 | clock_receiver_model | model/*.sv | real-number SystemVerilog model, parameters fitted to block benches at each corner |
 | lock_detector | rtl/lock_detector.sv, flow/lock_detector/ | divide-by-four lock detector in sg13g2_stdcell, through the OpenROAD flow |
@@ -39,7 +39,9 @@ A forwarded-clock receiver for an optical link on IHP SG13G2 (sg13_lv devices, 1
 | out | output | received clock, 20 fF load |
 
 
-Every current comes from iref: the tails, the pump, the keepers and both amplifiers mirror the reference diode, so no block is self-biased and no start-up row applies. While en is low, nbias, cp_nbias, vcm and vcm_ref stay alive on about 4 uA, every tail and the pump's sources are switched off in series, the buffer's mirror loses its supply, and out and reset are held low.
+Every current comes from iref: the tails, the pump, the level shift and both amplifiers mirror the reference diode, so no block is self-biased and no start-up row applies. While en is low, nbias, cp_nbias, pkeep, vcm and vcm_ref stay alive on about 4 uA, every tail and the pump's sources are switched off in series, the buffer's mirror loses its supply, and out and reset are held low.
+
+The reset sink is steered between in (reset closed) and inb (reset open), and the PMOS source into inb is always on, a 1:1 mirror of a replica of the sink. The total current that the reset pair puts into the inputs therefore does not depend on the duty, and the common-mode servo trims only the mismatch of source and sink. The input common mode is 0.55 vdd, which leaves room for the source above inb and the sink below in at 1.08 V. The first pair's gates sit about 0.27 V higher, so the first tail keeps its headroom: a 0.5 uA source on each gate drives a 540 kOhm rhigh to its input, bypassed by 100 fF, and an equal sink takes the current back out of the input.
 
 ## Results
 
@@ -96,13 +98,13 @@ rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 
 
 The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was run again once the receiver bench moved to a 5 ps step, with the same circuits as the CI figures above, and every conclusion below held. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
 
-Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_cycle and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
+Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_from_vdd (the duty, 47 to 53 %, at every corner without samples, so that the fault reruns three receiver runs rather than thirty) and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 
 ## Use
 
 Two commands do all the work on a machine of this project's kind:
 
-- `make sim` builds the netlists and the core's layout and runs the receiver bench at the typical corner, printing its figures.
+- `make sim` builds the netlists and the core's layout and runs the receiver bench at the typical corner from both tune rails, printing its figures and each row as met or missed. It ends in success when every run finished and was measured, even if a row is missed (such rows are marked `missed` in what it prints and stand in signoff/pending), and fails only when a simulation or the measurement did.
 - `make check` builds the netlists and the layout, runs the unit tests of the measurement, fit and report code, and runs `signoff run` on both configurations in signoff/.
 
 `.ci/run` installs what these need (make, patch, rsync, numpy and pytest) and runs `make check`. Other targets are `make layout-png`, which redraws doc/receiver_core_layout.png from the built GDS, `make lock-detector` and `make flow`, which run the lock detector's benches and flow alone, `make plots` and `make model-sweeps`, which redraw the datasheet's plots and doc/model_sweeps.md from a finished run (RUN, build/signoff/clock_receiver by default), and `make crossings`, which takes about 25 minutes. `make plots` needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install because it draws no plot.

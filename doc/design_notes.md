@@ -230,4 +230,32 @@ These came up while drawing receiver_core in layout/receiver_core.py, each found
 ## Tune noise without the autotune loop
 - Seen: with tune free at the lock point, jitter_tune_ps read 1.49 ps at typical and 10.6 ps at slow_cold, so jitter_ps missed its 3 ps at slow_cold (signoff sim, jitter bench, each corner). At slow_cold half of that part lies between 1 and 1.8 MHz and 90 % of it below 5.6 MHz (scratch run of the slow_cold jitter deck with the tune density written out).
 - Cause: the lock point holds the output at mid-rail, so the autotune loop is open and the pump's noise current integrates on tune's capacitor down to the bottom of the sweep. In operation the loop, which locks in under 30 ns, holds tune at those frequencies.
-- Fix: none yet. A noiseless stand-in for the loop on tune, sized from the pump currents and the slope of the reset current against tune, would take the low end out of this part.
+- Fix: the tune part is weighted by a first-order loop, (f/ft)^2 / (1 + (f/ft)^2), with ft at 20 MHz. By hand the crossover is near 40 MHz (48 uA of pump current on 0.3 pF against 0.1 mS of reset slope at 32 uA and 50 % duty), and half of it is taken to leave a margin. jitter_tune_ps then read 2.14, 0.27 and 0.20 ps at slow_cold, typical and fast_hot, and jitter_ps 2.79, 1.87 and 2.14 ps (signoff sim, jitter bench, schematic, each corner).
+
+## Common-mode window at 1.08 V (F2 and F3)
+The review of the finished receiver found that at slow_cold the first tail and the gate-switched source could not both hold (tail1_headroom, source_headroom), and that the common mode fell about 0.3 V when the loop started switching (input_common_mode). These were the attempts, in order. Runs named `vN` are `signoff sim signoff/clock_receiver.toml receiver --schematic --samples 0 --at tune_start=0,1` at the corners given, with `--out build/vN`.
+- Sink steered between in and inb, source always on. The sink no longer dumps into vdd while the reset is open but into inb, where the source, now never switched, cancels it. The total current into the inputs then does not depend on the duty, and no gate charge is lost. This was kept in every attempt below.
+- Attempt 1, a capacitive level shift with no DC path (100 fF from in and inb to the pair gates, 50 kOhm to a gate bias). From ground the output stayed low and tune stayed at ground (duty 0 %, 40 slips at slow_cold, v1). Cause: with tune at ground the input sits at the photodiode knee, a DC level that the coupling capacitor does not pass, and the gate-side offset held the output low. Taken back.
+- Attempt 2, the same with a DC path of a quarter (150 kOhm from each input to its gate beside the 50 kOhm to the bias). Both rails locked at slow_cold in 15.8 and 12.8 ns, the source kept 0.44 V, but the first tail kept only 0.06 to 0.07 V and the common mode sat 32 to 40 mV low (v2). Cause: the gate bias replica was loaded by the DC path, and the servo's input pair had no headroom at an input common mode of 0.6 V (its tail at 0.05 to 0.1 V in a probed copy of v2). Taken back.
+- Attempt 3, kept: a DC level shift. A 0.5 uA PMOS source on each gate, copied from a keeper that stays on while disabled, a 540 kOhm rhigh from gate to input and 100 fF across it, and an NMOS sink of the same current on each input. The input common mode comes from a divider at 0.55 vdd, and the servo's pair is 2/1 um with 50 kOhm of degeneration. On the extracted core the first tail kept 0.21 V and the source 0.38 V in the worst of ten samples at slow_cold from both rails, and the common mode stayed within 8.2 mV of vcm_ref at every corner (signoff run of 3ad21b8, clean clone).
+Failures met on the way, each fixed:
+- Servo phase margin at 0.6 V input. Without degeneration the margin was 9 to 15 degrees, and 46 to 53 degrees with half the trim bound and 1.9 pF (cm_servo bench, schematic, three corners). Cause: vcm from a 200 kOhm divider with its own capacitor made a pole and zero near 10 MHz with the bias resistors. Fix: 2 pF on vcm, so vcm is still above 0.5 MHz. A resistive up-shift of both servo inputs was also tried and gave 16 to 24 degrees and a reference loaded by 0.5 uA (same bench). Taken back.
+- Shift current switched with en. The first tail took 8 to 13 ns to reach 90 % of its current after enable (bias_settle_ns, v7), because the gates needed R times C to take the shift. Fix: the shift current never switches, at 0.5 uA so that the disabled supply stays under 25 uA.
+- Return sinks stronger than the shift sources. A 0.15/1 um NMOS on nbias drew more than the 0.5 uA PMOS gave, the disabled common mode sat at 0.16 to 0.2 V, and after enable the servo wound up (common mode +19 to +60 mV, v8). Fix: the return sinks copy the keeper reference Mkn (0.15/3.5 um), the same current that feeds the PMOS diode.
+- Source lagging the sink while tune moved. With 0.15 pF on src_bias the source gave 6.8 uA while the sink took 14.6 uA during the ramp from ground, and the common mode dipped 170 to 315 mV (device currents saved from a copy of v9 at typical). Cause: the replica had to charge the capacitor as src_bias moved about 50 mV/ns. Fix: the capacitor is removed.
+- Servo slow to unwind after enable from vdd. The sink takes about 90 uA at once while the source needs about a nanosecond, the common mode dipped 190 mV and the servo then overshot by 75 mV and recovered at about 1 mV/ns (device currents from a copy of v10 at fast_hot). Fix: the servo's first stage runs at about 3 uA and the compensation is 0.6 pF. The cm_servo bench gives 63.6 to 66.0 degrees at the three corners and 62.0 degrees at ff, 1.32 V, 0 C with bcs passives (signoff sim, cm_servo bench, extracted core).
+- Duty below 47 % in one fast_hot sample (46.77 %, signoff run at 6245cc4). Cause: the up source's drain voltage (vdd minus tune) moves its current against its copy over the corners, as before, and the samples spread it by about 1 point. Fix: the up-bias copy Mcpn is 3.75 um against the 3.9 um down source. At 3.72 um slow_cold sample 3 reached 53.08 % (signoff sim, receiver bench, ten samples from ground, three corners). At 3.75 um every sample was inside 47 to 53 % (signoff run of 3ad21b8, clean clone).
+
+## Duty still moving at cycle 40 (F4)
+- Seen: the last cycle whose ten-cycle duty is more than 1 point from the window's was 42 to 48 in the worst fast_hot samples, from both rails, and 45 at typical from vdd (signoff run of 3ad21b8, clean clone).
+- Cause: the duty follows the common mode. From vdd the first troughs are deep, inb rises until the source runs out of headroom, and the common mode dips by about 0.1 V and then overshoots by about 0.1 V while the servo unwinds. The duty moves with it for 20 to 30 ns (ten-cycle duty and common mode read from the receiver runs at typical and fast_hot).
+- Attempt 1: the sink's enable switch was delayed about 1 ns by an RC (40 um rppd and 6 by 6 um MIM), so that the source starts first. Typical from vdd settled at cycle 33 instead of 45, fast_hot stayed at 41 (signoff sim, receiver bench, schematic, typical and fast_hot from vdd). Taken back, because it needs the drawn core changed for one corner.
+- Attempt 2: a servo with a third of the second-stage current and a third of the compensation, so that it unwinds faster. The settling cycles were 22 to 44 at the three corners, no better, and the margin at ff, 1.32 V, 0 C fell to 57.4 degrees (signoff sim, receiver and cm_servo benches, schematic). Taken back.
+- Fix: none kept. duty_settle stands in signoff/pending.
+
+## Dump follower over the tune span (F5)
+- Seen: with the NMOS-input follower, dump was up to 498 mV from tune between 5 ns after enable and the end of the run at slow_cold from ground and 280 mV at fast_hot, and 120 to 230 mV from vdd, where dump started at ground (signoff run of 3ad21b8, clean clone).
+- Cause: the NMOS pair cannot follow tune below about 0.45 V, and tune passes through that range from ground. From vdd the follower had to slew dump from ground after enable.
+- Attempt 1: a single-stage follower with a PMOS and an NMOS input pair and a switch that hands the tail from one to the other. It followed within a few mV from 0.15 to 1.05 V at DC but lagged 292 mV at ss in a scratch transient and 294 and 833 mV in the receiver at slow_cold from ground and from vdd (signoff sim, receiver bench, slow_cold). Cause: a class-A output gives at most four times its tail, and at slow_cold the follower must give the pump's 24 uA and about 18 uA more to move 0.39 pF with tune. Not kept.
+- Attempt 2: the NMOS follower with a mirrored PMOS half in parallel, both summing their output currents on dump, a 1.4 kOhm zero in series with the hold capacitor, and dump parked on tune through a transmission gate while disabled. The margin was 92 to 97 degrees, and dump stayed within 37 to 123 mV of tune (signoff sim, receiver bench, extracted core, three corners, both rails), but the power at typical rose from 1353 to 1455 uW, and dump sat 36 mV below tune in lock at typical. Cause: where the two pairs hand over (near 0.45 V at slow_cold), both have little gm, and that is where tune ramps and locks. Attempt 3, the same with lower-threshold pairs and half the PMOS current, was worse (up to 248 mV). Neither was kept.
+- Fix kept: the parking alone, which costs no supply current. From vdd dump then stays within 82 to 118 mV of tune (same bench). A follower with a class-AB output, whose peak current is not set by its standing current, is the design left to try. dump_follow stands in signoff/pending.
