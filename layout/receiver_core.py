@@ -25,7 +25,7 @@ DEVICES = [
     ("Mrepsw",   "nmos",  "1u",    "0.13u", 1, 1, "reset_sink"),
     ("Msource",  "pmos",  "4u",    "0.5u",  1, 2, "reset_source"),
     ("Mdiode",   "pmos",  "4u",    "0.5u",  1, 2, "reset_source"),
-    ("Mup",      "pmos",  "9u",    "1u",    1, 1, "autotune"),
+    ("Mup",      "pmos",  "13.5u", "1.5u",  1, 1, "autotune"),
     ("Muptune",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
     ("Mupdump",  "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
     ("Mdntune",  "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),

@@ -13,12 +13,12 @@ C {ipin.sym} -400 -250 0 0 {name=p6 lab=cp_nbias}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=cp_pbias}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=en}
 T {UP SOURCE} 0 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mup l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mup l=1.5u w=13.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=cp_pbias}
 C {lab_pin.sym} 120 -170 0 0 {name=l3 lab=up_drain}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {24 uA, the bias tree's diode repeated, long for matching} 140 -160 0 0 0.2 0.2 {}
+T {24 uA, the bias tree's diode repeated, L=1.5u so its current moves less with tune over the corners} 140 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Muptune l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=up_drain}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=out_b}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 120 470 0 0 {name=l21 lab=down_drain}
 C {lab_pin.sym} 80 500 0 0 {name=l22 lab=cp_nbias}
 C {lab_pin.sym} 120 530 0 0 {name=l23 lab=down_source}
 C {lab_pin.sym} 120 500 0 0 {name=l24 lab=vss}
-T {3 % wider than its copy Mcpn, which centres the duty between the corners after extraction} 140 540 0 0 0.2 0.2 {}
+T {6 % wider than its copy Mcpn, which centres the duty over the corners and samples after extraction} 140 540 0 0 0.2 0.2 {}
 T {OUTPUT SENSE AND TUNE CAPACITOR} 600 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Minvn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=out_b}

@@ -34,13 +34,13 @@ C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 T {minimum inverter} 240 40 0 0 0.2 0.2 {}
 T {TAIL AND PUMP BIAS, ALIVE WHILE DISABLED} 400 -120 0 0 0.3 0.3 {}
 T {CHARGE PUMP BIAS} 0 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mcpn l=2u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Mcpn l=2u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=cp_pbias}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=cp_nbias}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=cp_source}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vss}
-T {24 uA, 4 % under the down source (3.9 um), which centres the duty over the corners and samples} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mcpp l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 uA, 6 % under the down source (3.9 um), which centres the duty over the corners and samples} 440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mcpp l=1.5u w=13.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 380 200 0 0 {name=l42 lab=cp_pbias}
 C {lab_pin.sym} 420 230 0 0 {name=l43 lab=cp_pbias}
