@@ -23,10 +23,12 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*
 	    -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "Error: no .subckt $* in $@"; exit 1; }
 
-# The core is drawn by one KLayout script from the kit's PCells
+# The core is drawn by one KLayout script from the kit's PCells. The PCell library writes its
+# preprocessed modules under a fixed name in the temporary folder, so each tree gets its own folder
+# and builds of two copies at once (signoff's faults) do not delete each other's files.
 layout:
-	@mkdir -p build/gds
-	klayout -zz -r layout/receiver_core.py
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/receiver_core.py
 
 # doc/receiver_core_layout.png is made here, from build/gds/receiver_core.gds
 layout-png: layout

@@ -45,50 +45,54 @@ The reset sink is steered between in (reset closed) and inb (reset open), and th
 
 ## Results
 
-Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit e1e4db9. The circuits, benches and model have not changed since. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. doc/datasheet.md gathers the same figures by parameter, with its plots.
+Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 7019845. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| lock_typical_slips, lock_typical_drift | 0 cycles, 0.1 UI | 0, 0.005 | | | met |
+| lock_typical_slips, lock_typical_drift | 0 cycles, 0.1 UI | 0, 0.0005 | | | met |
 | lock_slips | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| lock_drift | 0.1 UI | 0.005 / 0.001 | 0.021 / 0.007 | 0.001 / 0.011 | met |
-| lock_time | 30 ns | 15.6 / 18.8 | 16.7 / 18.9 | 13.5 / 22.7 | met |
-| tune_overshoot | 20 % | 5.4 / 3.2 | 7.6 / 2.9 | 3.2 / 2.0 | met |
-| duty_cycle, 10 mismatch samples | 47 to 53 % | 48.9 to 50.2 | 50.5 to 52.1 | 47.6 to 48.9 | met, 1.5-point margin missed at slow_cold and fast_hot |
-| jitter (estimate, open and reset parts) | 3 ps | 0.90 (0.67, 0.61) | 0.79 (0.60, 0.52) | 1.07 (0.82, 0.69) | met |
-| power | 1500 uW | 1387 | | | met, 10 % margin missed |
-| cm_servo_stability | 60 deg | 65.1 | 81.9 | 69.6 | met |
-| dump_follower_stability | 60 deg | 65.5 | 67.8 | 63.9 | met |
-| model_duty, model against transistors, worst rail | 1 pp | 0.33 | 0.69 | 0.54 | met |
+| lock_drift | 0.1 UI | 0.0005 / 0.0008 | 0.0014 / 0.0041 | 0.0034 / 0.0029 | met |
+| lock_time | 30 ns | 19.7 / 14.8 | 20.8 / 12.8 | 19.6 / 19.7 | met |
+| tune_overshoot | 20 % | 2.7 / 5.9 | 5.0 / 10.1 | 2.7 / 3.7 | met |
+| duty_cycle, samples | 47 to 53 % | 49.7 to 51.2 | 50.5 to 52.0 | 48.1 to 49.4 | met, 1.5-point margin missed at slow_cold and fast_hot |
+| jitter (estimate, open, shot, reset and tune parts) | 3 ps | 1.93 (1.68, 0.74, 0.55, 0.27) | 2.71 (1.51, 0.79, 0.55, 2.04) | 2.28 (2.06, 0.74, 0.60, 0.20) | met |
+| power | 1500 uW | 1352 | | | met, 10 % margin missed by 2 uW |
+| cm_servo_stability | 60 deg | 64.7 | 66.0 | 63.6 | met |
+| dump_follower_stability | 60 deg | 65.6 | 67.9 | 64.0 | met |
+| model_duty, model against transistors, worst rail | 1 pp | 0.28 | 0.42 | 0.83 | met |
 | lock_detector_failures, lock_detector_unknowns | 0, 0 | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.065, 0.119 | | | met |
-| lock_20ua (stretch), slips | 0 cycles | 0 | 1 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 12 | 0 | missed at slow_cold |
+| lock_20ua (stretch), slips | 0 cycles | 0 | 18 | 0 | missed at slow_cold |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 0 | 0 | met |
 
 Rows of the project's own configuration:
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| bias_start, en to the first tail at 90 % | 2 ns | 0.19 / 0.20 | 0.15 / 0.17 | 0.23 / 0.24 | met |
-| duty_from_vdd | 47 to 53 % | 50.0 | 51.4 | 48.1 | met |
-| model_own_duty, the model's duty from ground | 47 to 53 % | 49.8 | 50.7 | 48.7 | met |
-| disabled_supply | 25 uA | 23.6 | 23.4 | 23.8 | met |
+| lock_time_samples | 30 ns | 18.6 to 20.7 / 14.8 to 17.8 | 19.8 to 21.9 / 11.8 to 14.9 | 18.5 to 20.6 / 18.7 to 21.7 | met, 20 % margin kept |
+| lock_slips_samples | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| input_common_mode | 10 mV | -3.6 / -4.8 | -1.8 / -5.2 | -3.7 / +5.0 | met (nominal runs) |
+| tail1_headroom, samples | 0.16 V | 0.31 / 0.33 | 0.21 / 0.22 | 0.41 / 0.42 | met |
+| source_headroom, samples | 0.25 V | 0.41 / 0.39 | 0.39 / 0.38 | 0.44 / 0.41 | met |
+| duty_settle, samples | cycle 40 | 35 / 47 | 35 / 42 | 42 / 49 | missed |
+| dump_follow, samples | 100 mV | 415 / 105 | 507 / 120 | 287 / 96 | missed |
+| bias_start, en to the first tail at 90 % | 2 ns | 0.18 / 0.18 | 0.19 / 0.19 | 0.18 / 0.18 | met |
+| duty_from_vdd | 47 to 53 % | 50.3 | 50.7 | 49.2 | met |
+| model_own_duty, the model's duty from ground | 47 to 53 % | 50.5 | 51.2 | 49.5 | met |
+| disabled_supply | 25 uA | 23.4 | 22.6 | 24.8 | met |
 | disabled_out, disabled_reset | 0.12 V | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | met |
-| input_common_mode | 10 mV | -10 / +36 | -36 / 0 | -6 / +28 | missed |
-| tail1_headroom, 10 mismatch samples | 0.16 V | 0.07 to 0.13 | 0.02 to 0.07 | 0.11 to 0.17 | missed |
-| source_headroom | 0.25 V | 0.25 / 0.15 | 0.17 / 0.16 | 0.48 / 0.38 | missed |
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, the two stretch rows miss at slow_cold, and nothing of the specification is left to build. Three project rows and one crossing are not met, and they stand in signoff/pending with their best figures, which CI prints. input_common_mode, tail1_headroom and source_headroom all miss because the common-mode servo, which the bulk reset pair needs, is slew limited and has not finished its transient after enable by cycle 41, so the window mean of the common mode and the window minima of the two headroom figures still hold it. The servo's phase margin at ff, 1.32 V, 0 C with bcs passives (50.3 degrees, cm_servo bench in `make crossings`) is the fourth: more compensation there slows acquisition at slow_cold past the lock-time budget. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists the same four under its heading "Not met".
+Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode and the headroom of the first tail and the reset source. Two project rows are not met and stand in signoff/pending with their best figures and reasons, which CI prints. duty_settle misses because, from vdd, the first troughs are deep enough to starve the reset source, the input common mode dips by about 0.1 V and then overshoots while the servo unwinds, and the duty follows the common mode for 20 to 30 ns. dump_follow misses because the dump follower's NMOS input pair cannot follow tune below about 0.45 V, which tune passes through on its way up from ground. From vdd, where dump is now parked on tune while disabled, it stays within 120 mV. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists both under its heading "Not met".
 
-The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 241 ps at typical, 319 ps at slow_cold and 185 ps at fast_hot, against the plan's 170 and 240 ps. The last cycle whose ten-cycle duty is more than 1 point from the window's is cycle 32, 42 and 38 from ground and 41, 33 and 50 from vdd. The largest difference between dump and tune over the window is 25 to 31 mV, about the tune ripple. The core's extracted wiring is 173 fF in all, with 3.0 fF on in and 3.1 fF on inb (6.97 and 6.91 fF with the devices at typical, 0.04 to 0.08 fF apart over the corners, core_reset bench), 2.8 fF on reset, 2.9 fF on reset_b and 5.3 fF on the source gate.
+The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 17 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 291 ps at typical, 398 ps at slow_cold and 196 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 26 to 44 mV. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
 
-The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds two parts in quadrature. The open part integrates the input-referred noise of the balanced front end from .noise (1 MHz to 10 GHz) and divides it by the input slope at the crossing, taken from a transient (1.52 V/ns at typical). The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weights it over one loop delay from the same transient, and divides the charge by the 40 uA peak photocurrent.
+The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds four parts in quadrature. The open part integrates the noise of the balanced front end at the output buffer's pair from .noise (1 MHz to 10 GHz), refers it to the input by the gain to that node and divides it by the input slope at the crossing, taken from a transient (1.15 V/ns at typical). The shot part is the photocurrent's shot noise (2qI on the input) over the window from the light's edge to the upward crossing, as charge over the 40 uA peak. The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weighted over one loop delay. The tune part is what a free tune adds, mostly the charge pump's noise, weighted by the auto-tune loop as a first-order high-pass at 20 MHz, half its crossover estimated by hand.
 
 ### Model
 
-model/ holds the real-number SystemVerilog model, one module a file (input_node, front_end, reset_pair, charge_pump, tune_table, the top clock_receiver_model, and photocurrent_source for benches). It integrates the photocurrent on the input capacitance against the input bias and the reset current, decides on the input after the loop delay, and pumps tune up while the output is high and down while it is low, with clamps at the photodiode knee, the reset trough and the pump's range. The model bench (analysis/model_bench.py, with the fit in analysis/model_fit.py) simulates the blocks at each corner through signoff's header and netlist, the extracted core included (benches/model_blocks.sp, benches/model_free_run.sp), fits the parameters, runs the model in Icarus (benches/model_tb.sv) and the whole receiver from each tune rail, and prints the duty error for the model_duty row. The model's own figures, beside the transistors', are in doc/datasheet.md. From ground the model locks 3 to 4 ns before the transistors, because it has no bias or common-mode settling. Its lock range is wider than the transistors' (doc/model_sweeps.md), because it holds a fixed loop delay and no headroom limit.
+model/ holds the real-number SystemVerilog model, one module a file (input_node, front_end, reset_pair, charge_pump, tune_table, the top clock_receiver_model, and photocurrent_source for benches). It integrates the photocurrent on the input capacitance against the input bias and the reset current, decides on the input after the loop delay, and pumps tune up while the output is high and down while it is low, with clamps at the photodiode knee, the reset trough and the pump's range. The model bench (analysis/model_bench.py, with the fit in analysis/model_fit.py) simulates the blocks at each corner through signoff's header and netlist, the extracted core included (benches/model_blocks.sp, benches/model_free_run.sp), fits the parameters, runs the model in Icarus (benches/model_tb.sv) and the whole receiver from each tune rail, and prints the duty error for the model_duty row. The model's own figures, beside the transistors', are in doc/datasheet.md. From ground the model locks 6 to 8 ns before the transistors, because it has no bias or common-mode settling and its pump starts at once. Its lock range is wider than the transistors' (doc/model_sweeps.md), because it holds a fixed loop delay and no headroom limit.
 
 ### Lock detector
 

@@ -7,7 +7,7 @@ The clock receiver regenerates a rail-to-rail 1.0 GHz clock from the photocurren
 ```
                       +-------------- receiver_core --------------+
  in  -+-[photodiode]->| input_bias: rhigh to vcm, cm sense, offset |-- cm_sense --> common_mode_servo
- inb -+               | reset_pair: sink on in, source on inb      |<- src_bias ---+
+ inb -+               | reset_pair: sink steered in/inb, source    |<- src_bias ---+
                       |      ^ tune                                |
                       | autotune: charge pump on cap_cmim          |<- dump ------ tune_follower
                       +--------------------------------------------+-- tune ---->
@@ -15,10 +15,12 @@ The clock receiver regenerates a rail-to-rail 1.0 GHz clock from the photocurren
                          v                    |                  |
                    gain_stage1 --> gain_stage2 --> output_buffer -+--> out (20 fF) --> lock_detector rx_clk
                          ^             ^              ^
- iref, en ----------> bias_tree: nbias, vcm, vcm_ref, charge-pump biases
+ iref, en ----------> bias_tree: nbias, vcm, vcm_ref, pkeep, charge-pump biases
 ```
 
 The drawn core (receiver_core) holds the input bias, the reset pair and the charge pump. The common-mode servo and the dump follower sit outside it, so that each loop can be broken at a net of the assembly with the extracted core inside.
+
+The reset sink is steered between in (reset closed) and inb (reset open), and the PMOS source into inb is always on, a 1:1 copy of a replica of the sink. The reset pair therefore puts the same total current into the inputs at any duty, and the common-mode servo only trims the mismatch of source and sink. The inputs sit at 0.55 vdd, and the first pair's gates about 0.27 V higher through a resistive level shift bypassed by 100 fF, so that both the source above inb and the first tail keep their headroom at 1.08 V.
 
 ## Pins
 
@@ -57,45 +59,57 @@ The stretch conditions are 20 uA of peak photocurrent and a 1.25 GHz input clock
 
 ## Electrical characteristics
 
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` (bench named in the last column) at commit e1e4db9, unless the row says otherwise. The circuits, benches and model have not changed since that commit.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 7019845 (bench named in the last column), unless the row says otherwise.
 
 | parameter | condition | min | typ | max | unit | source, bench |
 |---|---|---|---|---|---|---|
-| cycle slips, cycles 41 to 80 | 40 uA, 1.0 GHz | 0 | 0 | 0 | cycles | extracted core, receiver |
-| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.001 / 0.001 | 0.005 / 0.001 | 0.021 / 0.011 | UI | extracted core, receiver |
-| lock time from enable | tune from ground / vdd | 13.5 / 18.8 | 15.6 / 18.8 | 16.7 / 22.7 | ns | extracted core, receiver |
-| tune overshoot | tune from ground / vdd | 3.2 / 2.0 | 5.4 / 3.2 | 7.6 / 3.2 | % of travel | extracted core, receiver |
-| output duty cycle, nominal | tune from ground / vdd | 48.1 / 48.1 | 49.5 / 50.0 | 51.2 / 51.3 | % | extracted core, receiver |
-| output duty cycle, 10 fixed-seed mismatch samples a corner | tune from ground | 47.6 | 48.9 to 50.2 | 52.1 | % | extracted core, receiver |
-| rms jitter (estimate from .noise) | open and reset parts in quadrature | 0.79 | 0.90 | 1.07 | ps | extracted core, jitter |
-| input-referred noise, 1 MHz to 10 GHz | reset open | 0.90 | 1.02 | 1.22 | mV rms | extracted core, jitter |
-| input slope at the crossing | | 1.50 | 1.52 | 1.52 | V/ns | extracted core, jitter |
-| loop delay, input crossing to reset edge | in lock | 185 | 241 | 319 | ps | extracted core, receiver |
-| supply power | 1.0 GHz, 20 fF load, iref branch included | 1133 | 1387 | 1687 | uW | extracted core, receiver |
-| common-mode servo phase margin | loop broken at cm_sense | 65.1 | 65.1 | 81.9 | deg | extracted core, cm_servo |
-| dump follower phase margin | loop broken at its inverting input | 63.9 | 65.5 | 67.8 | deg | extracted core, dump_follower |
-| input common mode against vcm_ref | tune from ground / vdd | -35.7 / -0.1 | -9.7 / 36.2 | -6.4 / 36.2 | mV | extracted core, receiver (missed, see below) |
-| differential input capacitance, photodiode and wire included | reset open | 25.9 | 26.1 | 26.6 | fF | extracted core, model |
-| differential input resistance | reset open | 70.8 | 106.7 | 139.9 | kOhm | extracted core, model |
-| reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml |
-| charge-pump tune slope up / down | out held high / low, at the model's lock tune | 45.6 / 43.2 | 50.6 / 50.2 | 50.6 / 51.8 | mV/ns | extracted core, model |
-| tune capacitance | | 335 | 357 | 386 | fF | extracted core, model |
+| cycle slips, cycles 41 to 80 | 40 uA, 1.0 GHz, nominal and samples, both rails | 0 | 0 | 0 | cycles | extracted core, receiver |
+| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0005 / 0.0008 | 0.0005 / 0.0008 | 0.0034 / 0.0041 | UI | extracted core, receiver |
+| lock time from enable | tune from ground / vdd | 19.6 / 12.8 | 19.7 / 14.8 | 20.8 / 19.7 | ns | extracted core, receiver |
+| lock time from enable, samples | tune from ground / vdd | 18.5 / 11.8 | | 21.9 / 21.7 | ns | extracted core, receiver |
+| tune overshoot | tune from ground / vdd | 2.7 / 3.7 | 2.7 / 5.9 | 5.0 / 10.1 | % of travel | extracted core, receiver |
+| output duty cycle, nominal | tune from ground / vdd | 48.6 / 49.2 | 50.2 / 50.3 | 50.8 / 50.7 | % | extracted core, receiver |
+| output duty cycle, samples | tune from ground | 48.1 | 49.7 to 51.2 | 52.0 | % | extracted core, receiver |
+| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 28 / 24 | 29 / 45 | 42 / 49 | cycle | extracted core, receiver (missed, see below) |
+| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.93 | 1.93 | 2.71 | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | typical | | 1.68 / 0.74 / 0.55 / 0.27 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | slow_cold | | 1.51 / 0.79 / 0.55 / 2.04 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | fast_hot | | 2.06 / 0.74 / 0.60 / 0.20 | | ps | extracted core, jitter |
+| input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open | 1.87 | 1.93 | 2.25 | mV rms | extracted core, jitter |
+| input slope at the crossing | | 1.09 | 1.15 | 1.25 | V/ns | extracted core, jitter |
+| loop delay, input crossing to reset edge | in lock, tune from ground | 196 | 291 | 398 | ps | extracted core, receiver |
+| supply power | 1.0 GHz, 20 fF load, iref branch included | 1090 | 1352 | 1693 | uW | extracted core, receiver |
+| supply power, samples at typical | | 1257 | | 1405 | uW | extracted core, receiver |
+| common-mode servo phase margin | loop broken at cm_sense | 63.6 | 64.7 | 66.0 | deg | extracted core, cm_servo |
+| dump follower phase margin | loop broken at its inverting input | 64.0 | 65.6 | 67.9 | deg | extracted core, dump_follower |
+| input common mode against vcm_ref, nominal | tune from ground / vdd | -3.7 / -5.2 | -3.6 / -4.8 | -1.8 / 5.0 | mV | extracted core, receiver |
+| input common mode against vcm_ref, samples | both rails | -17.2 | | 12.2 | mV | extracted core, receiver |
+| vcm in lock | | 0.593 | 0.660 | 0.728 | V | extracted core, receiver |
+| least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.208 | 0.314 | 0.446 | V | extracted core, receiver |
+| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.384 | 0.389 | 0.474 | V | extracted core, receiver |
+| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 266 / 69 | 405 / 87 | 507 / 120 | mV | extracted core, receiver (missed, see below) |
+| differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
+| differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
+| reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 7019845 |
+| input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset |
+| charge-pump tune slope up / down | out held high / low, at the model's lock tune | 41.0 / 40.1 | 46.1 / 47.0 | 46.7 / 48.9 | mV/ns | extracted core, model |
+| tune capacitance | | 359 | 381 | 408 | fF | extracted core, model |
 | lock detector setup / hold slack | slow and fast Liberty, 5 % derate | | 0.065 / 0.119 | | ns | routed netlist, lock_detector_flow |
 
-For a row that holds two conditions, min and max are taken for each condition on its own.
+For a row that holds two conditions, min and max are taken for each condition on its own. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 17 mV, which the samples show.
 
 ## Disabled state
 
-With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, and out and reset are held low. The bias tree keeps nbias, the charge-pump biases, vcm and vcm_ref alive on about 4 uA, so that in and inb sit near vcm when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state once it has settled.
+With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 7019845).
 
 | parameter | typical | slow_cold | fast_hot | limit | unit |
 |---|---|---|---|---|---|
-| supply current, 20 uA reference included | 23.6 | 23.4 | 23.8 | 25 | uA |
+| supply current, 20 uA reference included | 23.4 | 22.6 | 24.8 | 25 | uA |
 | out, highest | 0.000 | 0.000 | 0.000 | 0.12 | V |
 | reset, highest | 0.000 | 0.000 | 0.000 | 0.12 | V |
-| vcm | 0.687 | 0.780 | 0.520 | | V |
+| vcm at 150 ns after the supply ramp | 0.199 | 0.158 | 0.259 | | V |
 
-The time from enable to the first stage's tail at 90 % of its final current is 0.15 to 0.24 ns over the corners (bias_start, receiver bench).
+vcm comes from a divider of about 0.36 MOhm on 2 pF, so after the supply ramp it needs about 2 us to reach 0.55 vdd, and the disabled bench still reads it on its way up. It then holds through any disable and enable. The time from enable to the first stage's tail at 90 % of its final current is 0.13 to 0.21 ns over the corners and samples (bias_start, receiver bench).
 
 ## Lock detector
 
@@ -115,36 +129,35 @@ The bench runs the model with its built-in plan values (no block figures), becau
 
 ## Model
 
-The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them.
+The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 7019845.
 
 | figure | typical | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| free-running loop delay t_d | 252 | 319 | 221 | ps |
-| delay of the two stages and the buffer on a 40 uA step | 216 | 283 | 157 | ps |
-| DC gain of the two stages | 1.75 | 2.10 | 1.36 | |
-| input switching offset | 15.7 | 25.1 | -4.5 | mV |
-| photodiode knee, trough | 0.654, -1.136 | 0.704, -1.028 | 0.544, -1.213 | V |
-| model duty from ground / vdd | 49.8 / 49.7 | 50.7 / 50.7 | 48.7 / 48.0 | % |
-| transistor duty from ground / vdd | 49.5 / 50.0 | 51.2 / 51.3 | 48.1 / 48.1 | % |
-| duty error, worst rail (model_duty row, limit 1 pp) | 0.33 | 0.69 | 0.54 | pp |
-| model lock time from ground / vdd | 11.6 / 19.7 | 12.7 / 14.8 | 10.5 / 25.7 | ns |
-| transistor lock time from ground / vdd | 15.6 / 18.8 | 16.7 / 18.9 | 13.5 / 22.7 | ns |
+| free-running loop delay t_d | 248 | 320 | 209 | ps |
+| delay of the two stages and the buffer on a 40 uA step | 256 | 334 | 187 | ps |
+| DC gain of the two stages | 1.80 | 1.96 | 1.48 | |
+| input switching offset | 16.4 | 25.8 | -4.3 | mV |
+| photodiode knee, trough | 0.652, -1.130 | 0.703, -1.026 | 0.541, -1.209 | V |
+| model duty from ground / vdd | 50.5 / 50.4 | 51.2 / 51.1 | 49.5 / 48.6 | % |
+| transistor duty from ground / vdd | 50.2 / 50.3 | 50.8 / 50.7 | 48.6 / 49.2 | % |
+| duty error, worst rail (model_duty row, limit 1 pp) | 0.28 | 0.42 | 0.83 | pp |
+| model lock time from ground / vdd | 12.6 / 20.7 | 13.7 / 15.8 | 11.5 / 26.6 | ns |
+| transistor lock time from ground / vdd | 19.7 / 14.8 | 20.8 / 12.8 | 19.6 / 19.7 | ns |
 
-The model's duty is the pump's balance point, I_down / (I_up + I_down), and it lands within 0.7 points of the transistors at every corner. From ground the model locks 3 to 4 ns early, because it has no bias or common-mode settling after enable. The model also locks over a wider range than the transistors. `make model-sweeps` (doc/model_sweeps.md) finds lock from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner, where the transistors slip at slow_cold at 20 uA and at 1.25 GHz. The model has a fixed loop delay and no headroom limits, so it does not capture those failures, and its lock range must not be read as the receiver's.
+The model's duty is the pump's balance point, I_down / (I_up + I_down), and it lands within 0.9 points of the transistors at every corner. From ground the model locks 6 to 8 ns early, because it has no bias or common-mode settling after enable, and the up source's bias, which starts from vdd, needs about 6 ns to settle in the transistors. The model also locks over a wider range than the transistors. `make model-sweeps` (doc/model_sweeps.md, from the run of e1e4db9, not renewed) found lock from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner, where the transistors now slip at slow_cold at 20 uA. The model has a fixed loop delay and no headroom limits, so it does not capture those failures, and its lock range must not be read as the receiver's.
 
 ## From 45 nm SOI to bulk at 1.2 V
 
 The technique was first built in 45 nm SOI (the injection-locked optical clock receiver paper, section II, Clock Receiver Circuit), where the reset is a differential pair across the input and no device sees body effect. Here the devices are bulk sg13_lv at 1.2 V, and that changed the circuit in several places.
 
-- The first pair's sources sit on a tail of 0.1 to 0.2 V, so its threshold carries body effect, and with a short NMOS threshold near 0.55 V at slow_cold the plan's headroom budget left a window of about 55 mV for the input common mode, between the first tail's headroom and the reset source's. vcm therefore comes from a replica of the first pair stacked on a replica of its tail, which tracks the threshold over the corners (vcm is 0.64 V at fast_hot, 0.74 V at typical and 0.80 V at slow_cold in lock). SOI needed no such replica.
-- The reset cannot be a differential pair with enough headroom at 1.08 V, so it is a gate-switched PMOS source into inb and an NMOS sink steered off in, stacked on their own switches. The source and the sink do not match, so a common-mode servo trims the source. The servo is the second feedback amplifier of the design, and its common-mode transient after enable is what the input_common_mode, tail1_headroom and source_headroom rows miss (below).
-- Least source-drain voltage of the reset source is 0.15 V at typical from vdd, against the 0.25 V that it needs to stay in saturation at 32 uA. Least voltage on the first stage's tail is 0.02 V in the worst mismatch sample at slow_cold, against 0.16 V.
-- The loop delay is 185 to 319 ps, against 170 to 240 ps planned, with 300 uA in the buffer to get there. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz but slips at 1.25 GHz.
-- Supply power is 1387 uW at typical (1133 to 1687 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
-
+- The first pair's sources sit on their tail, so its threshold carries body effect, and at slow_cold the first tail needs the pair's gates at 0.85 V or more while the PMOS reset source on inb needs inb at 0.83 V or less, with inb rising half the trough above the input common mode. No single common mode fits both at 1.08 V. The inputs therefore sit at 0.55 vdd from a divider, and a bypassed resistive level shift (0.5 uA into 540 kOhm, 100 fF across it) lifts the first pair's gates about 0.27 V above in and inb. SOI needed neither.
+- The reset cannot be a differential pair with enough headroom at 1.08 V, so it is an NMOS sink steered between in and inb and a PMOS source into inb that is always on, a copy of a replica of the sink. The two halves do not match exactly, so a common-mode servo trims the source. The servo is the second feedback amplifier of the design. Its input pair works at the input common mode of 0.59 V at slow_cold, which the degeneration and compensation were redrawn for.
+- Least source-drain voltage of the reset source is 0.38 V and least voltage on the first tail 0.21 V in the worst mismatch sample, both at slow_cold, against 0.25 V and 0.16 V.
+- The loop delay is 196 to 398 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz and at 1.25 GHz but slips from 20 uA.
+- Supply power is 1352 uW at typical (1090 to 1693 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
 ## Plots
 
-Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit e1e4db9, except the layout.
+Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 7019845, except the layout.
 
 ![Acquisition from each tune rail at typical](acquisition_typical.png)
 
@@ -168,9 +181,7 @@ These rows stand in signoff/pending with their best figures and the attempts rec
 
 | row | limit | best and worst figure | reason |
 |---|---|---|---|
-| input_common_mode | +/-10 mV | -35.7 mV at slow_cold from ground, +36.2 mV at typical from vdd | the mean over cycles 41 to 80 of a common-mode transient that the slew-limited servo has not finished |
-| tail1_headroom | 0.16 V | 0.02 V, worst sample at slow_cold | the window minimum holds the same common-mode transient |
-| source_headroom | 0.25 V | 0.15 V at typical from vdd | the least drain voltage follows the common-mode overshoot from vdd |
-| cm_servo_stability at ff, 1.32 V, 0 C, bcs passives (crossing, outside CI) | 60 deg | 50.3 deg | more compensation slows acquisition at slow_cold past the lock-time budget |
+| duty_settle | cycle 40 | 24 to 49, worst sample at fast_hot from vdd; 29 to 45 in the nominal runs | from vdd the first troughs starve the source, the input common mode dips about 0.1 V and then overshoots while the servo unwinds, and the duty follows it for 20 to 30 ns |
+| dump_follow | 100 mV | 69 to 120 mV from vdd, 266 to 507 mV from ground | the NMOS-input follower cannot follow tune below about 0.45 V, which tune passes through on its way up from ground |
 
-The stretch rows (20 uA, 1.25 GHz) miss at slow_cold with 1 and 12 slips and gate nothing.
+The stretch row at 1.25 GHz is met at every corner. The stretch row at 20 uA slips 18 cycles at slow_cold, where the loop delay at half the photocurrent is 580 ps and the auto-tune does not settle within 80 cycles, and is met at typical and fast_hot. Both gate nothing.

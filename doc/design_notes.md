@@ -244,7 +244,7 @@ Failures met on the way, each fixed:
 - Return sinks stronger than the shift sources. A 0.15/1 um NMOS on nbias drew more than the 0.5 uA PMOS gave, the disabled common mode sat at 0.16 to 0.2 V, and after enable the servo wound up (common mode +19 to +60 mV, v8). Fix: the return sinks copy the keeper reference Mkn (0.15/3.5 um), the same current that feeds the PMOS diode.
 - Source lagging the sink while tune moved. With 0.15 pF on src_bias the source gave 6.8 uA while the sink took 14.6 uA during the ramp from ground, and the common mode dipped 170 to 315 mV (device currents saved from a copy of v9 at typical). Cause: the replica had to charge the capacitor as src_bias moved about 50 mV/ns. Fix: the capacitor is removed.
 - Servo slow to unwind after enable from vdd. The sink takes about 90 uA at once while the source needs about a nanosecond, the common mode dipped 190 mV and the servo then overshot by 75 mV and recovered at about 1 mV/ns (device currents from a copy of v10 at fast_hot). Fix: the servo's first stage runs at about 3 uA and the compensation is 0.6 pF. The cm_servo bench gives 63.6 to 66.0 degrees at the three corners and 62.0 degrees at ff, 1.32 V, 0 C with bcs passives (signoff sim, cm_servo bench, extracted core).
-- Duty below 47 % in one fast_hot sample (46.77 %, signoff run at 6245cc4). Cause: the up source's drain voltage (vdd minus tune) moves its current against its copy over the corners, as before, and the samples spread it by about 1 point. Fix: the up-bias copy Mcpn is 3.75 um against the 3.9 um down source. At 3.72 um slow_cold sample 3 reached 53.08 % (signoff sim, receiver bench, ten samples from ground, three corners). At 3.75 um every sample was inside 47 to 53 % (signoff run of 3ad21b8, clean clone).
+- Duty below 47 % in one fast_hot sample (46.77 %, signoff run at 6245cc4, before the pump change below). Cause: the up source's drain voltage (vdd minus tune) moves its current against its copy over the corners, as before, and the samples spread it by about 1 point. Fix: the up-bias copy Mcpn is 3.75 um against the 3.9 um down source. At 3.72 um slow_cold sample 3 reached 53.08 % (signoff sim, receiver bench, ten samples from ground, three corners). At 3.75 um every sample was inside 47 to 53 % (signoff run of 3ad21b8, clean clone).
 
 ## Duty still moving at cycle 40 (F4)
 - Seen: the last cycle whose ten-cycle duty is more than 1 point from the window's was 42 to 48 in the worst fast_hot samples, from both rails, and 45 at typical from vdd (signoff run of 3ad21b8, clean clone).
@@ -259,3 +259,9 @@ Failures met on the way, each fixed:
 - Attempt 1: a single-stage follower with a PMOS and an NMOS input pair and a switch that hands the tail from one to the other. It followed within a few mV from 0.15 to 1.05 V at DC but lagged 292 mV at ss in a scratch transient and 294 and 833 mV in the receiver at slow_cold from ground and from vdd (signoff sim, receiver bench, slow_cold). Cause: a class-A output gives at most four times its tail, and at slow_cold the follower must give the pump's 24 uA and about 18 uA more to move 0.39 pF with tune. Not kept.
 - Attempt 2: the NMOS follower with a mirrored PMOS half in parallel, both summing their output currents on dump, a 1.4 kOhm zero in series with the hold capacitor, and dump parked on tune through a transmission gate while disabled. The margin was 92 to 97 degrees, and dump stayed within 37 to 123 mV of tune (signoff sim, receiver bench, extracted core, three corners, both rails), but the power at typical rose from 1353 to 1455 uW, and dump sat 36 mV below tune in lock at typical. Cause: where the two pairs hand over (near 0.45 V at slow_cold), both have little gm, and that is where tune ramps and locks. Attempt 3, the same with lower-threshold pairs and half the PMOS current, was worse (up to 248 mV). Neither was kept.
 - Fix kept: the parking alone, which costs no supply current. From vdd dump then stays within 82 to 118 mV of tune (same bench). A follower with a class-AB output, whose peak current is not set by its standing current, is the design left to try. dump_follow stands in signoff/pending.
+
+## Duty spread over the corners, again
+- Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
+- Cause: the up source and its diode, 9/1 um, see different source-drain voltages (vdd minus tune against their own gate voltage), so their ratio moves with the supply and the process, and the nominal duty ran from 48.3 % at fast_hot to 51.7 % at slow_cold.
+- Tried: 18/2 um for both. The nominal duty then spanned 48.2 to 49.9 %, but the bias node of the up source, which starts from vdd at enable, took about 10 ns to settle, and the lock time from ground rose to 23.6 to 23.8 ns at every corner (signoff sim, receiver bench, schematic, three corners, both rails).
+- Fix: 13.5/1.5 um for both, which gave 48.3 to 50.5 % with lock from ground in 18.6 to 19.8 ns (same bench), and the up-bias copy Mcpn at 3.69 um to centre the span. The drawn core takes the new up source without other changes (DRC and LVS clean, signoff run of signoff/receiver_core.toml).
