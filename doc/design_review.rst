@@ -308,8 +308,9 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The duty was read while it still moved, and the duty spread over the
        corners reached 47.0 % with mismatch.
      - moderate
-     - The pump's up-bias copy is 3.75 um against the 3.9 um down source,
-       which centres the duty over the corners and samples. The settling is
+     - The pump's up source and its diode are 13.5/1.5 um, which halves
+       the duty's spread over the corners, and the up-bias copy is 3.69 um
+       against the 3.9 um down source, which centres it. The settling is
        not fixed. From vdd the deep first troughs starve the source, the
        common mode dips by about 0.1 V and then overshoots, and the duty
        follows it for 20 to 30 ns. Two attempts are in doc/design_notes.md.

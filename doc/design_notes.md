@@ -265,3 +265,8 @@ Failures met on the way, each fixed:
 - Cause: the up source and its diode, 9/1 um, see different source-drain voltages (vdd minus tune against their own gate voltage), so their ratio moves with the supply and the process, and the nominal duty ran from 48.3 % at fast_hot to 51.7 % at slow_cold.
 - Tried: 18/2 um for both. The nominal duty then spanned 48.2 to 49.9 %, but the bias node of the up source, which starts from vdd at enable, took about 10 ns to settle, and the lock time from ground rose to 23.6 to 23.8 ns at every corner (signoff sim, receiver bench, schematic, three corners, both rails).
 - Fix: 13.5/1.5 um for both, which gave 48.3 to 50.5 % with lock from ground in 18.6 to 19.8 ns (same bench), and the up-bias copy Mcpn at 3.69 um to centre the span. The drawn core takes the new up source without other changes (DRC and LVS clean, signoff run of signoff/receiver_core.toml).
+
+## Two layout builds at once
+- Seen: the planted half-width pump fault for the model failed to build, with the kit's PCell library reporting a missing /tmp/via_stack_code_pre.py (signoff run of 7019845, faults).
+- Cause: signoff builds the two pump fault entries at the same time, each with `make layout`, and the PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after use, so one build removed the other's file.
+- Fix: `make layout` runs KLayout with TMPDIR set to build/tmp of its own tree.
