@@ -311,9 +311,11 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The pump's up source and its diode are 13.5/1.5 um, which halves
        the duty's spread over the corners, and the up-bias copy is 3.69 um
        against the 3.9 um down source, which centres it. The settling is
-       not fixed. From vdd the deep first troughs starve the source, the
-       common mode dips by about 0.1 V and then overshoots, and the duty
-       follows it for 20 to 30 ns. Two attempts are in doc/design_notes.md.
+       not fixed. From vdd the common mode falls about 0.15 V and then
+       rises about 0.12 V as tune sweeps to its lock value, because the
+       replica-set source does not track the steered sink over the tune
+       span, and the servo recovers with a time constant of about 12 ns.
+       Five attempts are in doc/design_notes.md.
      - ``duty_cycle`` with the samples, and ``duty_settle`` (project row,
        cycle 40 or earlier, samples from both rails). ``duty_settle`` is not
        met, see signoff/pending.
@@ -323,8 +325,10 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - moderate
      - Dump is parked on tune while disabled, which takes the error from
        vdd to about 80 to 120 mV. The follower still cannot follow tune
-       below about 0.45 V. Two attempts at a rail-to-rail follower failed on
-       output drive at slow_cold or on power (doc/design_notes.md).
+       below about 0.45 V. Three attempts at a rail-to-rail follower failed on
+       output drive at slow_cold, on power or on the low gm where their
+       pairs hand over, and dead-band class-AB boosters beside it are not
+       yet compensated (doc/design_notes.md).
      - ``dump_follow`` (project row, 100 mV from 5 ns after enable, samples
        from both rails). Not met, see signoff/pending.
    * - F6

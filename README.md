@@ -84,7 +84,7 @@ Rows of the project's own configuration:
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode and the headroom of the first tail and the reset source. Two project rows are not met and stand in signoff/pending with their best figures and reasons, which CI prints. duty_settle misses because, from vdd, the first troughs are deep enough to starve the reset source, the input common mode dips by about 0.1 V and then overshoots while the servo unwinds, and the duty follows the common mode for 20 to 30 ns. dump_follow misses because the dump follower's NMOS input pair cannot follow tune below about 0.45 V, which tune passes through on its way up from ground. From vdd, where dump is now parked on tune while disabled, it stays within 120 mV. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists both under its heading "Not met".
+Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode and the headroom of the first tail and the reset source. Two project rows are not met and stand in signoff/pending with their best figures and reasons, which CI prints. duty_settle misses because, from vdd, the input common mode falls about 0.15 V below vcm_ref while tune is near vdd and rises about 0.12 V above it as tune reaches its lock value: the source, set by a replica of the sink, does not track the steered sink over the whole tune span, and the servo, whose speed its 60 degree margin row holds, recovers with a time constant of about 12 ns. The duty follows the common mode until about 55 ns. The servo does not wind up: its integrator moves by less than 35 mV. dump_follow misses because the dump follower's NMOS input pair cannot follow tune below about 0.45 V, which tune passes through on its way up from ground. From vdd, where dump is now parked on tune while disabled, it stays within 120 mV. Dead-band boosters beside the follower, tried in copies of the receiver decks, brought the error from ground at slow_cold from 496 to 152 mV but are not yet compensated (doc/design_notes.md). The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists both under its heading "Not met".
 
 The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 17 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 291 ps at typical, 398 ps at slow_cold and 196 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 26 to 44 mV. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
 
@@ -100,7 +100,7 @@ rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 
 
 ### Crossings and faults
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was run again once the receiver bench moved to a 5 ps step, with the same circuits as the CI figures above, and every conclusion below held. At all five crossings the receiver locks from both rails (at most 27.7 ns) and every binding row is met but one: the common-mode servo has 50.3 degrees of phase margin at ff, 1.32 V, 0 C with bcs passives, which stands in signoff/pending. The project rows input_common_mode, tail1_headroom and source_headroom are missed there as at the CI corners.
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was run again at 1956d78, with the same circuits as the CI figures above. At all five crossings the receiver locks from both rails (at most 26.7 ns), the common-mode servo keeps 62.0 to 69.0 degrees of phase margin and the dump follower 62.0 to 70.7 degrees, so the servo's earlier miss at ff, 1.32 V, 0 C is gone. One binding row is missed: the jitter estimate is 3.74 ps at ss, 1.08 V, 0 C with bcs passives (tune part 2.66 ps, open part 2.43 ps). Of the project rows, the first tail keeps 0.149 V there against 0.16 V, the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives, where it has not settled by the window, and duty_settle and dump_follow miss as at the CI corners. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
 
 Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_from_vdd (the duty, 47 to 53 %, at every corner without samples, so that the fault reruns three receiver runs rather than thirty) and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 
