@@ -314,8 +314,10 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        not fixed. From vdd the common mode falls about 0.15 V and then
        rises about 0.12 V as tune sweeps to its lock value, because the
        replica-set source does not track the steered sink over the tune
-       span, and the servo recovers with a time constant of about 12 ns.
-       Five attempts are in doc/design_notes.md.
+       span, and the servo recovers with a time constant of about 12 ns
+       (receiver bench, fast_hot from vdd, at 1956d78). From ground it
+       rises about 0.15 V while tune ramps up. Five attempts are in
+       doc/design_notes.md.
      - ``duty_cycle`` with the samples, and ``duty_settle`` (project row,
        cycle 40 or earlier, samples from both rails). ``duty_settle`` is not
        met, see signoff/pending.

@@ -254,7 +254,7 @@ Failures met on the way, each fixed:
 - Attempt 3: the pump at one and a half times its current (up source 20.25 um, down source 5.85 um, and both bias copies scaled alike), so that the auto-tune loop's own time constant falls from about 5 ns to about 3.5 ns. The nominal runs settled at cycle 26 from ground and 39 from vdd at fast_hot, and 29 and 23 at slow_cold, with lock in 9.9 to 16.9 ns, for about 29 uW more at typical (scratch runs of the receiver bench on the schematic; the folder was lost with the machine and the ten-sample runs did not finish). From vdd it was no better than the 38 of the present design, because the common mode, not the loop, sets the settling there. Taken back.
 - Attempt 4: the reset's servo trim split in halves that inject into in and inb, so that the trim does not pass through the replica. Nominal fast_hot settled at cycle 46 from vdd and 35 from ground (same scratch runs, lost). Taken back.
 - Attempt 5: a clamp against servo windup, two 0.3/0.5 um NMOS diodes back to back across the servo's 0.6 pF integrator, which would hold its swing within about a threshold. No figure moved (duty_settle 38, cm_error 5.0 mV, the same to the third digit; copy of the deck of `signoff sim signoff/clock_receiver.toml receiver --corner fast_hot --samples 0 --at tune_start=1` with the clamp added and the servo's nodes saved, run by ngspice). The saved nodes show why: the integrator never swings more than 25 mV, so nothing winds up. Taken back.
-- Cause, read from the same run: from vdd the common mode falls 155 mV below vcm_ref at 3 ns, while tune is near vdd and the replica-set source gives less than the steered sink, and then rises 120 mV above it at 20 to 28 ns, as tune reaches its lock value of 0.51 V. The servo's integrator moves from -25 mV to +8 mV over this sweep and its output changes the common mode by about 5 mV per mV, so it lags the sweep and recovers with a time constant of about 12 ns, until about 55 ns. Tune follows the common mode by 22 mV (0.493 to 0.515 V), about 4 points of duty at 0.2 % per mV. The servo's speed is held by its phase margin row (60 degrees, 62.0 at ff, 1.32 V, 0 C). The design left is one whose source tracks the steered sink over the whole tune span, so that the servo has no sweep to follow: the mismatch it must trim moves with tune today.
+- Cause, read from the same run: from vdd the common mode falls 155 mV below vcm_ref at 3 ns, while tune is near vdd and the replica-set source gives less than the steered sink, and then rises 120 mV above it at 20 to 28 ns, as tune reaches its lock value of 0.51 V. The servo's integrator moves from -25 mV to +8 mV over this sweep and its output changes the common mode by about 5 mV per mV, so it lags the sweep and recovers with a time constant of about 12 ns, until about 55 ns. Tune follows the common mode by 22 mV (0.493 to 0.515 V), about 4 points of duty at 0.2 % per mV. The servo's speed is held by its phase margin row (60 degrees, 62.0 at ff, 1.32 V, 0 C). The worst sample of the CI run of 874728f (clean clone, receiver bench, fast_hot sample 4) reads the same: from vdd the common mode peaks 152 mV above vcm_ref at 20 to 24 ns and is back at 56 ns while tune moves 27 mV, settling at cycle 49; from ground it peaks 150 mV above vcm_ref at 12 ns, while tune ramps up, and is back at 44 ns, settling at cycle 42. The design left is one whose source tracks the steered sink over the whole tune span, so that the servo has no sweep to follow: the mismatch it must trim moves with tune today.
 - Fix: none kept. duty_settle stands in signoff/pending.
 
 ## Dump follower over the tune span (F5)
@@ -263,7 +263,7 @@ Failures met on the way, each fixed:
 - Attempt 1: a single-stage follower with a PMOS and an NMOS input pair and a switch that hands the tail from one to the other. It followed within a few mV from 0.15 to 1.05 V at DC but lagged 292 mV at ss in a scratch transient and 294 and 833 mV in the receiver at slow_cold from ground and from vdd (signoff sim, receiver bench, slow_cold). Cause: a class-A output gives at most four times its tail, and at slow_cold the follower must give the pump's 24 uA and about 18 uA more to move 0.39 pF with tune. Not kept.
 - Attempt 2: the NMOS follower with a mirrored PMOS half in parallel, both summing their output currents on dump, a 1.4 kOhm zero in series with the hold capacitor, and dump parked on tune through a transmission gate while disabled. The margin was 92 to 97 degrees, and dump stayed within 37 to 123 mV of tune (signoff sim, receiver bench, extracted core, three corners, both rails), but the power at typical rose from 1353 to 1455 uW, and dump sat 36 mV below tune in lock at typical. Cause: where the two pairs hand over (near 0.45 V at slow_cold), both have little gm, and that is where tune ramps and locks. Attempt 3, the same with lower-threshold pairs and half the PMOS current, was worse (up to 248 mV). Neither was kept.
 - Fix kept: the parking alone, which costs no supply current. From vdd dump then stays within 82 to 118 mV of tune (same bench). A follower with a class-AB output, whose peak current is not set by its standing current, is the design left to try. dump_follow stands in signoff/pending.
-- Figures of the present design, nominal: 496 mV at slow_cold from ground, 98 mV from vdd, 78 mV at fast_hot from vdd (signoff sim, receiver bench, extracted core, --samples 0).
+- Figures of the present design, nominal: 496 mV at slow_cold from ground, 98 mV from vdd, 78 mV at fast_hot from vdd (signoff sim, receiver bench, extracted core, --samples 0, at 1956d78). In the worst sample of the CI run of 874728f (slow_cold sample 4) dump stays near ground while tune ramps from ground to 0.52 V, 507 mV apart at 19 ns, and slews to tune by 26 ns; from vdd the follower lags 72 to 97 mV while tune falls, and in lock dump sits 5 mV below tune with 30 mV of ripple.
 - Attempt 4, dead-band boosters beside the NMOS follower. Each booster is a small pair (about 3 uA) with a 1:2 mirror load, so that its high-impedance output sits at a rail while dump is within about 30 mV of tune and swings to turn on an output device beyond that: a PMOS pair whose output drives an NMOS device and a 1:4 PMOS mirror sourcing into dump, and a PMOS pair whose output drives an NMOS device sinking from dump directly. The standing cost is the two pairs and a bias branch, and the peak current is set by the output devices. In copies of the receiver decks of the nominal runs above with the boosters added to the follower (run by ngspice), dump_follow fell from 496 to 152 mV at slow_cold from ground, with 7 uW more, and stayed at 98 mV from vdd, and 61 mV at fast_hot from vdd. From ground the error was the boosters' dead band and lag during the ramp (-65 to -152 mV, tune 0.07 to 0.43 V). From vdd neither booster helped: the sinking booster's PMOS pair is out of range with tune above about 0.5 V at slow_cold, so the class-A follower alone pulled dump down, 85 mV above tune.
 - Attempt 4b, the same with the sourcing booster twice as strong (2 um device, 1:8 mirror) and a third booster with an NMOS pair that sinks from dump through a PMOS device and a 1:4 NMOS mirror. From vdd dump_follow fell to 72 mV at slow_cold and 61 mV at fast_hot, but from ground dump went into a limit cycle of about 30 ns between the sourcing and sinking boosters, 270 to 340 mV peak over cycles 24 to 80, with 150 uW more (same decks). Cause: each booster has two poles near the origin (its high-impedance output and dump on its capacitor) and no zero, and with four times the gain the sourcing booster overshoots the dead band into the other's. Neither was kept. The open point is the boosters' compensation: a capacitor from each booster's output node to ground that makes it the dominant pole well below the pole of the output device on dump, or a smaller output gain with a wider dead band, and the lock-point stability bench run with the boosters in place.
 - Attempt 4c, 4b with a MIM capacitor from each booster output to its off rail. At 5 by 5 um the limit cycle was gone (dump 24.8 mV from tune over cycles 41 to 80) and dump_follow was 62 mV at slow_cold and 48 mV at fast_hot from vdd, but from ground the slower boosters lagged and then overshot, -240 mV at 13 ns and +342 mV at 16 ns as tune passed 0.24 to 0.43 V. At 3 by 3 um and at 2 by 2 um the limit cycle came back (403 and 422 mV); at 3 by 3 um with the sourcing booster back to its first strength it held in lock but lagged to 227 mV from ground (same decks, slow_cold from ground). Not kept: the boosters need a loop designed for them, with the swing of gm as each turns on, not capacitors chosen by trial.
