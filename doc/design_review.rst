@@ -311,12 +311,15 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The pump's up source and its diode are 13.5/1.5 um, which halves
        the duty's spread over the corners, and the up-bias copy is 3.69 um
        against the 3.9 um down source, which centres it. The settling is
-       not fixed. From vdd the common mode falls about 0.15 V and then
-       rises about 0.12 V as tune sweeps to its lock value, because the
-       replica-set source does not track the steered sink over the tune
-       span, and the servo recovers with a time constant of about 12 ns
-       (receiver bench, fast_hot from vdd, at 1956d78). From ground it
-       rises about 0.15 V while tune ramps up. Five attempts are in
+       not fixed. While tune is above about 0.8 V the sink's replica leaves
+       saturation and the source's diode sees a larger drain voltage than
+       the source, so the source gives less than the sink and the servo
+       builds about 6 uA of trim, which becomes excess as tune falls
+       to its lock value. The common mode then rises about 0.12 V and
+       recovers with the servo's time constant of about 12 ns, and the
+       duty follows it. A faster auto-tune loop raises the jitter estimate
+       at slow_cold, and a wider source takes the servo's margin at ff,
+       1.32 V, 0 C below 60 degrees. Ten attempts are in
        doc/design_notes.md.
      - ``duty_cycle`` with the samples, and ``duty_settle`` (project row,
        cycle 40 or earlier, samples from both rails). ``duty_settle`` is not
@@ -329,8 +332,10 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        vdd to about 80 to 120 mV. The follower still cannot follow tune
        below about 0.45 V. Three attempts at a rail-to-rail follower failed on
        output drive at slow_cold, on power or on the low gm where their
-       pairs hand over, and dead-band class-AB boosters beside it are not
-       yet compensated (doc/design_notes.md).
+       pairs hand over, dead-band class-AB boosters beside it are not
+       yet compensated, an input divider to vdd leaked onto tune, and a
+       second pair behind source followers shorted the loads at the top
+       of the span (doc/design_notes.md).
      - ``dump_follow`` (project row, 100 mV from 5 ns after enable, samples
        from both rails). Not met, see signoff/pending.
    * - F6

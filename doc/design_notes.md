@@ -257,6 +257,15 @@ Failures met on the way, each fixed:
 - Cause, read from the same run: from vdd the common mode falls 155 mV below vcm_ref at 3 ns, while tune is near vdd and the replica-set source gives less than the steered sink, and then rises 120 mV above it at 20 to 28 ns, as tune reaches its lock value of 0.51 V. The servo's integrator moves from -25 mV to +8 mV over this sweep and its output changes the common mode by about 5 mV per mV, so it lags the sweep and recovers with a time constant of about 12 ns, until about 55 ns. Tune follows the common mode by 22 mV (0.493 to 0.515 V), about 4 points of duty at 0.2 % per mV. The servo's speed is held by its phase margin row (60 degrees, 62.0 at ff, 1.32 V, 0 C). The worst sample of the CI run of 874728f (clean clone, receiver bench, fast_hot sample 4) reads the same: from vdd the common mode peaks 152 mV above vcm_ref at 20 to 24 ns and is back at 56 ns while tune moves 27 mV, settling at cycle 49; from ground it peaks 150 mV above vcm_ref at 12 ns, while tune ramps up, and is back at 44 ns, settling at cycle 42. The design left is one whose source tracks the steered sink over the whole tune span, so that the servo has no sweep to follow: the mismatch it must trim moves with tune today.
 - Fix: none kept. duty_settle stands in signoff/pending.
 
+Further attempts on the same design, each applied to a copy of e9fe4db and not kept. Runs are `signoff sim signoff/clock_receiver.toml receiver --samples 0 --at tune_start=0,1 --at peak_current=40e-6 --at frequency=1e9` at the corner given, on the schematic unless marked extracted, in scratch folders that are not kept. Settling cycles are given from ground and from vdd. On the schematic the present design settles at 29 and 32 at slow_cold and 39 and 39 at fast_hot.
+- Cause, measured. A DC sweep of the reset pair alone at ss, 1.08 V, 0 C, with in and inb held at 0.55 vdd, shows the source falling short of the sink by 0.8 uA at tune 0.56 V, 5.9 uA at 0.72 V and 14.4 uA at 1.04 V, because src_bias falls to 0.27 V at the top of the span and the replica leaves saturation while the sink does not. Source and sink currents saved from the extracted fast_hot run from vdd (Ctune 0.2 pF, attempt 7) show the same in the receiver: the source gives 5 to 11 uA less than the replica sets while tune is above about 0.8 V, the common mode falls 300 mV at 1.6 ns, as src_bias leaves its disabled level, and is still 70 to 160 mV low from 3 to 6 ns, and the servo's net trim moves from +0.5 uA, its value in lock, to -6.4 uA at 14 ns. As tune falls that trim becomes excess, the common mode rises to +120 mV at 18 to 22 ns and is back by 50 ns, and the duty follows it by about 1 point. The servo's integrator swings only about 30 mV, so this is the servo following a mismatch that moves with tune, not windup.
+- Attempt 6: source and diode 8/0.5 um. The DC shortfall at the top of the span halves (7.1 uA at 1.04 V, 4.8 uA at 12 um). Settling 31 and 31 at slow_cold, 39 and 38 at fast_hot, no better alone. The servo's margin at typical fell from 64.7 to 62.7 degrees (cm_servo bench, extracted, with attempt 7's tune capacitor, which the lock point does not see).
+- Attempt 7: Ctune 0.2 pF instead of 0.3 pF, so that the auto-tune loop near lock is 1.5 times faster, with the jitter bench's tune weighting moved to half the new crossover (30 MHz). Settling 28 and 23 at slow_cold, 31 and 31 at fast_hot. Extracted with the ten samples: 28 to 31 and 20 to 34 at slow_cold, 25 to 30 and 33 to 40 at typical, 27 to 36 and 30 to 44 at fast_hot. From vdd the duty still follows the common-mode lobe above. Jitter at slow_cold 2.69 ps (tune part 2.02 ps) with the 30 MHz weighting. Left at 20 MHz the tune part reads 2.88 ps and the estimate 3.49 ps (with attempt 8's source), so this figure rests on the hand-set crossover that a measured one must replace. The lock ripple of dump against tune grows from about +/-27 to +/-33 mV.
+- Attempt 8: attempt 7 with the source and diode at 12/0.5 um. Extracted with the ten samples the settling is 26 to 41 and 29 to 37 at fast_hot, 28 to 41 and 34 to 40 at typical, and 30 to 40 and 24 to 37 at slow_cold, so two samples from ground still miss by one cycle, and the servo's margin falls to 61.0 to 61.6 degrees at the three corners and to 58.2 degrees at ff, 1.32 V, 0 C with bcs passives, and the jitter estimate rises to 2.95 ps at slow_cold because the wider source adds noise on inb (open part 1.71 ps against 1.50 ps). At 8/0.5 um the margin at that crossing is 60.0 degrees. At 16/0.5 um the source overshoots instead, with the common mode 240 mV high during acquisition at fast_hot. Not kept: it trades a project row for the servo's binding row at a crossing and the jitter row's margin.
+- Attempt 9: the pump at 1.5 times its current (up source 20.25 um, down source 5.85 um, both copies scaled) with Ctune 0.3 pF. Settling 29 and 28 at fast_hot, 25 and 35 at typical, but the jitter estimate at slow_cold reads 3.34 ps (tune part 2.83 ps with the 20 MHz weighting), and dump_follow from vdd grows to 119 to 132 mV. Ctune 0.15 pF gave 25 and 26 at fast_hot and 24 and 31 at typical with the same ripple penalty. A faster loop shortens the settling but does not remove the lobe.
+- Attempt 10: the servo held off for the first 12 ns after enable (copies of the fast_hot decks with a delayed enable on the servo alone, run by ngspice). Settling 44 and 43 against 39 and 39: the servo starts from its disabled state and still has to build the trim of the tune it then sees.
+- Design left: copies at equal drain voltages. The PMOS source and diode must see the same source-drain voltage (a cascode pair with the diode cascoded wide-swing), and the sink and replica must see the same drain voltage over the whole span, which at slow_cold src_bias cannot give the replica above about 50 uA unless the reset current range stops short of the top of the span. Widening the source alone moves the servo's non-dominant pole at src_bias, which is why attempt 8 costs margin.
+
 ## Dump follower over the tune span (F5)
 - Seen: with the NMOS-input follower, dump was up to 498 mV from tune between 5 ns after enable and the end of the run at slow_cold from ground and 280 mV at fast_hot, and 120 to 230 mV from vdd, where dump started at ground (signoff run of 3ad21b8, clean clone).
 - Cause: the NMOS pair cannot follow tune below about 0.45 V, and tune passes through that range from ground. From vdd the follower had to slew dump from ground after enable.
@@ -267,6 +276,9 @@ Failures met on the way, each fixed:
 - Attempt 4, dead-band boosters beside the NMOS follower. Each booster is a small pair (about 3 uA) with a 1:2 mirror load, so that its high-impedance output sits at a rail while dump is within about 30 mV of tune and swings to turn on an output device beyond that: a PMOS pair whose output drives an NMOS device and a 1:4 PMOS mirror sourcing into dump, and a PMOS pair whose output drives an NMOS device sinking from dump directly. The standing cost is the two pairs and a bias branch, and the peak current is set by the output devices. In copies of the receiver decks of the nominal runs above with the boosters added to the follower (run by ngspice), dump_follow fell from 496 to 152 mV at slow_cold from ground, with 7 uW more, and stayed at 98 mV from vdd, and 61 mV at fast_hot from vdd. From ground the error was the boosters' dead band and lag during the ramp (-65 to -152 mV, tune 0.07 to 0.43 V). From vdd neither booster helped: the sinking booster's PMOS pair is out of range with tune above about 0.5 V at slow_cold, so the class-A follower alone pulled dump down, 85 mV above tune.
 - Attempt 4b, the same with the sourcing booster twice as strong (2 um device, 1:8 mirror) and a third booster with an NMOS pair that sinks from dump through a PMOS device and a 1:4 NMOS mirror. From vdd dump_follow fell to 72 mV at slow_cold and 61 mV at fast_hot, but from ground dump went into a limit cycle of about 30 ns between the sourcing and sinking boosters, 270 to 340 mV peak over cycles 24 to 80, with 150 uW more (same decks). Cause: each booster has two poles near the origin (its high-impedance output and dump on its capacitor) and no zero, and with four times the gain the sourcing booster overshoots the dead band into the other's. Neither was kept. The open point is the boosters' compensation: a capacitor from each booster's output node to ground that makes it the dominant pole well below the pole of the output device on dump, or a smaller output gain with a wider dead band, and the lock-point stability bench run with the boosters in place.
 - Attempt 4c, 4b with a MIM capacitor from each booster output to its off rail. At 5 by 5 um the limit cycle was gone (dump 24.8 mV from tune over cycles 41 to 80) and dump_follow was 62 mV at slow_cold and 48 mV at fast_hot from vdd, but from ground the slower boosters lagged and then overshot, -240 mV at 13 ns and +342 mV at 16 ns as tune passed 0.24 to 0.43 V. At 3 by 3 um and at 2 by 2 um the limit cycle came back (403 and 422 mV); at 3 by 3 um with the sourcing booster back to its first strength it held in lock but lagged to 227 mV from ground (same decks, slow_cold from ground). Not kept: the boosters need a loop designed for them, with the swing of gm as each turns on, not capacitors chosen by trial.
+- Attempt 5, both inputs of an 8/0.2 um NMOS pair on a divider to a switched vdd, two equal 0.5 MOhm rhigh resistors each bypassed by a 6 by 6 um MIM, so that each gate sits at the mean of its input and vdd, with a return resistor from tune to vss through a switch, 12/0.3 um PMOS loads and output mirrors whose diodes carry rppd in their sources, so that the output current grows faster than the input. Nominal dump_follow was 73 to 100 mV at the three corners from both rails, with 85 uA of standing current, but 108 to 116 mV in the worst of ten samples at fast_hot and slow_cold (scratch runs of the receiver bench on the extracted core, not kept). The divider's current into tune is cancelled by the return resistor at one tune only, so 100 to 300 nA reached tune in lock, which raised the duty by 0.4 to 0.7 points and pushed one fast_hot sample to 46.72 %, outside the duty_cycle row. Not kept.
+- Attempt 6, a second NMOS pair beside the present one, its inputs shifted up through PMOS source followers so that no current reaches tune, and one tail steered between the pairs by a PMOS pair on tune. At slow_cold dump did not follow (609 mV from ground, 484 mV from vdd, copies of the receiver decks run by ngspice). When tune is high the followers run out of headroom, the shifted pair's gates reach about 1.0 V and its devices fall into triode below loads near 0.45 V, so it shorts the two load nodes through its tail. The followers' bias also took about 10 ns to settle after enable. Not kept.
+- Analysis of what is left. At slow_cold a PMOS pair with its well on its sources works up to gates of about 0.54 V (1.08 V less 0.44 V of source-gate voltage at 2 uA on 8/0.5 um, less about 0.1 V for its tail), and an NMOS pair needs about 0.6 V, so no complementary pair has gm to spare where tune locks (0.51 to 0.62 V). The pair must see tune shifted up. A resistive shift from tune leaks onto tune unless its resistors are several megaohms, with their substrate capacitance inside the follower's loop, and a source-follower shift must drop out of the signal path at the top of the span without loading the pair's outputs.
 
 ## Duty spread over the corners, again
 - Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
