@@ -264,7 +264,8 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Attempt 8: attempt 7 with the source and diode at 12/0.5 um. Extracted with the ten samples the settling is 26 to 41 and 29 to 37 at fast_hot, 28 to 41 and 34 to 40 at typical, and 30 to 40 and 24 to 37 at slow_cold, so two samples from ground still miss by one cycle, and the servo's margin falls to 61.0 to 61.6 degrees at the three corners and to 58.2 degrees at ff, 1.32 V, 0 C with bcs passives, and the jitter estimate rises to 2.95 ps at slow_cold because the wider source adds noise on inb (open part 1.71 ps against 1.50 ps). At 8/0.5 um the margin at that crossing is 60.0 degrees. At 16/0.5 um the source overshoots instead, with the common mode 240 mV high during acquisition at fast_hot. Not kept: it trades a project row for the servo's binding row at a crossing and the jitter row's margin.
 - Attempt 9: the pump at 1.5 times its current (up source 20.25 um, down source 5.85 um, both copies scaled) with Ctune 0.3 pF. Settling 29 and 28 at fast_hot, 25 and 35 at typical, but the jitter estimate at slow_cold reads 3.34 ps (tune part 2.83 ps with the 20 MHz weighting), and dump_follow from vdd grows to 119 to 132 mV. Ctune 0.15 pF gave 25 and 26 at fast_hot and 24 and 31 at typical with the same ripple penalty. A faster loop shortens the settling but does not remove the lobe.
 - Attempt 10: the servo held off for the first 12 ns after enable (copies of the fast_hot decks with a delayed enable on the servo alone, run by ngspice). Settling 44 and 43 against 39 and 39: the servo starts from its disabled state and still has to build the trim of the tune it then sees.
-- Design left: copies at equal drain voltages. The PMOS source and diode must see the same source-drain voltage (a cascode pair with the diode cascoded wide-swing), and the sink and replica must see the same drain voltage over the whole span, which at slow_cold src_bias cannot give the replica above about 50 uA unless the reset current range stops short of the top of the span. Widening the source alone moves the servo's non-dominant pole at src_bias, which is why attempt 8 costs margin.
+- Cascoded copies, DC sweep only (the reset pair's devices with 4/0.3 um NMOS cascodes at 0.75 V under the sink and the replica, and 8/0.3 um PMOS cascodes at vdd less 0.75 V under the source and the diode, the diode cascoded wide-swing, in and inb held at 0.55 vdd). The copies match within 0.4 uA up to tune 0.55 V at ss, tt and ff, but above about 50 uA the two stacks no longer fit between the rails: src_bias falls to 0.21 to 0.33 V, the replica's cascode drops out first, and the source falls 15 to 20 uA short at the top of the span, worse than today. Not tried in the receiver.
+- Design left: copies at equal drain voltages. The PMOS source and diode must see the same source-drain voltage (a cascode pair with the diode cascoded wide-swing), and the sink and replica must see the same drain voltage over the whole span, which src_bias cannot give the replica above about 50 uA, with or without cascodes, unless the reset current range stops short of the top of the span or the source's diode drops less. Widening the source alone moves the servo's non-dominant pole at src_bias, which is why attempt 8 costs margin.
 
 ## Dump follower over the tune span (F5)
 - Seen: with the NMOS-input follower, dump was up to 498 mV from tune between 5 ns after enable and the end of the run at slow_cold from ground and 280 mV at fast_hot, and 120 to 230 mV from vdd, where dump started at ground (signoff run of 3ad21b8, clean clone).
