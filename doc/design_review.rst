@@ -333,9 +333,10 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        below about 0.45 V. Three attempts at a rail-to-rail follower failed on
        output drive at slow_cold, on power or on the low gm where their
        pairs hand over, dead-band class-AB boosters beside it are not
-       yet compensated, an input divider to vdd leaked onto tune, and a
-       second pair behind source followers shorted the loads at the top
-       of the span (doc/design_notes.md).
+       yet compensated, an input divider to vdd leaked onto tune or, with
+       its current returned, settled too slowly, and a second pair behind
+       source followers shorted the loads at the top of the span
+       (doc/design_notes.md).
      - ``dump_follow`` (project row, 100 mV from 5 ns after enable, samples
        from both rails). Not met, see signoff/pending.
    * - F6

@@ -84,7 +84,7 @@ Rows of the project's own configuration:
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode and the headroom of the first tail and the reset source. Two project rows are not met and stand in signoff/pending with their best figures and reasons, which CI prints. duty_settle misses because the reset source does not track the steered sink over the tune span. While tune is above about 0.8 V, src_bias falls so low that the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot) and the common mode sits 70 to 300 mV low. The servo builds a trim of about 6 uA to hold it, and as tune falls to its lock value that trim becomes excess, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns. The duty follows it until about 50 ns (source, replica and servo currents saved from copies of the receiver decks at fast_hot from vdd, doc/design_notes.md). A faster auto-tune loop shortens the settling but raises the jitter estimate's tune part at slow_cold, and a wider source with it brings the worst sample to cycle 41 but takes the servo's phase margin at ff, 1.32 V, 0 C below 60 degrees. dump_follow misses because the dump follower's NMOS input pair cannot follow tune below about 0.45 V, which tune passes through on its way up from ground. From vdd, where dump is parked on tune while disabled, it stays within 120 mV. Boosters beside the follower, an input divider to vdd and a second pair behind source followers were tried: the boosters lagged or went into a limit cycle, the divider put 100 to 300 nA onto tune and moved the duty, and the second pair shorted the loads once its followers ran out of headroom. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists both under its heading "Not met".
+Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode and the headroom of the first tail and the reset source. Two project rows are not met and stand in signoff/pending with their best figures and reasons, which CI prints. duty_settle misses because the reset source does not track the steered sink over the tune span. While tune is above about 0.8 V, src_bias falls so low that the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot) and the common mode sits 70 to 300 mV low. The servo builds a trim of about 6 uA to hold it, and as tune falls to its lock value that trim becomes excess, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns. The duty follows it until about 50 ns (source, replica and servo currents saved from copies of the receiver decks at fast_hot from vdd, doc/design_notes.md). A faster auto-tune loop shortens the settling but raises the jitter estimate's tune part at slow_cold, and a wider source with it brings the worst sample to cycle 41 but takes the servo's phase margin at ff, 1.32 V, 0 C below 60 degrees. dump_follow misses because the dump follower's NMOS input pair cannot follow tune below about 0.45 V, which tune passes through on its way up from ground. From vdd, where dump is parked on tune while disabled, it stays within 120 mV. Boosters beside the follower, an input divider to vdd, the same divider with its current sensed and returned, and a second pair behind source followers were tried: the boosters lagged or went into a limit cycle, the divider put 100 to 300 nA onto tune and moved the duty, its sensed return settled too slowly and still left 100 to 128 mV in mismatch samples, and the second pair shorted the loads once its followers ran out of headroom. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists both under its heading "Not met".
 
 The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 17 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 291 ps at typical, 398 ps at slow_cold and 196 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 26 to 44 mV. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
 

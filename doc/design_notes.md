@@ -263,6 +263,7 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Attempt 7: Ctune 0.2 pF instead of 0.3 pF, so that the auto-tune loop near lock is 1.5 times faster, with the jitter bench's tune weighting moved to half the new crossover (30 MHz). Settling 28 and 23 at slow_cold, 31 and 31 at fast_hot. Extracted with the ten samples: 28 to 31 and 20 to 34 at slow_cold, 25 to 30 and 33 to 40 at typical, 27 to 36 and 30 to 44 at fast_hot. From vdd the duty still follows the common-mode lobe above. Jitter at slow_cold 2.69 ps (tune part 2.02 ps) with the 30 MHz weighting. Left at 20 MHz the tune part reads 2.88 ps and the estimate 3.49 ps (with attempt 8's source), so this figure rests on the hand-set crossover that a measured one must replace. The lock ripple of dump against tune grows from about +/-27 to +/-33 mV.
 - Attempt 8: attempt 7 with the source and diode at 12/0.5 um. Extracted with the ten samples the settling is 26 to 41 and 29 to 37 at fast_hot, 28 to 41 and 34 to 40 at typical, and 30 to 40 and 24 to 37 at slow_cold, so two samples from ground still miss by one cycle, and the servo's margin falls to 61.0 to 61.6 degrees at the three corners and to 58.2 degrees at ff, 1.32 V, 0 C with bcs passives, and the jitter estimate rises to 2.95 ps at slow_cold because the wider source adds noise on inb (open part 1.71 ps against 1.50 ps). At 8/0.5 um the margin at that crossing is 60.0 degrees. At 16/0.5 um the source overshoots instead, with the common mode 240 mV high during acquisition at fast_hot. Not kept: it trades a project row for the servo's binding row at a crossing and the jitter row's margin.
 - Attempt 9: the pump at 1.5 times its current (up source 20.25 um, down source 5.85 um, both copies scaled) with Ctune 0.3 pF. Settling 29 and 28 at fast_hot, 25 and 35 at typical, but the jitter estimate at slow_cold reads 3.34 ps (tune part 2.83 ps with the 20 MHz weighting), and dump_follow from vdd grows to 119 to 132 mV. Ctune 0.15 pF gave 25 and 26 at fast_hot and 24 and 31 at typical with the same ripple penalty. A faster loop shortens the settling but does not remove the lobe.
+- Loop speed, measured. A 10 fC kick on tune at 90 ns in copies of the slow_cold deck from ground (10 uA for 1 ns, ngspice, extracted core) decays with a time constant of 3.0 ns at 0.3 pF and 1.7 ns at 0.2 pF, cycle by cycle, so the auto-tune loop crosses over near 53 MHz today and 94 MHz at 0.2 pF. The first is above the plan's 50 MHz, and at the second the one-cycle delay costs about 34 degrees, so a loop faster than attempt 7's is not available, and the loop's own speed is not what holds the duty for 20 ns after lock. While the duty is far from 50 % the pump slews at I (2D - 1) / C, and the duty then follows the common-mode lobe. The jitter bench's tune weighting at 20 MHz sits below half the measured crossover (26 MHz), so it reads high.
 - Attempt 10: the servo held off for the first 12 ns after enable (copies of the fast_hot decks with a delayed enable on the servo alone, run by ngspice). Settling 44 and 43 against 39 and 39: the servo starts from its disabled state and still has to build the trim of the tune it then sees.
 - Cascoded copies, DC sweep only (the reset pair's devices with 4/0.3 um NMOS cascodes at 0.75 V under the sink and the replica, and 8/0.3 um PMOS cascodes at vdd less 0.75 V under the source and the diode, the diode cascoded wide-swing, in and inb held at 0.55 vdd). The copies match within 0.4 uA up to tune 0.55 V at ss, tt and ff, but above about 50 uA the two stacks no longer fit between the rails: src_bias falls to 0.21 to 0.33 V, the replica's cascode drops out first, and the source falls 15 to 20 uA short at the top of the span, worse than today. Not tried in the receiver.
 - Design left: copies at equal drain voltages. The PMOS source and diode must see the same source-drain voltage (a cascode pair with the diode cascoded wide-swing), and the sink and replica must see the same drain voltage over the whole span, which src_bias cannot give the replica above about 50 uA, with or without cascodes, unless the reset current range stops short of the top of the span or the source's diode drops less. Widening the source alone moves the servo's non-dominant pole at src_bias, which is why attempt 8 costs margin.
@@ -279,6 +280,7 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Attempt 4c, 4b with a MIM capacitor from each booster output to its off rail. At 5 by 5 um the limit cycle was gone (dump 24.8 mV from tune over cycles 41 to 80) and dump_follow was 62 mV at slow_cold and 48 mV at fast_hot from vdd, but from ground the slower boosters lagged and then overshot, -240 mV at 13 ns and +342 mV at 16 ns as tune passed 0.24 to 0.43 V. At 3 by 3 um and at 2 by 2 um the limit cycle came back (403 and 422 mV); at 3 by 3 um with the sourcing booster back to its first strength it held in lock but lagged to 227 mV from ground (same decks, slow_cold from ground). Not kept: the boosters need a loop designed for them, with the swing of gm as each turns on, not capacitors chosen by trial.
 - Attempt 5, both inputs of an 8/0.2 um NMOS pair on a divider to a switched vdd, two equal 0.5 MOhm rhigh resistors each bypassed by a 6 by 6 um MIM, so that each gate sits at the mean of its input and vdd, with a return resistor from tune to vss through a switch, 12/0.3 um PMOS loads and output mirrors whose diodes carry rppd in their sources, so that the output current grows faster than the input. Nominal dump_follow was 73 to 100 mV at the three corners from both rails, with 85 uA of standing current, but 108 to 116 mV in the worst of ten samples at fast_hot and slow_cold (scratch runs of the receiver bench on the extracted core, not kept). The divider's current into tune is cancelled by the return resistor at one tune only, so 100 to 300 nA reached tune in lock, which raised the duty by 0.4 to 0.7 points and pushed one fast_hot sample to 46.72 %, outside the duty_cycle row. Not kept.
 - Attempt 6, a second NMOS pair beside the present one, its inputs shifted up through PMOS source followers so that no current reaches tune, and one tail steered between the pairs by a PMOS pair on tune. At slow_cold dump did not follow (609 mV from ground, 484 mV from vdd, copies of the receiver decks run by ngspice). When tune is high the followers run out of headroom, the shifted pair's gates reach about 1.0 V and its devices fall into triode below loads near 0.45 V, so it shorts the two load nodes through its tail. The followers' bias also took about 10 ns to settle after enable. Not kept.
+- Attempt 7, attempt 5 with its leak cancelled. Each divider top is fed through a 4/0.5 um PMOS sense diode, and a PMOS copy of the tune-side diode drives a self-cascoded NMOS mirror that sinks the same current from tune, with a dummy copy on the dump side; the pair is 16/0.2 um and each gate takes 0.27 of its input. The leak over tune 0.4 to 0.7 V fell to 4 to 82 nA (DC sweeps with dump held at tune), and nominal dump_follow was 52 to 111 mV, but 100 to 128 mV in the worst of ten samples at fast_hot and slow_cold, duty_settle rose to 42 to 46 nominal and 49 in samples, and the fast_hot samples' duty moved by up to 1.1 points against the present follower (copies of the receiver decks on the extracted core with the follower swapped, run by ngspice and measured by analysis/receiver_figures.py; the copy reproduces signoff's 276.2 mV at fast_hot with the present follower). The sense and copy path settles in tens of nanoseconds, so it moves tune while the duty settles, and the sense diode takes 0.3 to 0.4 V from the divider top at slow_cold. Megaohm dividers instead (5 MOhm halves) cut the leak to 21 to 65 nA, but the rhigh's substrate capacitance, about 160 fF at each gate, spoils the MIM divider's step response, so the gates start low after enable (249 mV at slow_cold from ground, and 46.6 % duty at fast_hot from vdd). Not kept.
 - Analysis of what is left. At slow_cold a PMOS pair with its well on its sources works up to gates of about 0.54 V (1.08 V less 0.44 V of source-gate voltage at 2 uA on 8/0.5 um, less about 0.1 V for its tail), and an NMOS pair needs about 0.6 V, so no complementary pair has gm to spare where tune locks (0.51 to 0.62 V). The pair must see tune shifted up. A resistive shift from tune leaks onto tune unless its resistors are several megaohms, with their substrate capacitance inside the follower's loop, and a source-follower shift must drop out of the signal path at the top of the span without loading the pair's outputs.
 
 ## Duty spread over the corners, again
