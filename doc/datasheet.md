@@ -182,7 +182,7 @@ These rows stand in signoff/pending with their best figures and the attempts rec
 | row | limit | best and worst figure | reason |
 |---|---|---|---|
 | duty_settle | cycle 40 | 24 to 49, worst sample at fast_hot from vdd; 29 to 45 in the nominal runs | while tune is above about 0.8 V the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot); the servo builds about 6 uA of trim, which becomes excess as tune falls to its lock value, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns, and the duty follows it (source, replica and servo currents saved from a copy of the receiver deck at fast_hot from vdd, doc/design_notes.md) |
-| dump_follow | 100 mV | 69 to 120 mV from vdd, 266 to 507 mV from ground | the NMOS-input follower cannot follow tune below about 0.45 V, which tune passes through on its way up from ground; at slow_cold no complementary pair has gm where tune locks, and the level shifts tried either leaked onto tune or dropped out at the top of the span |
+| dump_follow | 100 mV | 69 to 120 mV from vdd, 266 to 507 mV from ground | the NMOS-input follower cannot follow tune below about 0.45 V, which tune passes through on its way up from ground; the level shifts tried either leaked onto tune or dropped out at the top of the span |
 
 At the crossings of the ranges (`make crossings` at 1956d78, doc/crossings.md), outside the three corners above, the jitter estimate is 3.74 ps against 3 ps at ss, 1.08 V, 0 C with bcs passives, the first tail keeps 0.149 V against 0.16 V there, and the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives. These stand in signoff/pending too.
 

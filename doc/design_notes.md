@@ -281,7 +281,7 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Attempt 5, both inputs of an 8/0.2 um NMOS pair on a divider to a switched vdd, two equal 0.5 MOhm rhigh resistors each bypassed by a 6 by 6 um MIM, so that each gate sits at the mean of its input and vdd, with a return resistor from tune to vss through a switch, 12/0.3 um PMOS loads and output mirrors whose diodes carry rppd in their sources, so that the output current grows faster than the input. Nominal dump_follow was 73 to 100 mV at the three corners from both rails, with 85 uA of standing current, but 108 to 116 mV in the worst of ten samples at fast_hot and slow_cold (scratch runs of the receiver bench on the extracted core, not kept). The divider's current into tune is cancelled by the return resistor at one tune only, so 100 to 300 nA reached tune in lock, which raised the duty by 0.4 to 0.7 points and pushed one fast_hot sample to 46.72 %, outside the duty_cycle row. Not kept.
 - Attempt 6, a second NMOS pair beside the present one, its inputs shifted up through PMOS source followers so that no current reaches tune, and one tail steered between the pairs by a PMOS pair on tune. At slow_cold dump did not follow (609 mV from ground, 484 mV from vdd, copies of the receiver decks run by ngspice). When tune is high the followers run out of headroom, the shifted pair's gates reach about 1.0 V and its devices fall into triode below loads near 0.45 V, so it shorts the two load nodes through its tail. The followers' bias also took about 10 ns to settle after enable. Not kept.
 - Attempt 7, attempt 5 with its leak cancelled. Each divider top is fed through a 4/0.5 um PMOS sense diode, and a PMOS copy of the tune-side diode drives a self-cascoded NMOS mirror that sinks the same current from tune, with a dummy copy on the dump side; the pair is 16/0.2 um and each gate takes 0.27 of its input. The leak over tune 0.4 to 0.7 V fell to 4 to 82 nA (DC sweeps with dump held at tune), and nominal dump_follow was 52 to 111 mV, but 100 to 128 mV in the worst of ten samples at fast_hot and slow_cold, duty_settle rose to 42 to 46 nominal and 49 in samples, and the fast_hot samples' duty moved by up to 1.1 points against the present follower (copies of the receiver decks on the extracted core with the follower swapped, run by ngspice and measured by analysis/receiver_figures.py; the copy reproduces signoff's 276.2 mV at fast_hot with the present follower). The sense and copy path settles in tens of nanoseconds, so it moves tune while the duty settles, and the sense diode takes 0.3 to 0.4 V from the divider top at slow_cold. Megaohm dividers instead (5 MOhm halves) cut the leak to 21 to 65 nA, but the rhigh's substrate capacitance, about 160 fF at each gate, spoils the MIM divider's step response, so the gates start low after enable (249 mV at slow_cold from ground, and 46.6 % duty at fast_hot from vdd). Not kept.
-- Analysis of what is left. At slow_cold a PMOS pair with its well on its sources works up to gates of about 0.54 V (1.08 V less 0.44 V of source-gate voltage at 2 uA on 8/0.5 um, less about 0.1 V for its tail), and an NMOS pair needs about 0.6 V, so no complementary pair has gm to spare where tune locks (0.51 to 0.62 V). The pair must see tune shifted up. A resistive shift from tune leaks onto tune unless its resistors are several megaohms, with their substrate capacitance inside the follower's loop, and a source-follower shift must drop out of the signal path at the top of the span without loading the pair's outputs.
+- Analysis of what is left. At slow_cold a PMOS pair with its well on its sources works up to gates of about 0.54 V (1.08 V less 0.44 V of source-gate voltage at 2 uA on 8/0.5 um, less about 0.1 V for its tail). The present NMOS pair (2/0.2 um at 5 uA) needs about 0.45 V, but an 8/0.5 um device at 2 uA needs only 0.40 V with 0.1 V left for its tail (DC runs at ss, 0 C), so wide pairs in weak inversion overlap from about 0.40 to 0.54 V, below where tune locks (0.51 to 0.62 V), which the handover of attempts 2 and 3 did not. A resistive shift from tune leaks onto tune unless its resistors are several megaohms, with their substrate capacitance inside the follower's loop, and a source-follower shift must drop out of the signal path at the top of the span without loading the pair's outputs.
 
 ## Duty spread over the corners, again
 - Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
