@@ -29,7 +29,7 @@ C {lab_pin.sym} 920 -730 0 1 {name=l9 lab=ntail}
 C {lab_pin.sym} 880 -700 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 920 -670 0 1 {name=l11 lab=tail_source}
 C {lab_pin.sym} 920 -700 0 1 {name=l12 lab=vss}
-T {tail, about 15 uA at typical, on nbias so it is ready at enable} 1010 -710 0 0 0.2 0.2 {}
+T {tail, about 18 uA at typical, on nbias so it is ready at enable} 1010 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MTen l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=l13 lab=tail_source}
 C {lab_pin.sym} 880 -500 0 0 {name=l14 lab=en}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 3620 470 0 1 {name=l93 lab=sink_gate}
 C {lab_pin.sym} 3580 500 0 0 {name=l94 lab=sink_gate}
 C {lab_pin.sym} 3620 530 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 3620 500 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 700 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 700 0 0 {name=M7 l=0.5u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 670 0 1 {name=l97 lab=dump}
 C {lab_pin.sym} 3580 700 0 0 {name=l98 lab=sink_gate}
 C {lab_pin.sym} 3620 730 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 3620 700 0 1 {name=l100 lab=vss}
-T {sinks 4x the left load, no cascode so that it still sinks with dump near ground} 3710 690 0 0 0.2 0.2 {}
+T {sinks 3.6x the left load, a tenth under the source so that dump sits on tune in lock, and no cascode so that it still sinks with dump near ground} 3710 690 0 0 0.2 0.2 {}
 T {PARKING WHILE DISABLED} 4500 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -700 0 0 {name=Mparkn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 -730 0 1 {name=l101 lab=dump}
