@@ -328,17 +328,14 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The dump follower did not follow tune below about 0.45 V, and dump
        started at ground from vdd.
      - moderate
-     - Dump is parked on tune while disabled, which takes the error from
-       vdd to about 80 to 120 mV. The follower still cannot follow tune
-       below about 0.45 V. Three attempts at a rail-to-rail follower failed on
-       output drive at slow_cold, on power or on the low gm where their
-       pairs hand over, dead-band class-AB boosters beside it are not
-       yet compensated, an input divider to vdd leaked onto tune or, with
-       its current returned, settled too slowly, and a second pair behind
-       source followers shorted the loads at the top of the span
-       (doc/design_notes.md).
+     - Dump is parked on tune while disabled. A weak-inversion PMOS pair
+       beside the NMOS pair covers tune down to ground, and one tail on
+       nbias is steered between the pairs by a device gated by nbias, so
+       the pairs overlap below where tune locks and the standing current
+       stays as before. Both pairs drive the same 4x source and sink, and
+       the sink has no cascode, so it still works with dump near ground.
      - ``dump_follow`` (project row, 100 mV from 5 ns after enable, samples
-       from both rails). Not met, see signoff/pending.
+       from both rails) and ``dump_follower_stability``.
    * - F6
      - The jitter estimate left out the photocurrent's shot noise, the
        buffer's noise and the charge pump's noise on tune.

@@ -25,7 +25,7 @@ A forwarded-clock receiver for an optical link on IHP SG13G2 (sg13_lv devices, 1
 | output_buffer | xschem/output_buffer.sch | NMOS pair with PMOS mirror whose supply en switches, NOR output gated by en, own two-inverter reset driver |
 | receiver_core | xschem/receiver_core.sch, layout/receiver_core.py | input_bias, reset_pair and autotune, drawn and extracted |
 | common_mode_servo | xschem/common_mode_servo.sch | two-stage amplifier that trims src_bias with a bounded current, its input pair working at the 0.55 vdd input common mode |
-| tune_follower | xschem/tune_follower.sch | unity-gain follower that holds the charge-pump dump at tune, dump parked on tune while disabled |
+| tune_follower | xschem/tune_follower.sch | unity-gain follower that holds the charge-pump dump at tune over the whole tune span, an NMOS and a PMOS input pair on one tail steered between them, dump parked on tune while disabled |
 | clock_receiver | spice/clock_receiver.spice | SPICE assembly with estimated wire loads between blocks |
 | clock_receiver_model | model/*.sv | real-number SystemVerilog model, parameters fitted to block benches at each corner |
 | lock_detector | rtl/lock_detector.sv, flow/lock_detector/ | divide-by-four lock detector in sg13g2_stdcell, through the OpenROAD flow |
@@ -45,7 +45,7 @@ The reset sink is steered between in (reset closed) and inb (reset open), and th
 
 ## Results
 
-Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 7019845. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots.
+Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 7019845. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots. The dump follower was redesigned at 3ce6902. Its rows (dump_follow, dump_follower_stability, power, disabled_supply) are from `signoff sim` of the receiver (ten samples, both rails), dump_follower, disabled and model benches at that commit, and in those runs every other receiver figure moved by less than 0.1 points of duty, 0.01 UI and 0.1 ns; model_duty reads 0.89 pp at fast_hot.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter
 | tune_overshoot | 20 % | 2.7 / 5.9 | 5.0 / 10.1 | 2.7 / 3.7 | met |
 | duty_cycle, samples | 47 to 53 % | 49.7 to 51.2 | 50.5 to 52.0 | 48.1 to 49.4 | met, 1.5-point margin missed at slow_cold and fast_hot |
 | jitter (estimate, open, shot, reset and tune parts) | 3 ps | 1.93 (1.68, 0.74, 0.55, 0.27) | 2.71 (1.51, 0.79, 0.55, 2.04) | 2.28 (2.06, 0.74, 0.60, 0.20) | met |
-| power | 1500 uW | 1352 | | | met, 10 % margin missed by 2 uW |
+| power | 1500 uW | 1361 / 1354 | | | met, 10 % margin missed by 11 uW |
 | cm_servo_stability | 60 deg | 64.7 | 66.0 | 63.6 | met |
-| dump_follower_stability | 60 deg | 65.6 | 67.9 | 64.0 | met |
+| dump_follower_stability | 60 deg | 66.0 | 67.7 | 64.1 | met |
 | model_duty, model against transistors, worst rail | 1 pp | 0.28 | 0.42 | 0.83 | met |
 | lock_detector_failures, lock_detector_unknowns | 0, 0 | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.065, 0.119 | | | met |
@@ -75,7 +75,7 @@ Rows of the project's own configuration:
 | tail1_headroom, samples | 0.16 V | 0.31 / 0.33 | 0.21 / 0.22 | 0.41 / 0.42 | met |
 | source_headroom, samples | 0.25 V | 0.41 / 0.39 | 0.39 / 0.38 | 0.44 / 0.41 | met |
 | duty_settle, samples | cycle 40 | 35 / 47 | 35 / 42 | 42 / 49 | missed |
-| dump_follow, samples | 100 mV | 415 / 105 | 507 / 120 | 287 / 96 | missed |
+| dump_follow, samples | 100 mV | 61 / 82 | 71 / 93 | 84 / 72 | met |
 | bias_start, en to the first tail at 90 % | 2 ns | 0.18 / 0.18 | 0.19 / 0.19 | 0.18 / 0.18 | met |
 | duty_from_vdd | 47 to 53 % | 50.3 | 50.7 | 49.2 | met |
 | model_own_duty, the model's duty from ground | 47 to 53 % | 50.5 | 51.2 | 49.5 | met |
@@ -84,7 +84,7 @@ Rows of the project's own configuration:
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode and the headroom of the first tail and the reset source. Two project rows are not met and stand in signoff/pending with their best figures and reasons, which CI prints. duty_settle misses because the reset source does not track the steered sink over the tune span. While tune is above about 0.8 V, src_bias falls so low that the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot) and the common mode sits 70 to 300 mV low. The servo builds a trim of about 6 uA to hold it, and as tune falls to its lock value that trim becomes excess, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns. The duty follows it until about 50 ns (source, replica and servo currents saved from copies of the receiver decks at fast_hot from vdd, doc/design_notes.md). A faster auto-tune loop shortens the settling but raises the jitter estimate's tune part at slow_cold, and a wider source with it brings the worst sample to cycle 41 but takes the servo's phase margin at ff, 1.32 V, 0 C below 60 degrees. dump_follow misses because the dump follower's NMOS input pair cannot follow tune below about 0.45 V, which tune passes through on its way up from ground. From vdd, where dump is parked on tune while disabled, it stays within 120 mV. Boosters beside the follower, an input divider to vdd, the same divider with its current sensed and returned, and a second pair behind source followers were tried: the boosters lagged or went into a limit cycle, the divider put 100 to 300 nA onto tune and moved the duty, its sensed return settled too slowly and still left 100 to 128 mV in mismatch samples, and the second pair shorted the loads once its followers ran out of headroom. The attempts at each are recorded in doc/design_notes.md, and doc/datasheet.md lists both under its heading "Not met".
+Every binding row of the specification is met at every corner, and so are the project rows on lock time and slips with the samples from both rails, the input common mode, the headroom of the first tail and the reset source, and the dump follower's error over the tune span. One project row is not met and stands in signoff/pending with its best figure and reason, which CI prints. duty_settle misses because the reset source does not track the steered sink over the tune span. While tune is above about 0.8 V, src_bias falls so low that the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot) and the common mode sits 70 to 300 mV low. The servo builds a trim of about 6 uA to hold it, and as tune falls to its lock value that trim becomes excess, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns. The duty follows it until about 50 ns (source, replica and servo currents saved from copies of the receiver decks at fast_hot from vdd, doc/design_notes.md). A faster auto-tune loop shortens the settling but raises the jitter estimate's tune part at slow_cold, and a wider source with it brings the worst sample to cycle 41 but takes the servo's phase margin at ff, 1.32 V, 0 C below 60 degrees. The attempts are recorded in doc/design_notes.md, and doc/datasheet.md lists the row under its heading "Not met".
 
 The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 17 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 291 ps at typical, 398 ps at slow_cold and 196 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 26 to 44 mV. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
 
@@ -100,7 +100,7 @@ rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 
 
 ### Crossings and faults
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was run again at 1956d78, with the same circuits as the CI figures above. At all five crossings the receiver locks from both rails (at most 26.7 ns), the common-mode servo keeps 62.0 to 69.0 degrees of phase margin and the dump follower 62.0 to 70.7 degrees, so the servo's earlier miss at ff, 1.32 V, 0 C is gone. One binding row is missed: the jitter estimate is 3.74 ps at ss, 1.08 V, 0 C with bcs passives (tune part 2.66 ps, open part 2.43 ps). Of the project rows, the first tail keeps 0.149 V there against 0.16 V, the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives, where it has not settled by the window, and duty_settle and dump_follow miss as at the CI corners. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was last run at 1956d78, with the dump follower as it was before 3ce6902, and has not been run with the present follower. At all five crossings the receiver locks from both rails (at most 26.7 ns), the common-mode servo keeps 62.0 to 69.0 degrees of phase margin and the dump follower 62.0 to 70.7 degrees, so the servo's earlier miss at ff, 1.32 V, 0 C is gone. One binding row is missed: the jitter estimate is 3.74 ps at ss, 1.08 V, 0 C with bcs passives (tune part 2.66 ps, open part 2.43 ps). Of the project rows, the first tail keeps 0.149 V there against 0.16 V, the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives, where it has not settled by the window, and duty_settle and dump_follow (old follower) miss as at the CI corners. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
 
 Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_from_vdd (the duty, 47 to 53 %, at every corner without samples, so that the fault reruns three receiver runs rather than thirty) and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 

@@ -20,6 +20,8 @@ The clock receiver regenerates a rail-to-rail 1.0 GHz clock from the photocurren
 
 The drawn core (receiver_core) holds the input bias, the reset pair and the charge pump. The common-mode servo and the dump follower sit outside it, so that each loop can be broken at a net of the assembly with the extracted core inside.
 
+The dump follower holds the charge pump's dump node at tune from ground to vdd. An NMOS pair covers tune from about 0.45 V up, a weak-inversion PMOS pair covers it down to ground, and one tail on nbias is steered to the PMOS pair by a device gated by nbias once tune falls below about nbias, so the pairs overlap below where tune locks and the standing current does not change with tune. Both pairs drive the same 4x source and 4x sink into the 0.39 pF hold capacitor.
+
 The reset sink is steered between in (reset closed) and inb (reset open), and the PMOS source into inb is always on, a 1:1 copy of a replica of the sink. The reset pair therefore puts the same total current into the inputs at any duty, and the common-mode servo only trims the mismatch of source and sink. The inputs sit at 0.55 vdd, and the first pair's gates about 0.27 V higher through a resistive level shift bypassed by 100 fF, so that both the source above inb and the first tail keep their headroom at 1.08 V.
 
 ## Pins
@@ -78,16 +80,16 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passi
 | input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open | 1.87 | 1.93 | 2.25 | mV rms | extracted core, jitter |
 | input slope at the crossing | | 1.09 | 1.15 | 1.25 | V/ns | extracted core, jitter |
 | loop delay, input crossing to reset edge | in lock, tune from ground | 196 | 291 | 398 | ps | extracted core, receiver |
-| supply power | 1.0 GHz, 20 fF load, iref branch included | 1090 | 1352 | 1693 | uW | extracted core, receiver |
-| supply power, samples at typical | | 1257 | | 1405 | uW | extracted core, receiver |
+| supply power | 1.0 GHz, 20 fF load, iref branch included | 1095 | 1361 | 1698 | uW | extracted core, receiver, signoff sim at 3ce6902 |
+| supply power, samples at typical | | 1254 | | 1416 | uW | extracted core, receiver, signoff sim at 3ce6902 |
 | common-mode servo phase margin | loop broken at cm_sense | 63.6 | 64.7 | 66.0 | deg | extracted core, cm_servo |
-| dump follower phase margin | loop broken at its inverting input | 64.0 | 65.6 | 67.9 | deg | extracted core, dump_follower |
+| dump follower phase margin | loop broken at its inverting input | 64.1 | 66.0 | 67.7 | deg | extracted core, dump_follower, signoff sim at 3ce6902 |
 | input common mode against vcm_ref, nominal | tune from ground / vdd | -3.7 / -5.2 | -3.6 / -4.8 | -1.8 / 5.0 | mV | extracted core, receiver |
 | input common mode against vcm_ref, samples | both rails | -17.2 | | 12.2 | mV | extracted core, receiver |
 | vcm in lock | | 0.593 | 0.660 | 0.728 | V | extracted core, receiver |
 | least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.208 | 0.314 | 0.446 | V | extracted core, receiver |
 | least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.384 | 0.389 | 0.474 | V | extracted core, receiver |
-| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 266 / 69 | 405 / 87 | 507 / 120 | mV | extracted core, receiver (missed, see below) |
+| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 43 / 47 | 48 / 72 | 84 / 93 | mV | extracted core, receiver, signoff sim at 3ce6902 |
 | differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
 | differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
 | reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 7019845 |
@@ -182,7 +184,6 @@ These rows stand in signoff/pending with their best figures and the attempts rec
 | row | limit | best and worst figure | reason |
 |---|---|---|---|
 | duty_settle | cycle 40 | 24 to 49, worst sample at fast_hot from vdd; 29 to 45 in the nominal runs | while tune is above about 0.8 V the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot); the servo builds about 6 uA of trim, which becomes excess as tune falls to its lock value, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns, and the duty follows it (source, replica and servo currents saved from a copy of the receiver deck at fast_hot from vdd, doc/design_notes.md) |
-| dump_follow | 100 mV | 69 to 120 mV from vdd, 266 to 507 mV from ground | the NMOS-input follower cannot follow tune below about 0.45 V, which tune passes through on its way up from ground; the level shifts tried either leaked onto tune or dropped out at the top of the span |
 
 At the crossings of the ranges (`make crossings` at 1956d78, doc/crossings.md), outside the three corners above, the jitter estimate is 3.74 ps against 3 ps at ss, 1.08 V, 0 C with bcs passives, the first tail keeps 0.149 V against 0.16 V there, and the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives. These stand in signoff/pending too.
 

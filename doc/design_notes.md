@@ -273,7 +273,7 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Cause: the NMOS pair cannot follow tune below about 0.45 V, and tune passes through that range from ground. From vdd the follower had to slew dump from ground after enable.
 - Attempt 1: a single-stage follower with a PMOS and an NMOS input pair and a switch that hands the tail from one to the other. It followed within a few mV from 0.15 to 1.05 V at DC but lagged 292 mV at ss in a scratch transient and 294 and 833 mV in the receiver at slow_cold from ground and from vdd (signoff sim, receiver bench, slow_cold). Cause: a class-A output gives at most four times its tail, and at slow_cold the follower must give the pump's 24 uA and about 18 uA more to move 0.39 pF with tune. Not kept.
 - Attempt 2: the NMOS follower with a mirrored PMOS half in parallel, both summing their output currents on dump, a 1.4 kOhm zero in series with the hold capacitor, and dump parked on tune through a transmission gate while disabled. The margin was 92 to 97 degrees, and dump stayed within 37 to 123 mV of tune (signoff sim, receiver bench, extracted core, three corners, both rails), but the power at typical rose from 1353 to 1455 uW, and dump sat 36 mV below tune in lock at typical. Cause: where the two pairs hand over (near 0.45 V at slow_cold), both have little gm, and that is where tune ramps and locks. Attempt 3, the same with lower-threshold pairs and half the PMOS current, was worse (up to 248 mV). Neither was kept.
-- Fix kept: the parking alone, which costs no supply current. From vdd dump then stays within 82 to 118 mV of tune (same bench). A follower with a class-AB output, whose peak current is not set by its standing current, is the design left to try. dump_follow stands in signoff/pending.
+- Kept from attempt 2: the parking of dump on tune while disabled, which costs no supply current. From vdd dump then stays within 82 to 118 mV of tune (same bench).
 - Figures of the present design, nominal: 496 mV at slow_cold from ground, 98 mV from vdd, 78 mV at fast_hot from vdd (signoff sim, receiver bench, extracted core, --samples 0, at 1956d78). In the worst sample of the CI run of 874728f (slow_cold sample 4) dump stays near ground while tune ramps from ground to 0.52 V, 507 mV apart at 19 ns, and slews to tune by 26 ns; from vdd the follower lags 72 to 97 mV while tune falls, and in lock dump sits 5 mV below tune with 30 mV of ripple.
 - Attempt 4, dead-band boosters beside the NMOS follower. Each booster is a small pair (about 3 uA) with a 1:2 mirror load, so that its high-impedance output sits at a rail while dump is within about 30 mV of tune and swings to turn on an output device beyond that: a PMOS pair whose output drives an NMOS device and a 1:4 PMOS mirror sourcing into dump, and a PMOS pair whose output drives an NMOS device sinking from dump directly. The standing cost is the two pairs and a bias branch, and the peak current is set by the output devices. In copies of the receiver decks of the nominal runs above with the boosters added to the follower (run by ngspice), dump_follow fell from 496 to 152 mV at slow_cold from ground, with 7 uW more, and stayed at 98 mV from vdd, and 61 mV at fast_hot from vdd. From ground the error was the boosters' dead band and lag during the ramp (-65 to -152 mV, tune 0.07 to 0.43 V). From vdd neither booster helped: the sinking booster's PMOS pair is out of range with tune above about 0.5 V at slow_cold, so the class-A follower alone pulled dump down, 85 mV above tune.
 - Attempt 4b, the same with the sourcing booster twice as strong (2 um device, 1:8 mirror) and a third booster with an NMOS pair that sinks from dump through a PMOS device and a 1:4 NMOS mirror. From vdd dump_follow fell to 72 mV at slow_cold and 61 mV at fast_hot, but from ground dump went into a limit cycle of about 30 ns between the sourcing and sinking boosters, 270 to 340 mV peak over cycles 24 to 80, with 150 uW more (same decks). Cause: each booster has two poles near the origin (its high-impedance output and dump on its capacitor) and no zero, and with four times the gain the sourcing booster overshoots the dead band into the other's. Neither was kept. The open point is the boosters' compensation: a capacitor from each booster's output node to ground that makes it the dominant pole well below the pole of the output device on dump, or a smaller output gain with a wider dead band, and the lock-point stability bench run with the boosters in place.
@@ -281,7 +281,15 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Attempt 5, both inputs of an 8/0.2 um NMOS pair on a divider to a switched vdd, two equal 0.5 MOhm rhigh resistors each bypassed by a 6 by 6 um MIM, so that each gate sits at the mean of its input and vdd, with a return resistor from tune to vss through a switch, 12/0.3 um PMOS loads and output mirrors whose diodes carry rppd in their sources, so that the output current grows faster than the input. Nominal dump_follow was 73 to 100 mV at the three corners from both rails, with 85 uA of standing current, but 108 to 116 mV in the worst of ten samples at fast_hot and slow_cold (scratch runs of the receiver bench on the extracted core, not kept). The divider's current into tune is cancelled by the return resistor at one tune only, so 100 to 300 nA reached tune in lock, which raised the duty by 0.4 to 0.7 points and pushed one fast_hot sample to 46.72 %, outside the duty_cycle row. Not kept.
 - Attempt 6, a second NMOS pair beside the present one, its inputs shifted up through PMOS source followers so that no current reaches tune, and one tail steered between the pairs by a PMOS pair on tune. At slow_cold dump did not follow (609 mV from ground, 484 mV from vdd, copies of the receiver decks run by ngspice). When tune is high the followers run out of headroom, the shifted pair's gates reach about 1.0 V and its devices fall into triode below loads near 0.45 V, so it shorts the two load nodes through its tail. The followers' bias also took about 10 ns to settle after enable. Not kept.
 - Attempt 7, attempt 5 with its leak cancelled. Each divider top is fed through a 4/0.5 um PMOS sense diode, and a PMOS copy of the tune-side diode drives a self-cascoded NMOS mirror that sinks the same current from tune, with a dummy copy on the dump side; the pair is 16/0.2 um and each gate takes 0.27 of its input. The leak over tune 0.4 to 0.7 V fell to 4 to 82 nA (DC sweeps with dump held at tune), and nominal dump_follow was 52 to 111 mV, but 100 to 128 mV in the worst of ten samples at fast_hot and slow_cold, duty_settle rose to 42 to 46 nominal and 49 in samples, and the fast_hot samples' duty moved by up to 1.1 points against the present follower (copies of the receiver decks on the extracted core with the follower swapped, run by ngspice and measured by analysis/receiver_figures.py; the copy reproduces signoff's 276.2 mV at fast_hot with the present follower). The sense and copy path settles in tens of nanoseconds, so it moves tune while the duty settles, and the sense diode takes 0.3 to 0.4 V from the divider top at slow_cold. Megaohm dividers instead (5 MOhm halves) cut the leak to 21 to 65 nA, but the rhigh's substrate capacitance, about 160 fF at each gate, spoils the MIM divider's step response, so the gates start low after enable (249 mV at slow_cold from ground, and 46.6 % duty at fast_hot from vdd). Not kept.
-- Analysis of what is left. At slow_cold a PMOS pair with its well on its sources works up to gates of about 0.54 V (1.08 V less 0.44 V of source-gate voltage at 2 uA on 8/0.5 um, less about 0.1 V for its tail). The present NMOS pair (2/0.2 um at 5 uA) needs about 0.45 V, but an 8/0.5 um device at 2 uA needs only 0.40 V with 0.1 V left for its tail (DC runs at ss, 0 C), so wide pairs in weak inversion overlap from about 0.40 to 0.54 V, below where tune locks (0.51 to 0.62 V), which the handover of attempts 2 and 3 did not. A resistive shift from tune leaks onto tune unless its resistors are several megaohms, with their substrate capacitance inside the follower's loop, and a source-follower shift must drop out of the signal path at the top of the span without loading the pair's outputs.
+- Analysis. At slow_cold a PMOS pair with its well on its sources works up to gates of about 0.54 V (1.08 V less 0.44 V of source-gate voltage at 2 uA on 8/0.5 um, less about 0.1 V for its tail). The present NMOS pair (2/0.2 um at 5 uA) needs about 0.45 V, but an 8/0.5 um device at 2 uA needs only 0.40 V with 0.1 V left for its tail (DC runs at ss, 0 C), so wide pairs in weak inversion overlap from about 0.40 to 0.54 V, below where tune locks (0.51 to 0.62 V), which the handover of attempts 2 and 3 did not. A resistive shift from tune leaks onto tune unless its resistors are several megaohms, with their substrate capacitance inside the follower's loop, and a source-follower shift must drop out of the signal path at the top of the span without loading the pair's outputs.
+- Attempt 8, kept. A PMOS pair (8/0.5 um, weak inversion, well on vdd) beside the 4/0.2 um NMOS pair, with one tail of about 18 uA on nbias that a third NMOS device, gated by nbias itself, steers through a 1:1 PMOS mirror to the PMOS pair once tune falls below about nbias. The PMOS pair's drains sit on NMOS diodes that fold 2:1 into the opposite PMOS loads, so both pairs drive the same 4x source and 4x sink, and the sink has no cascode, so that it still sinks with dump near ground. The total tail does not change with tune, so the standing current is about that of the old follower, and the tail is on nbias, which stays alive while disabled, so the NMOS path is ready at enable. Failures met on the way, each in copies of the receiver decks on the extracted core with the follower swapped (run by ngspice, measured by analysis/receiver_figures.py):
+  - Two wide 16/0.5 um pairs on one steered PMOS tail: from vdd dump stayed at the rail for 12 ns (281 mV at typical). The wide NMOS pair's tail node sits so high with tune near vdd that the pair falls into triode under its loads. The 4/0.2 um pair, whose higher threshold keeps its tail node lower, fixed it.
+  - Wells of the PMOS pair on its tail node: the well capacitance took 8 ns to charge after enable. The wells are on vdd.
+  - A divider from vdd for the steering reference: its rhigh took 20 ns to settle after enable (493 mV at slow_cold from ground). The reference is nbias.
+  - A dump 60 to 130 mV above tune with tune below 0.1 V: the cascoded sink had no headroom with dump near ground, so the source's standing current pushed dump up. The sink is a single device.
+  - Disabled supply 25.17 uA at fast_hot (limit 25): the loads, pulled to vdd while disabled, leaked 0.36 uA through the 8/1 um fold devices. A switch on en under the folds brought it back to 24.82 uA (disabled bench, fast_hot).
+  - model_duty at 1.02 pp against 1 pp at fast_hot (CI run of abda59c, clean clone). With the sink at 4x, dump sat about 3 mV below tune in lock, where the old follower held it about 3 mV above, so the steering charge raised the transistors' duty at fast_hot from vdd by 0.15 points, to 49.30 %, while the model, which settles more slowly from vdd there, reads 48.28 %. The sink at 3.6x puts dump back on tune in lock and the duty back to the old follower's, 48.63 and 49.17 % from ground and from vdd (copies of the fast_hot decks).
+- Figures of the kept design at 3ce6902 (signoff sim, receiver bench, extracted core, nominal and ten samples, both rails): dump_follow 78 and 60 mV nominal and at most 84 and 72 mV over the samples at fast_hot, 61 and 80 and at most 71 and 93 mV at slow_cold, 48 and 72 and at most 61 and 82 mV at typical, from ground and from vdd. In lock dump sits within -22 to +26 mV of tune. The duty is within 0.05 points of the old follower's, power at typical is 1354 and 1361 uW against 1346 and 1352 uW, the dump_follower bench gives 66.0, 67.7 and 64.1 degrees at typical, slow_cold and fast_hot, the disabled supply is 24.82 uA at fast_hot, and model_duty is 0.89 pp at fast_hot (signoff sim of the dump_follower, disabled and model benches).
 
 ## Duty spread over the corners, again
 - Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
