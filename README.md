@@ -74,7 +74,7 @@ Rows of the project's own configuration:
 | input_common_mode | 10 mV | -3.6 / -4.8 | -1.8 / -5.2 | -3.7 / +5.0 | met (nominal runs) |
 | tail1_headroom, samples | 0.16 V | 0.31 / 0.33 | 0.21 / 0.22 | 0.41 / 0.42 | met |
 | source_headroom, samples | 0.25 V | 0.41 / 0.39 | 0.39 / 0.38 | 0.44 / 0.41 | met |
-| duty_settle, samples | cycle 40 | 35 / 47 | 35 / 42 | 42 / 49 | missed |
+| duty_settle, samples | cycle 40 | 37 / 47 | 35 / 42 | 44 / 42 | missed |
 | dump_follow, samples | 100 mV | 61 / 82 | 71 / 93 | 84 / 72 | met |
 | bias_start, en to the first tail at 90 % | 2 ns | 0.18 / 0.18 | 0.19 / 0.19 | 0.18 / 0.18 | met |
 | duty_from_vdd | 47 to 53 % | 50.3 | 50.7 | 49.2 | met |

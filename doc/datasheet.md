@@ -72,7 +72,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passi
 | tune overshoot | tune from ground / vdd | 2.7 / 3.7 | 2.7 / 5.9 | 5.0 / 10.1 | % of travel | extracted core, receiver |
 | output duty cycle, nominal | tune from ground / vdd | 48.6 / 49.2 | 50.2 / 50.3 | 50.8 / 50.7 | % | extracted core, receiver |
 | output duty cycle, samples | tune from ground | 48.1 | 49.7 to 51.2 | 52.0 | % | extracted core, receiver |
-| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 28 / 24 | 29 / 45 | 42 / 49 | cycle | extracted core, receiver (missed, see below) |
+| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 28 / 23 | 29 / 45 | 44 / 47 | cycle | extracted core, receiver, signoff sim at 3ce6902 (missed, see below) |
 | rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.93 | 1.93 | 2.71 | ps | extracted core, jitter |
 | jitter parts, open / shot / reset / tune | typical | | 1.68 / 0.74 / 0.55 / 0.27 | | ps | extracted core, jitter |
 | jitter parts, open / shot / reset / tune | slow_cold | | 1.51 / 0.79 / 0.55 / 2.04 | | ps | extracted core, jitter |
@@ -183,7 +183,7 @@ These rows stand in signoff/pending with their best figures and the attempts rec
 
 | row | limit | best and worst figure | reason |
 |---|---|---|---|
-| duty_settle | cycle 40 | 24 to 49, worst sample at fast_hot from vdd; 29 to 45 in the nominal runs | while tune is above about 0.8 V the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot); the servo builds about 6 uA of trim, which becomes excess as tune falls to its lock value, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns, and the duty follows it (source, replica and servo currents saved from a copy of the receiver deck at fast_hot from vdd, doc/design_notes.md) |
+| duty_settle | cycle 40 | 23 to 47, worst sample at typical from vdd; 27 to 45 in the nominal runs (CI run of a6e7719) | while tune is above about 0.8 V the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot); the servo builds about 6 uA of trim, which becomes excess as tune falls to its lock value, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns, and the duty follows it (source, replica and servo currents saved from a copy of the receiver deck at fast_hot from vdd, doc/design_notes.md) |
 
 At the crossings of the ranges (`make crossings` at 1956d78, doc/crossings.md), outside the three corners above, the jitter estimate is 3.74 ps against 3 ps at ss, 1.08 V, 0 C with bcs passives, the first tail keeps 0.149 V against 0.16 V there, and the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives. These stand in signoff/pending too.
 
