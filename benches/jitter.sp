@@ -1,5 +1,5 @@
 jitter: front end through the output buffer, photocurrent shot noise, reset pair and tune at lock, referred to the input crossing
-.param tune_loop_hz=20e6 first_pulse=0.2n period=1n edge=30p lock_tune=0.72 peak_current=40u
+.param tune_loop_hz=30e6 first_pulse=0.2n period=1n edge=30p lock_tune=0.72 peak_current=40u
 .csparam first_pulse={first_pulse}
 .csparam period={period}
 .csparam edge={edge}
@@ -143,9 +143,10 @@ print shot_density_ratio jitter_shot_ps
 * and the input resistors. The tune part is what a free tune adds (ltune at 1 MH), mostly the charge
 * pump. With out at mid-rail each pump source feeds tune half its current all the time, where in
 * operation it feeds it wholly half the time, so the pump's power is counted at half. The autotune
-* loop holds tune below its crossover, near 40 MHz from 48 uA of pump current on 0.3 pF against 0.1 mS of
+* loop holds tune below its crossover, near 60 MHz from 48 uA of pump current on 0.2 pF against 0.1 mS of
 * reset slope at 32 uA and 50 % duty. The tune noise is weighted by a first-order loop at half that
-* crossover, (f/ft)^2 / (1 + (f/ft)^2), so this part still reads high.
+* crossover, (f/ft)^2 / (1 + (f/ft)^2). A tune kick at slow_cold decays with 1.7 ns on 0.2 pF (about
+* 94 MHz), so half the hand estimate sits below half the measured crossover and this part reads high.
 * The lock-point photocurrent has no AC value of its own, because cm_servo runs its loop gain on the
 * same subcircuit, and .noise fails to converge on an input source without one.
 alter @i.xpoint.iphoto[acmag] = 1

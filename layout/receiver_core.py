@@ -34,7 +34,7 @@ DEVICES = [
     ("Mdownen",  "nmos",  "4u",    "0.13u", 1, 1, "autotune"),
     ("Minvn",    "nmos",  "0.5u",  "0.13u", 1, 1, "autotune"),
     ("Minvp",    "pmos",  "1u",    "0.13u", 1, 1, "autotune"),
-    ("Ctune",    "cmim",  "14u",   "14u",   1, 1, "autotune"),
+    ("Ctune",    "cmim",  "11.4u", "11.4u", 1, 1, "autotune"),
 ]
 
 PORTS = "vdd vss in inb vcm cm_sense src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias".split()

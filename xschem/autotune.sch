@@ -59,10 +59,10 @@ C {lab_pin.sym} 620 -230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 620 -170 0 0 {name=l31 lab=out_b}
 C {lab_pin.sym} 620 -200 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Ctune w=14u l=14u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Ctune w=11.4u l=11.4u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=tune}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=vss}
-T {0.3 pF, about 80 mV/ns of slew at 24 uA, for more auto-tune loop gain near lock} 820 0 0 0 0.2 0.2 {}
+T {0.2 pF, so that the auto-tune loop settles the duty within 40 cycles of enable; faster loops lose phase to the one-cycle delay} 820 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=Mdownen l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 0 {name=l35 lab=down_source}
 C {lab_pin.sym} 80 700 0 0 {name=l36 lab=en}

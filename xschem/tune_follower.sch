@@ -169,7 +169,11 @@ C {lab_pin.sym} 4520 -530 0 1 {name=l105 lab=tune}
 C {lab_pin.sym} 4480 -500 0 0 {name=l106 lab=en}
 C {lab_pin.sym} 4520 -470 0 1 {name=l107 lab=dump}
 C {lab_pin.sym} 4520 -500 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 5400 0 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 5400 -30 0 1 {name=l109 lab=dump}
+C {sg13g2_pr/cap_cmim.sym} 5400 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 -30 0 1 {name=l109 lab=hold}
 C {lab_pin.sym} 5400 30 0 1 {name=l110 lab=vss}
-T {0.39 pF hold, ripple near 20 mV pk-pk at 1 GHz} 5510 -10 0 0 0.2 0.2 {}
+T {0.19 pF hold, half the tune capacitor's, so that dump follows tune as it falls from vdd} 5510 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5400 -300 0 0 {name=Rz w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 -330 0 1 {name=l111 lab=dump}
+C {lab_pin.sym} 5400 -270 0 1 {name=l112 lab=hold}
+T {about 1 kOhm, a zero near the crossover that keeps the margin with the smaller hold} 5510 -310 0 0 0.2 0.2 {}
