@@ -248,7 +248,7 @@ and crossing waveforms of the first whole circuit.
        tune still moved.
      - moderate
      - The tune capacitor went from 0.39 to 0.3 pF, for about 30 % more loop
-       gain.
+       gain, and later to 0.2 pF (F4).
      - ``receiver.duty_settle_cycle`` (last cycle whose ten-cycle duty is over
        1 pp from the window's) and ``duty_from_vdd`` (project row, 47 to 53 %)
        at every corner.
@@ -310,20 +310,15 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - moderate
      - The pump's up source and its diode are 13.5/1.5 um, which halves
        the duty's spread over the corners, and the up-bias copy is 3.69 um
-       against the 3.9 um down source, which centres it. The settling is
-       not fixed. While tune is above about 0.8 V the sink's replica leaves
-       saturation and the source's diode sees a larger drain voltage than
-       the source, so the source gives less than the sink and the servo
-       builds about 6 uA of trim, which becomes excess as tune falls
-       to its lock value. The common mode then rises about 0.12 V and
-       recovers with the servo's time constant of about 12 ns, and the
-       duty follows it. A faster auto-tune loop raises the jitter estimate
-       at slow_cold, and a wider source takes the servo's margin at ff,
-       1.32 V, 0 C below 60 degrees. Ten attempts are in
-       doc/design_notes.md.
+       against the 3.9 um down source, which centres it. The servo's
+       integrator node out1 carries a gate load like the diode node's, so
+       the two nodes fall together at enable and the servo no longer starts
+       with a trim toward more source current. The tune capacitor is
+       0.2 pF, so the auto-tune loop closes its last few millivolts faster,
+       and the dump follower's hold is smaller behind a series resistor so
+       that dump keeps up with the faster tune.
      - ``duty_cycle`` with the samples, and ``duty_settle`` (project row,
-       cycle 40 or earlier, samples from both rails). ``duty_settle`` is not
-       met, see signoff/pending.
+       cycle 40 or earlier, samples from both rails).
    * - F5
      - The dump follower did not follow tune below about 0.45 V, and dump
        started at ground from vdd.
@@ -344,6 +339,6 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        input over the window from the light's edge to the crossing, takes
        the open part through the buffer's pair, and frees tune at the lock
        point so that the pump's noise moves the reset current, weighted by
-       the auto-tune loop at 20 MHz, half its crossover by hand.
+       the auto-tune loop at 30 MHz, half its crossover by hand.
      - The ``jitter`` row with ``jitter_open_ps``, ``jitter_shot_ps``,
        ``jitter_reset_ps`` and ``jitter_tune_ps`` printed.

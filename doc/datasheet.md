@@ -20,7 +20,7 @@ The clock receiver regenerates a rail-to-rail 1.0 GHz clock from the photocurren
 
 The drawn core (receiver_core) holds the input bias, the reset pair and the charge pump. The common-mode servo and the dump follower sit outside it, so that each loop can be broken at a net of the assembly with the extracted core inside.
 
-The dump follower holds the charge pump's dump node at tune from ground to vdd. An NMOS pair covers tune from about 0.45 V up, a weak-inversion PMOS pair covers it down to ground, and one tail on nbias is steered to the PMOS pair by a device gated by nbias once tune falls below about nbias, so the pairs overlap below where tune locks and the standing current does not change with tune. Both pairs drive the same 4x source and 4x sink into the 0.39 pF hold capacitor.
+The dump follower holds the charge pump's dump node at tune from ground to vdd. An NMOS pair covers tune from about 0.45 V up, a weak-inversion PMOS pair covers it down to ground, and one tail on nbias is steered to the PMOS pair by a device gated by nbias once tune falls below about nbias, so the pairs overlap below where tune locks and the standing current does not change with tune. Both pairs drive the same 4x source and 3.6x sink into a 0.19 pF hold capacitor behind about 1 kOhm, whose zero keeps the loop's margin. The charge pump works on 0.2 pF of tune capacitor.
 
 The reset sink is steered between in (reset closed) and inb (reset open), and the PMOS source into inb is always on, a 1:1 copy of a replica of the sink. The reset pair therefore puts the same total current into the inputs at any duty, and the common-mode servo only trims the mismatch of source and sink. The inputs sit at 0.55 vdd, and the first pair's gates about 0.27 V higher through a resistive level shift bypassed by 100 fF, so that both the source above inb and the first tail keep their headroom at 1.08 V.
 
@@ -61,44 +61,44 @@ The stretch conditions are 20 uA of peak photocurrent and a 1.25 GHz input clock
 
 ## Electrical characteristics
 
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 7019845 (bench named in the last column), unless the row says otherwise.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 037027e (bench named in the last column), unless the row says otherwise.
 
 | parameter | condition | min | typ | max | unit | source, bench |
 |---|---|---|---|---|---|---|
 | cycle slips, cycles 41 to 80 | 40 uA, 1.0 GHz, nominal and samples, both rails | 0 | 0 | 0 | cycles | extracted core, receiver |
-| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0005 / 0.0008 | 0.0005 / 0.0008 | 0.0034 / 0.0041 | UI | extracted core, receiver |
-| lock time from enable | tune from ground / vdd | 19.6 / 12.8 | 19.7 / 14.8 | 20.8 / 19.7 | ns | extracted core, receiver |
-| lock time from enable, samples | tune from ground / vdd | 18.5 / 11.8 | | 21.9 / 21.7 | ns | extracted core, receiver |
-| tune overshoot | tune from ground / vdd | 2.7 / 3.7 | 2.7 / 5.9 | 5.0 / 10.1 | % of travel | extracted core, receiver |
-| output duty cycle, nominal | tune from ground / vdd | 48.6 / 49.2 | 50.2 / 50.3 | 50.8 / 50.7 | % | extracted core, receiver |
-| output duty cycle, samples | tune from ground | 48.1 | 49.7 to 51.2 | 52.0 | % | extracted core, receiver |
-| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 28 / 23 | 29 / 45 | 44 / 47 | cycle | extracted core, receiver, signoff sim at 3ce6902 (missed, see below) |
-| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.93 | 1.93 | 2.71 | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | typical | | 1.68 / 0.74 / 0.55 / 0.27 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | slow_cold | | 1.51 / 0.79 / 0.55 / 2.04 | | ps | extracted core, jitter |
+| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0012 / 0.0009 | 0.0012 / 0.0014 | 0.0019 / 0.0035 | UI | extracted core, receiver |
+| lock time from enable | tune from ground / vdd | 16.6 / 9.8 | 16.7 / 11.7 | 17.8 / 14.7 | ns | extracted core, receiver |
+| lock time from enable, samples | tune from ground / vdd | 15.7 / 8.9 | | 20.9 / 16.7 | ns | extracted core, receiver |
+| tune overshoot | tune from ground / vdd | 3.4 / 4.2 | 6.0 / 5.9 | 11.2 / 10.7 | % of travel | extracted core, receiver |
+| output duty cycle, nominal | tune from ground / vdd | 48.6 / 48.8 | 50.1 / 50.1 | 50.7 / 50.6 | % | extracted core, receiver |
+| output duty cycle, samples | tune from ground | 47.8 | 49.1 to 52.0 | 52.6 | % | extracted core, receiver |
+| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 27 / 20 | 32 / 37 | 32 / 37 | cycle | extracted core, receiver |
+| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.93 | 1.93 | 2.64 | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | typical | | 1.67 / 0.74 / 0.55 / 0.27 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | slow_cold | | 1.51 / 0.79 / 0.54 / 1.95 | | ps | extracted core, jitter |
 | jitter parts, open / shot / reset / tune | fast_hot | | 2.06 / 0.74 / 0.60 / 0.20 | | ps | extracted core, jitter |
 | input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open | 1.87 | 1.93 | 2.25 | mV rms | extracted core, jitter |
-| input slope at the crossing | | 1.09 | 1.15 | 1.25 | V/ns | extracted core, jitter |
-| loop delay, input crossing to reset edge | in lock, tune from ground | 196 | 291 | 398 | ps | extracted core, receiver |
-| supply power | 1.0 GHz, 20 fF load, iref branch included | 1095 | 1361 | 1698 | uW | extracted core, receiver, signoff sim at 3ce6902 |
-| supply power, samples at typical | | 1254 | | 1416 | uW | extracted core, receiver, signoff sim at 3ce6902 |
-| common-mode servo phase margin | loop broken at cm_sense | 63.6 | 64.7 | 66.0 | deg | extracted core, cm_servo |
-| dump follower phase margin | loop broken at its inverting input | 64.1 | 66.0 | 67.7 | deg | extracted core, dump_follower, signoff sim at 3ce6902 |
-| input common mode against vcm_ref, nominal | tune from ground / vdd | -3.7 / -5.2 | -3.6 / -4.8 | -1.8 / 5.0 | mV | extracted core, receiver |
-| input common mode against vcm_ref, samples | both rails | -17.2 | | 12.2 | mV | extracted core, receiver |
+| input slope at the crossing | | 1.09 | 1.16 | 1.24 | V/ns | extracted core, jitter |
+| loop delay, input crossing to reset edge | in lock, tune from ground | 197 | 277 | 376 | ps | extracted core, receiver |
+| supply power | 1.0 GHz, 20 fF load, iref branch included | 1096 | 1363 | 1698 | uW | extracted core, receiver |
+| supply power, samples at typical | | 1260 | | 1421 | uW | extracted core, receiver |
+| common-mode servo phase margin | loop broken at cm_sense | 63.7 | 65.8 | 68.0 | deg | extracted core, cm_servo |
+| dump follower phase margin | loop broken at its inverting input | 67.5 | 72.5 | 75.9 | deg | extracted core, dump_follower |
+| input common mode against vcm_ref, nominal | tune from ground / vdd | -1.9 / -2.9 | -1.0 / -2.9 | 2.9 / 1.0 | mV | extracted core, receiver |
+| input common mode against vcm_ref, samples | both rails | -10.9 | | 22.3 | mV | extracted core, receiver |
 | vcm in lock | | 0.593 | 0.660 | 0.728 | V | extracted core, receiver |
-| least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.208 | 0.314 | 0.446 | V | extracted core, receiver |
-| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.384 | 0.389 | 0.474 | V | extracted core, receiver |
-| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 43 / 47 | 48 / 72 | 84 / 93 | mV | extracted core, receiver, signoff sim at 3ce6902 |
+| least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.222 | 0.330 | 0.446 | V | extracted core, receiver |
+| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.359 | 0.389 | 0.474 | V | extracted core, receiver |
+| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 57 / 47 | 66 / 62 | 90 / 83 | mV | extracted core, receiver |
 | differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
 | differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
-| reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 7019845 |
+| reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
 | input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset |
-| charge-pump tune slope up / down | out held high / low, at the model's lock tune | 41.0 / 40.1 | 46.1 / 47.0 | 46.7 / 48.9 | mV/ns | extracted core, model |
-| tune capacitance | | 359 | 381 | 408 | fF | extracted core, model |
+| charge-pump tune slope up / down | out held high / low, at the model's lock tune | 51.8 / 50.7 | 58.3 / 59.4 | 59.5 / 62.3 | mV/ns | extracted core, model |
+| tune capacitance | | 285 | 302 | 321 | fF | extracted core, model |
 | lock detector setup / hold slack | slow and fast Liberty, 5 % derate | | 0.065 / 0.119 | | ns | routed netlist, lock_detector_flow |
 
-For a row that holds two conditions, min and max are taken for each condition on its own. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 17 mV, which the samples show.
+For a row that holds two conditions, min and max are taken for each condition on its own. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 22 mV, which the samples show.
 
 ## Disabled state
 
@@ -109,7 +109,7 @@ With en low, every tail current, the reset pair, the charge pump and both amplif
 | supply current, 20 uA reference included | 23.4 | 22.6 | 24.8 | 25 | uA |
 | out, highest | 0.000 | 0.000 | 0.000 | 0.12 | V |
 | reset, highest | 0.000 | 0.000 | 0.000 | 0.12 | V |
-| vcm at 150 ns after the supply ramp | 0.199 | 0.158 | 0.259 | | V |
+| vcm at 150 ns after the supply ramp | 0.199 | 0.159 | 0.260 | | V |
 
 vcm comes from a divider of about 0.36 MOhm on 2 pF, so after the supply ramp it needs about 2 us to reach 0.55 vdd, and the disabled bench still reads it on its way up. It then holds through any disable and enable. The time from enable to the first stage's tail at 90 % of its final current is 0.13 to 0.21 ns over the corners and samples (bias_start, receiver bench).
 
@@ -131,22 +131,22 @@ The bench runs the model with its built-in plan values (no block figures), becau
 
 ## Model
 
-The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 7019845.
+The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 037027e.
 
 | figure | typical | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| free-running loop delay t_d | 248 | 320 | 209 | ps |
+| free-running loop delay t_d | 247 | 317 | 208 | ps |
 | delay of the two stages and the buffer on a 40 uA step | 256 | 334 | 187 | ps |
 | DC gain of the two stages | 1.80 | 1.96 | 1.48 | |
 | input switching offset | 16.4 | 25.8 | -4.3 | mV |
 | photodiode knee, trough | 0.652, -1.130 | 0.703, -1.026 | 0.541, -1.209 | V |
-| model duty from ground / vdd | 50.5 / 50.4 | 51.2 / 51.1 | 49.5 / 48.6 | % |
-| transistor duty from ground / vdd | 50.2 / 50.3 | 50.8 / 50.7 | 48.6 / 49.2 | % |
-| duty error, worst rail (model_duty row, limit 1 pp) | 0.28 | 0.42 | 0.83 | pp |
-| model lock time from ground / vdd | 12.6 / 20.7 | 13.7 / 15.8 | 11.5 / 26.6 | ns |
-| transistor lock time from ground / vdd | 19.7 / 14.8 | 20.8 / 12.8 | 19.6 / 19.7 | ns |
+| model duty from ground / vdd | 50.5 / 50.5 | 51.2 / 51.2 | 49.4 / 49.3 | % |
+| transistor duty from ground / vdd | 50.1 / 50.1 | 50.7 / 50.6 | 48.6 / 48.8 | % |
+| duty error, worst rail (model_duty row, limit 1 pp) | 0.42 | 0.59 | 0.85 | pp |
+| model lock time from ground / vdd | 10.6 / 16.7 | 11.7 / 12.8 | 9.5 / 21.6 | ns |
+| transistor lock time from ground / vdd | 16.7 / 11.7 | 17.8 / 9.8 | 16.6 / 14.7 | ns |
 
-The model's duty is the pump's balance point, I_down / (I_up + I_down), and it lands within 0.9 points of the transistors at every corner. From ground the model locks 6 to 8 ns early, because it has no bias or common-mode settling after enable, and the up source's bias, which starts from vdd, needs about 6 ns to settle in the transistors. The model also locks over a wider range than the transistors. `make model-sweeps` (doc/model_sweeps.md, from the run of e1e4db9, not renewed) found lock from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner, where the transistors now slip at slow_cold at 20 uA. The model has a fixed loop delay and no headroom limits, so it does not capture those failures, and its lock range must not be read as the receiver's.
+The model's duty is the pump's balance point, I_down / (I_up + I_down), and it lands within 0.9 points of the transistors at every corner. From ground the model locks 6 to 7 ns early, because it has no bias or common-mode settling after enable, and the up source's bias, which starts from vdd, needs about 6 ns to settle in the transistors. The model also locks over a wider range than the transistors. `make model-sweeps` (doc/model_sweeps.md, from the run of e1e4db9, not renewed) found lock from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner, where the transistors now slip at slow_cold at 20 uA. The model has a fixed loop delay and no headroom limits, so it does not capture those failures, and its lock range must not be read as the receiver's.
 
 ## From 45 nm SOI to bulk at 1.2 V
 
@@ -154,12 +154,12 @@ The technique was first built in 45 nm SOI (the injection-locked optical clock r
 
 - The first pair's sources sit on their tail, so its threshold carries body effect, and at slow_cold the first tail needs the pair's gates at 0.85 V or more while the PMOS reset source on inb needs inb at 0.83 V or less, with inb rising half the trough above the input common mode. No single common mode fits both at 1.08 V. The inputs therefore sit at 0.55 vdd from a divider, and a bypassed resistive level shift (0.5 uA into 540 kOhm, 100 fF across it) lifts the first pair's gates about 0.27 V above in and inb. SOI needed neither.
 - The reset cannot be a differential pair with enough headroom at 1.08 V, so it is an NMOS sink steered between in and inb and a PMOS source into inb that is always on, a copy of a replica of the sink. The two halves do not match exactly, so a common-mode servo trims the source. The servo is the second feedback amplifier of the design. Its input pair works at the input common mode of 0.59 V at slow_cold, which the degeneration and compensation were redrawn for.
-- Least source-drain voltage of the reset source is 0.38 V and least voltage on the first tail 0.21 V in the worst mismatch sample, both at slow_cold, against 0.25 V and 0.16 V.
-- The loop delay is 196 to 398 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz and at 1.25 GHz but slips from 20 uA.
-- Supply power is 1352 uW at typical (1090 to 1693 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
+- Least source-drain voltage of the reset source is 0.36 V and least voltage on the first tail 0.22 V in the worst mismatch sample, both at slow_cold, against 0.25 V and 0.16 V.
+- The loop delay is 197 to 376 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz and at 1.25 GHz but slips from 20 uA.
+- Supply power is 1363 uW at typical (1096 to 1698 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
 ## Plots
 
-Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 7019845, except the layout.
+Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 037027e, except the layout.
 
 ![Acquisition from each tune rail at typical](acquisition_typical.png)
 
@@ -179,12 +179,14 @@ The layout plot is drawn by `make layout-png` from build/gds/receiver_core.gds.
 
 ## Not met
 
-These rows stand in signoff/pending with their best figures and the attempts recorded in doc/design_notes.md.
+Every row is met at the three corners. At the crossings of the ranges (`make crossings` at 037027e, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
 
-| row | limit | best and worst figure | reason |
-|---|---|---|---|
-| duty_settle | cycle 40 | 23 to 47, worst sample at typical from vdd; 27 to 45 in the nominal runs (CI run of a6e7719) | while tune is above about 0.8 V the sink's replica leaves saturation and the source's diode sees a larger drain voltage than the source, so the source gives less than the sink (5 to 11 uA less than the replica sets at fast_hot); the servo builds about 6 uA of trim, which becomes excess as tune falls to its lock value, so the common mode rises about 0.12 V above vcm_ref and recovers with the servo's time constant of about 12 ns, and the duty follows it (source, replica and servo currents saved from a copy of the receiver deck at fast_hot from vdd, doc/design_notes.md) |
+| row | crossing | figure | limit | cause |
+|---|---|---|---|---|
+| jitter | ss, 1.08 V, 0 C, bcs | 3.62 ps (tune part 2.50, open part 2.43) | 3 ps | not yet analysed |
+| tune_overshoot | ss, 1.08 V, 0 C, bcs | 22.3 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
+| tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.153 V | 0.16 V | not yet worked on |
+| dump_follow | ss, 1.08 V, 0 C, bcs | 107 mV from ground, 127 mV from vdd | 100 mV | the follower lags tune as it falls from vdd |
+| input_common_mode | ff, 1.32 V, 85 C, wcs | 15.8 mV from vdd | 10 mV | the sink's replica leaves saturation with tune near vdd, and the servo's trim becomes excess as tune reaches lock |
 
-At the crossings of the ranges (`make crossings` at 1956d78, doc/crossings.md), outside the three corners above, the jitter estimate is 3.74 ps against 3 ps at ss, 1.08 V, 0 C with bcs passives, the first tail keeps 0.149 V against 0.16 V there, and the input common mode is 39.2 mV off from vdd at ff, 1.32 V, 85 C with wcs passives. These stand in signoff/pending too.
-
-The stretch row at 1.25 GHz is met at every corner. The stretch row at 20 uA slips 18 cycles at slow_cold, where the loop delay at half the photocurrent is 580 ps and the auto-tune does not settle within 80 cycles, and is met at typical and fast_hot. Both gate nothing.
+The stretch row at 1.25 GHz is met at every corner. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 509 ps and tune overshoots 28.5 % of its travel and still drifts 0.18 UI in the window, and it is met at typical and fast_hot. Both gate nothing.

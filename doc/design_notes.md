@@ -255,7 +255,7 @@ Failures met on the way, each fixed:
 - Attempt 4: the reset's servo trim split in halves that inject into in and inb, so that the trim does not pass through the replica. Nominal fast_hot settled at cycle 46 from vdd and 35 from ground (same scratch runs, lost). Taken back.
 - Attempt 5: a clamp against servo windup, two 0.3/0.5 um NMOS diodes back to back across the servo's 0.6 pF integrator, which would hold its swing within about a threshold. No figure moved (duty_settle 38, cm_error 5.0 mV, the same to the third digit; copy of the deck of `signoff sim signoff/clock_receiver.toml receiver --corner fast_hot --samples 0 --at tune_start=1` with the clamp added and the servo's nodes saved, run by ngspice). The saved nodes show why: the integrator never swings more than 25 mV, so nothing winds up. Taken back.
 - Cause, read from the same run: from vdd the common mode falls 155 mV below vcm_ref at 3 ns, while tune is near vdd and the replica-set source gives less than the steered sink, and then rises 120 mV above it at 20 to 28 ns, as tune reaches its lock value of 0.51 V. The servo's integrator moves from -25 mV to +8 mV over this sweep and its output changes the common mode by about 5 mV per mV, so it lags the sweep and recovers with a time constant of about 12 ns, until about 55 ns. Tune follows the common mode by 22 mV (0.493 to 0.515 V), about 4 points of duty at 0.2 % per mV. The servo's speed is held by its phase margin row (60 degrees, 62.0 at ff, 1.32 V, 0 C). The worst sample of the CI run of 874728f (clean clone, receiver bench, fast_hot sample 4) reads the same: from vdd the common mode peaks 152 mV above vcm_ref at 20 to 24 ns and is back at 56 ns while tune moves 27 mV, settling at cycle 49; from ground it peaks 150 mV above vcm_ref at 12 ns, while tune ramps up, and is back at 44 ns, settling at cycle 42. The design left is one whose source tracks the steered sink over the whole tune span, so that the servo has no sweep to follow: the mismatch it must trim moves with tune today.
-- Fix: none kept. duty_settle stands in signoff/pending.
+- Fix: attempt 11 below.
 
 Further attempts on the same design, each applied to a copy of e9fe4db and not kept. Runs are `signoff sim signoff/clock_receiver.toml receiver --samples 0 --at tune_start=0,1 --at peak_current=40e-6 --at frequency=1e9` at the corner given, on the schematic unless marked extracted, in scratch folders that are not kept. Settling cycles are given from ground and from vdd. On the schematic the present design settles at 29 and 32 at slow_cold and 39 and 39 at fast_hot.
 - Cause, measured. A DC sweep of the reset pair alone at ss, 1.08 V, 0 C, with in and inb held at 0.55 vdd, shows the source falling short of the sink by 0.8 uA at tune 0.56 V, 5.9 uA at 0.72 V and 14.4 uA at 1.04 V, because src_bias falls to 0.27 V at the top of the span and the replica leaves saturation while the sink does not. Source and sink currents saved from the extracted fast_hot run from vdd (Ctune 0.2 pF, attempt 7) show the same in the receiver: the source gives 5 to 11 uA less than the replica sets while tune is above about 0.8 V, the common mode falls 300 mV at 1.6 ns, as src_bias leaves its disabled level, and is still 70 to 160 mV low from 3 to 6 ns, and the servo's net trim moves from +0.5 uA, its value in lock, to -6.4 uA at 14 ns. As tune falls that trim becomes excess, the common mode rises to +120 mV at 18 to 22 ns and is back by 50 ns, and the duty follows it by about 1 point. The servo's integrator swings only about 30 mV, so this is the servo following a mismatch that moves with tune, not windup.
@@ -267,6 +267,18 @@ Further attempts on the same design, each applied to a copy of e9fe4db and not k
 - Attempt 10: the servo held off for the first 12 ns after enable (copies of the fast_hot decks with a delayed enable on the servo alone, run by ngspice). Settling 44 and 43 against 39 and 39: the servo starts from its disabled state and still has to build the trim of the tune it then sees.
 - Cascoded copies, DC sweep only (the reset pair's devices with 4/0.3 um NMOS cascodes at 0.75 V under the sink and the replica, and 8/0.3 um PMOS cascodes at vdd less 0.75 V under the source and the diode, the diode cascoded wide-swing, in and inb held at 0.55 vdd). The copies match within 0.4 uA up to tune 0.55 V at ss, tt and ff, but above about 50 uA the two stacks no longer fit between the rails: src_bias falls to 0.21 to 0.33 V, the replica's cascode drops out first, and the source falls 15 to 20 uA short at the top of the span, worse than today. Not tried in the receiver.
 - Design left: copies at equal drain voltages. The PMOS source and diode must see the same source-drain voltage (a cascode pair with the diode cascoded wide-swing), and the sink and replica must see the same drain voltage over the whole span, which src_bias cannot give the replica above about 50 uA, with or without cascodes, unless the reset current range stops short of the top of the span or the source's diode drops less. Widening the source alone moves the servo's non-dominant pole at src_bias, which is why attempt 8 costs margin.
+
+Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim signoff/clock_receiver.toml receiver --samples 0 --at tune_start=0,1 --at peak_current=40e-6 --at frequency=1e9` at 2e97acc with the schematic core and one block swapped, run by ngspice and measured by analysis/receiver_figures.py. The schematic settles at 31 and 23 at slow_cold, 32 and 43 at typical and 40 and 41 at fast_hot, from ground and from vdd.
+- Split of the copy error (DC sweeps of the reset pair alone, in and inb at 0.55 vdd). The replica against the sink gives -11.2, -18.4 and -24.4 uA at the top of the span at ss, tt and ff, and the source against the diode only -1.6 to -2.4 uA. The steering switches, gated at vdd, work as cascodes and hold the sink's drain at vdd less their gate-source voltage (0.31 to 0.23 V at ss), while the replica's switch sits in triode under src_bias (0.28 V at ss with tune at vdd), so the replica's drain is about 0.05 V lower.
+- An ideal replica, its switch's drain held at the mean of in and inb by a controlled source and its current taken from src_bias, settles at 31 instead of 43 at typical from vdd, but stays at 40 and 41 at fast_hot. An ideal source, a controlled copy of the diode's current, moves nothing. So the replica alone does not close the row.
+- Servo start-up, read from the fast_hot run from ground with the ideal replica and the servo's nodes saved. While disabled out1 and mirror1 sit at vdd. At enable both fall about 0.4 V together through the 0.6 pF between them, and mirror1 carries the gates of M3 and M4 where out1 carries none, so out1 ends 11 to 13 mV below mirror1. That sets the trim toward more source current while tune and the sink are still near zero, and the common mode rises to +124 mV at 11 ns (the source gives about 6 uA into inb) and has not recovered when the loop locks. The integrator then moves at about 1.5 mV/ns, so the lobe lasts 20 to 30 ns. It is the same at slow_cold (13 mV).
+- PMOS gate loads of 4/1 um on out1 (gate on out1, the rest on vdd) let the two nodes fall together. With two of them the nodes stayed within 2 mV of each other for the first 8 ns at slow_cold from ground, against 12 mV without, and with the 0.3 pF tune capacitor the settling is 37 and 44 at fast_hot and 35 at typical from vdd. The fast_hot run from vdd is then held by the auto-tune loop's own approach: tune closes its last 20 mV with about 5 ns per e-fold, about 0.26 points of duty per mV in the ten-cycle block.
+- With 0.2 pF of tune capacitor as well (attempt 7's), the settling is 33 at fast_hot from vdd, 25 at typical from vdd and 30 at slow_cold from ground with one load (the runs made), and 30 and 34, 28 and 27, and 32 and 21 at fast_hot, typical and slow_cold with two. One load gave the lower figures where both were run and is kept. The tune capacitor alone gives 33 and 32, 29 and 36, and 29 and 23.
+- Extracted with the ten samples (signoff sim, receiver bench, each corner): duty_settle at most 37 at typical (from vdd, sample 5), 32 at slow_cold and 33 at fast_hot, lock within 20.9 ns, and duty 47.84 to 52.56 %. The servo's margin rises to 65.8, 68.0 and 63.7 degrees at typical, slow_cold and fast_hot (cm_servo bench). The jitter estimate at slow_cold is 2.64 ps with the hand-set tune weighting moved to 30 MHz with the capacitor (tune part 1.95 ps), against 2.69 ps in attempt 7.
+- Failure on the way: with the faster tune the dump follower lagged 104.1 mV at slow_cold from vdd (sample 4) against 100 mV, because tune now falls from vdd 1.5 times faster while the 0.39 pF hold on dump stayed. A smaller hold alone follows better but costs margin (14 by 14 um: 93.4 mV, 59.8 degrees at fast_hot). A series rppd adds a zero near the crossover: 12 by 12 um with 3.4 squares gave 86.3 mV and 69.4 degrees, 11 by 11 um with 4 squares 83.2 mV and 67.5 degrees, and 10 by 10 um with 4.5 squares 80.7 mV and 64.6 degrees (dump_follower bench decks with the follower swapped, and the receiver deck of that sample). A tail at 1.5 times gave 83.3 mV for about 40 uW more. Kept: 11 by 11 um with 4 squares of 1 um rppd, about 1 kOhm.
+- Figures of the kept design (signoff sim at 037027e, extracted core, ten samples, both rails): duty_settle at most 37, 32 and 33 at typical, slow_cold and fast_hot; dump_follow at most 81.5, 87.6 and 90.0 mV; dump_follower margin 72.5, 75.9 and 67.5 degrees; model_duty 0.85 pp at fast_hot.
+- Cost at the crossings (`make crossings` at 037027e). tune_overshoot reads 22.3 % from vdd at ss, 1.08 V, 0 C with bcs passives against 20 %, where it read 18.8 % with 0.3 pF. The waveform shows why: while tune falls from vdd the strong reset cuts the output pulses so short that reset swings fully but out, with its 20 fF load, stays below mid-rail, at 0.23 to 0.35 V, for two cycles at 9 and 10 ns, so the pump sees the output low for 2.5 ns and tune falls at its full rate past its lock value. Copies of that deck with the drawn tune capacitor at 11.7, 12, 12.3, 12.6 and 13 um read 18.7, 19.8, 23.7, 20.3 and 15.5 %, so the figure follows where the lost pulses fall and not the capacitor. A direction left is to drive the pump from a node that swings with the reset rather than from out, with the pump's ratio centred again for it. It was not tried, and the row stands in signoff/pending. At the same crossing dump_follow reads 107 and 127 mV (503 and 110 mV before 3ce6902), and at ff, 1.32 V, 85 C with wcs passives the input common mode is 15.8 mV off from vdd (39.2 mV before), where the replica's lobe has not decayed by the window. duty_settle is met at every crossing (at most 40, and 24 to 31 with the samples at ff, 1.32 V, 0 C and ff, 1.32 V, 85 C with wcs passives).
+- The 20 uA stretch row slips 24 cycles at slow_cold, against 18 before (signoff run at 037027e). The loop delay there is 509 ps and tune overshoots 28.5 % of its travel. The stretch row was not worked on further.
 
 ## Dump follower over the tune span (F5)
 - Seen: with the NMOS-input follower, dump was up to 498 mV from tune between 5 ns after enable and the end of the run at slow_cold from ground and 280 mV at fast_hot, and 120 to 230 mV from vdd, where dump started at ground (signoff run of 3ad21b8, clean clone).
