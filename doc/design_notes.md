@@ -278,6 +278,7 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
 - Failure on the way: with the faster tune the dump follower lagged 104.1 mV at slow_cold from vdd (sample 4) against 100 mV, because tune now falls from vdd 1.5 times faster while the 0.39 pF hold on dump stayed. A smaller hold alone follows better but costs margin (14 by 14 um: 93.4 mV, 59.8 degrees at fast_hot). A series rppd adds a zero near the crossover: 12 by 12 um with 3.4 squares gave 86.3 mV and 69.4 degrees, 11 by 11 um with 4 squares 83.2 mV and 67.5 degrees, and 10 by 10 um with 4.5 squares 80.7 mV and 64.6 degrees (dump_follower bench decks with the follower swapped, and the receiver deck of that sample). A tail at 1.5 times gave 83.3 mV for about 40 uW more. Kept: 11 by 11 um with 4 squares of 1 um rppd, about 1 kOhm.
 - Figures of the kept design (signoff sim at 037027e, extracted core, ten samples, both rails): duty_settle at most 37, 32 and 33 at typical, slow_cold and fast_hot; dump_follow at most 81.5, 87.6 and 90.0 mV; dump_follower margin 72.5, 75.9 and 67.5 degrees; model_duty 0.85 pp at fast_hot.
 - Cost at the crossings (`make crossings` at 037027e). tune_overshoot reads 22.3 % from vdd at ss, 1.08 V, 0 C with bcs passives against 20 %, where it read 18.8 % with 0.3 pF. The waveform shows why: while tune falls from vdd the strong reset cuts the output pulses so short that reset swings fully but out, with its 20 fF load, stays below mid-rail, at 0.23 to 0.35 V, for two cycles at 9 and 10 ns, so the pump sees the output low for 2.5 ns and tune falls at its full rate past its lock value. Copies of that deck with the drawn tune capacitor at 11.7, 12, 12.3, 12.6 and 13 um read 18.7, 19.8, 23.7, 20.3 and 15.5 %, so the figure follows where the lost pulses fall and not the capacitor. A direction left is to drive the pump from a node that swings with the reset rather than from out, with the pump's ratio centred again for it. It was not tried, and the row stands in signoff/pending. At the same crossing dump_follow reads 107 and 127 mV (503 and 110 mV before 3ce6902), and at ff, 1.32 V, 85 C with wcs passives the input common mode is 15.8 mV off from vdd (39.2 mV before), where the replica's lobe has not decayed by the window. duty_settle is met at every crossing (at most 40, and 24 to 31 with the samples at ff, 1.32 V, 0 C and ff, 1.32 V, 85 C with wcs passives).
+- Light loss and a second enable, checked at 037027e on copies of the receiver decks of that signoff run, run by ngspice for 141 cycles: the photocurrent gated off from 40 to 60 ns, or en low from 40 to 60 ns, at the three corners from both rails. In every run the last 40 cycles hold one output edge per input pulse with at most 0.0023 UI of drift, and lock is back 9.6 to 11.9 ns after the light returns and 3.6 to 7.8 ns after en rises again (measured with analysis/receiver_figures.py's pairing on the pulses after 60 ns). No row holds these runs.
 - The 20 uA stretch row slips 24 cycles at slow_cold, against 18 before (signoff run at 037027e). The loop delay there is 509 ps and tune overshoots 28.5 % of its travel. The stretch row was not worked on further.
 
 ## Dump follower over the tune span (F5)
