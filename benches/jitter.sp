@@ -143,8 +143,8 @@ print shot_density_ratio jitter_shot_ps
 * and the input resistors. The tune part is what a free tune adds (ltune at 1 MH), mostly the charge
 * pump. With out at mid-rail each pump source feeds tune half its current all the time, where in
 * operation it feeds it wholly half the time, so the pump's power is counted at half. The autotune
-* loop holds tune below its crossover, near 60 MHz from 48 uA of pump current on 0.2 pF against 0.1 mS of
-* reset slope at 32 uA and 50 % duty. The tune noise is weighted by a first-order loop at half that
+* loop holds tune below its crossover, estimated by hand near 40 MHz on 0.3 pF and so near 60 MHz on the
+* 0.2 pF tune capacitor. The tune noise is weighted by a first-order loop at half that
 * crossover, (f/ft)^2 / (1 + (f/ft)^2). A tune kick at slow_cold decays with 1.7 ns on 0.2 pF (about
 * 94 MHz), so half the hand estimate sits below half the measured crossover and this part reads high.
 * The lock-point photocurrent has no AC value of its own, because cm_servo runs its loop gain on the

@@ -311,9 +311,9 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The pump's up source and its diode are 13.5/1.5 um, which halves
        the duty's spread over the corners, and the up-bias copy is 3.69 um
        against the 3.9 um down source, which centres it. The servo's
-       integrator node out1 carries a gate load like the diode node's, so
-       the two nodes fall together at enable and the servo no longer starts
-       with a trim toward more source current. The tune capacitor is
+       integrator node out1 carries a gate load like one of the diode
+       node's two, so the two nodes fall closer together at enable and the
+       servo starts about 5 mV off balance instead of 12. The tune capacitor is
        0.2 pF, so the auto-tune loop closes its last few millivolts faster,
        and the dump follower's hold is smaller behind a series resistor so
        that dump keeps up with the faster tune.

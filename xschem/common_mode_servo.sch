@@ -136,7 +136,7 @@ C {lab_pin.sym} 680 -750 0 0 {name=l80 lab=en}
 C {lab_pin.sym} 720 -720 0 1 {name=l81 lab=out1}
 C {lab_pin.sym} 720 -750 0 1 {name=l82 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1000 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate load on out1 like M3 on mirror1, so that the two integrator nodes fall together from vdd at enable and the servo starts near balance} 680 -945 0 0 0.2 0.2 {}
+T {gate load on out1 like M3 on mirror1, so that out1 falls closer to mirror1 from vdd at enable: the servo starts about 5 mV off balance instead of 12} 680 -945 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -1030 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 680 -1000 0 0 {name=l84 lab=out1}
 C {lab_pin.sym} 720 -970 0 1 {name=l85 lab=vdd}

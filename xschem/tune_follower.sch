@@ -172,7 +172,7 @@ C {lab_pin.sym} 4520 -500 0 1 {name=l108 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 5400 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 5400 -30 0 1 {name=l109 lab=hold}
 C {lab_pin.sym} 5400 30 0 1 {name=l110 lab=vss}
-T {0.19 pF hold, half the tune capacitor's, so that dump follows tune as it falls from vdd} 5510 -10 0 0 0.2 0.2 {}
+T {0.19 pF hold, about the tune capacitor's, small so that dump follows tune as it falls from vdd} 5510 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5400 -300 0 0 {name=Rz w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5400 -330 0 1 {name=l111 lab=dump}
 C {lab_pin.sym} 5400 -270 0 1 {name=l112 lab=hold}

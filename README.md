@@ -84,7 +84,7 @@ Rows of the project's own configuration:
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, and so is every project row, with the samples from both rails where the row asks for them. The duty settles by cycle 37 in every sample. It used to follow a common-mode lobe of about 0.12 V after lock, and two causes were found. The servo started from enable with about 12 mV of offset on its integrator, because out1 and mirror1 fall about 0.4 V together from vdd and mirror1 carried more gate load, so the servo set the source too high while tune and the sink were still near zero. out1 now carries a matching 4/1 um gate load. The auto-tune loop then closed its last 20 mV at fast_hot from vdd with about 5 ns per e-fold, and the tune capacitor is now 0.2 pF, with the dump follower's hold made smaller behind a series resistor so that dump keeps up with the faster tune. The replica still leaves saturation with tune near vdd, because the steering switches hold the sink's drain higher than src_bias lets the replica's drain go, but with the servo starting at balance this no longer holds the duty past cycle 40 (doc/design_notes.md, F4).
+Every binding row of the specification is met at every corner, and so is every project row, with the samples from both rails where the row asks for them. The duty settles by cycle 37 in every sample. It used to follow a common-mode lobe of about 0.12 V after lock, and two causes were found. The servo started from enable with about 12 mV of offset on its integrator, because out1 and mirror1 fall about 0.4 V together from vdd and mirror1 carried more gate load, so the servo set the source too high while tune and the sink were still near zero. out1 now carries one 4/1 um gate load like M3, which halves that offset to about 5 mV (two such loads removed it but settled no earlier in the runs made). The auto-tune loop then closed its last 20 mV at fast_hot from vdd with about 5 ns per e-fold, and the tune capacitor is now 0.2 pF, with the dump follower's hold made smaller behind a series resistor so that dump keeps up with the faster tune. The replica still leaves saturation with tune near vdd, because the steering switches hold the sink's drain higher than src_bias lets the replica's drain go, and its lobe is still there: in the worst samples at typical from vdd the common mode peaks about 135 mV above vcm_ref at cycles 16 to 19, and the duty overshoots by 1.4 points and is back within 1 point at cycle 37, three cycles inside the row (doc/design_notes.md, F4).
 
 The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 22 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 277 ps at typical, 376 ps at slow_cold and 197 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 44 to 50 mV in the nominal runs and at most 59 mV in the samples, mostly the pump's ripple on the smaller hold. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
 

@@ -93,7 +93,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passi
 | differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
 | differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
 | reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
-| input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset |
+| input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
 | charge-pump tune slope up / down | out held high / low, at the model's lock tune | 51.8 / 50.7 | 58.3 / 59.4 | 59.5 / 62.3 | mV/ns | extracted core, model |
 | tune capacitance | | 285 | 302 | 321 | fF | extracted core, model |
 | lock detector setup / hold slack | slow and fast Liberty, 5 % derate | | 0.065 / 0.119 | | ns | routed netlist, lock_detector_flow |

@@ -273,10 +273,11 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
 - An ideal replica, its switch's drain held at the mean of in and inb by a controlled source and its current taken from src_bias, settles at 31 instead of 43 at typical from vdd, but stays at 40 and 41 at fast_hot. An ideal source, a controlled copy of the diode's current, moves nothing. So the replica alone does not close the row.
 - Servo start-up, read from the fast_hot run from ground with the ideal replica and the servo's nodes saved. While disabled out1 and mirror1 sit at vdd. At enable both fall about 0.4 V together through the 0.6 pF between them, and mirror1 carries the gates of M3 and M4 where out1 carries none, so out1 ends 11 to 13 mV below mirror1. That sets the trim toward more source current while tune and the sink are still near zero, and the common mode rises to +124 mV at 11 ns (the source gives about 6 uA into inb) and has not recovered when the loop locks. The integrator then moves at about 1.5 mV/ns, so the lobe lasts 20 to 30 ns. It is the same at slow_cold (13 mV).
 - PMOS gate loads of 4/1 um on out1 (gate on out1, the rest on vdd) let the two nodes fall together. With two of them the nodes stayed within 2 mV of each other for the first 8 ns at slow_cold from ground, against 12 mV without, and with the 0.3 pF tune capacitor the settling is 37 and 44 at fast_hot and 35 at typical from vdd. The fast_hot run from vdd is then held by the auto-tune loop's own approach: tune closes its last 20 mV with about 5 ns per e-fold, about 0.26 points of duty per mV in the ten-cycle block.
-- With 0.2 pF of tune capacitor as well (attempt 7's), the settling is 33 at fast_hot from vdd, 25 at typical from vdd and 30 at slow_cold from ground with one load (the runs made), and 30 and 34, 28 and 27, and 32 and 21 at fast_hot, typical and slow_cold with two. One load gave the lower figures where both were run and is kept. The tune capacitor alone gives 33 and 32, 29 and 36, and 29 and 23.
-- Extracted with the ten samples (signoff sim, receiver bench, each corner): duty_settle at most 37 at typical (from vdd, sample 5), 32 at slow_cold and 33 at fast_hot, lock within 20.9 ns, and duty 47.84 to 52.56 %. The servo's margin rises to 65.8, 68.0 and 63.7 degrees at typical, slow_cold and fast_hot (cm_servo bench). The jitter estimate at slow_cold is 2.64 ps with the hand-set tune weighting moved to 30 MHz with the capacitor (tune part 1.95 ps), against 2.69 ps in attempt 7.
+- With 0.2 pF of tune capacitor as well (attempt 7's), the settling is 33 at fast_hot from vdd, 25 at typical from vdd and 30 at slow_cold from ground with one load (the runs made), and 30 and 34, 28 and 27, and 32 and 21 at fast_hot, typical and slow_cold with two. One load gave the lower figures where both were run and is kept. With one load the nodes still part by about 5 mV in the first 6 ns at the three corners (copies of the receiver decks of the signoff run at 037027e from ground, servo nodes saved), half the offset without it, where two loads keep them within 2 mV. The two-load choice settled no earlier in the runs made, so the one-load figures are what the rows carry. The tune capacitor alone gives 33 and 32, 29 and 36, and 29 and 23.
+- Extracted with the ten samples (signoff sim, receiver bench, each corner, on the work tree with one gate load and 0.2 pF, before the follower change below): duty_settle at most 37 at typical (from vdd, sample 5), 32 at slow_cold and 33 at fast_hot, lock within 20.9 ns, and duty 47.84 to 52.56 %. The servo's margin rises to 65.8, 68.0 and 63.7 degrees at typical, slow_cold and fast_hot (cm_servo bench). The jitter estimate at slow_cold is 2.64 ps with the hand-set tune weighting moved to 30 MHz with the capacitor (tune part 1.95 ps), against 2.69 ps in attempt 7.
 - Failure on the way: with the faster tune the dump follower lagged 104.1 mV at slow_cold from vdd (sample 4) against 100 mV, because tune now falls from vdd 1.5 times faster while the 0.39 pF hold on dump stayed. A smaller hold alone follows better but costs margin (14 by 14 um: 93.4 mV, 59.8 degrees at fast_hot). A series rppd adds a zero near the crossover: 12 by 12 um with 3.4 squares gave 86.3 mV and 69.4 degrees, 11 by 11 um with 4 squares 83.2 mV and 67.5 degrees, and 10 by 10 um with 4.5 squares 80.7 mV and 64.6 degrees (dump_follower bench decks with the follower swapped, and the receiver deck of that sample). A tail at 1.5 times gave 83.3 mV for about 40 uW more. Kept: 11 by 11 um with 4 squares of 1 um rppd, about 1 kOhm.
 - Figures of the kept design (signoff sim at 037027e, extracted core, ten samples, both rails): duty_settle at most 37, 32 and 33 at typical, slow_cold and fast_hot; dump_follow at most 81.5, 87.6 and 90.0 mV; dump_follower margin 72.5, 75.9 and 67.5 degrees; model_duty 0.85 pp at fast_hot.
+- Worst samples of the signoff run at 037027e, read as ten-cycle duty, common mode and tune. At typical from vdd (samples 5 and 9, cycle 37) the replica's lobe is still there: the common mode peaks 135 and 122 mV above vcm_ref at cycles 16 to 19, the duty overshoots by 1.4 and 1.3 points at cycles 28 to 31, and it is back within 1 point at cycle 37, three cycles inside the row. The worst fast_hot sample from ground (sample 6, cycle 32) settles with the loop, its common mode 11 to 27 mV high from its own offset. The largest dump_follow at 40 uA, fast_hot sample 10 from ground (90 mV), is at 6 to 8 ns while tune is still under 0.07 V, as before. In lock the smaller hold gives dump 39 mV of ripple either side of tune at fast_hot, and -35 to +59 mV at slow_cold sample 4 from vdd, against about +/-27 mV with the 0.39 pF hold.
 - Cost at the crossings (`make crossings` at 037027e). tune_overshoot reads 22.3 % from vdd at ss, 1.08 V, 0 C with bcs passives against 20 %, where it read 18.8 % with 0.3 pF. The waveform shows why: while tune falls from vdd the strong reset cuts the output pulses so short that reset swings fully but out, with its 20 fF load, stays below mid-rail, at 0.23 to 0.35 V, for two cycles at 9 and 10 ns, so the pump sees the output low for 2.5 ns and tune falls at its full rate past its lock value. Copies of that deck with the drawn tune capacitor at 11.7, 12, 12.3, 12.6 and 13 um read 18.7, 19.8, 23.7, 20.3 and 15.5 %, so the figure follows where the lost pulses fall and not the capacitor. A direction left is to drive the pump from a node that swings with the reset rather than from out, with the pump's ratio centred again for it. It was not tried, and the row stands in signoff/pending. At the same crossing dump_follow reads 107 and 127 mV (503 and 110 mV before 3ce6902), and at ff, 1.32 V, 85 C with wcs passives the input common mode is 15.8 mV off from vdd (39.2 mV before), where the replica's lobe has not decayed by the window. duty_settle is met at every crossing (at most 40, and 24 to 31 with the samples at ff, 1.32 V, 0 C and ff, 1.32 V, 85 C with wcs passives).
 - Light loss and a second enable, checked at 037027e on copies of the receiver decks of that signoff run, run by ngspice for 141 cycles: the photocurrent gated off from 40 to 60 ns, or en low from 40 to 60 ns, at the three corners from both rails. In every run the last 40 cycles hold one output edge per input pulse with at most 0.0023 UI of drift, and lock is back 9.6 to 11.9 ns after the light returns and 3.6 to 7.8 ns after en rises again (measured with analysis/receiver_figures.py's pairing on the pulses after 60 ns). No row holds these runs.
 - The 20 uA stretch row slips 24 cycles at slow_cold, against 18 before (signoff run at 037027e). The loop delay there is 509 ps and tune overshoots 28.5 % of its travel. The stretch row was not worked on further.
