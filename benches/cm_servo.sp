@@ -3,6 +3,7 @@ cm_servo: common-mode servo loop gain at the lock point, broken at cm_sense
 vsupply vdd 0 {vdd}
 xpoint vdd 0 loop_return loop_drive dump dump lock_point
 vbreak loop_drive loop_return dc 0 ac 1
+iinject 0 loop_drive dc 0 ac 0
 .option method=gear reltol=1e-4
 
 .control

@@ -3,16 +3,18 @@
 * A DC-only loop (1 MH against 1 F, open above a millihertz) moves tune until the reset current
 * equals the 32 uA photocurrent, so the input sits balanced at every corner. Tune is kept
 * between 0.4 and 1.1 V so that the operating point cannot settle on a dead state.
+* A tune_hold above zero replaces that loop by a fixed tune, for the tunes that acquisition passes,
+* and pump_sense sets the pump's sense input as a share of vdd (high steers the down source to dump).
 * The loop sets tune through ltune, a short as drawn. The jitter bench raises it to 1 MH for its last
 * .noise run, so that the charge pump's noise reaches the reset current. It does so only after its
 * transient, which stops with a timestep too small while 1 MH sits on tune.
-.subckt lock_point vdd vss cm_core cm_servo dump feedback
+.subckt lock_point vdd vss cm_core cm_servo dump feedback params: tune_hold=0 pump_sense=0.5
 iref vdd iref dc 20u
 rref_source vdd iref 10meg
 venable en vss {vdd}
 vreset reset vss {vdd}
 vreset_b reset_b vss 0
-vout out vss {vdd/2}
+vout out vss {pump_sense*vdd}
 xbias vdd vss iref en nbias vcm vcm_ref cp_nbias cp_pbias pkeep bias_tree
 xcore vdd vss in inb vcm cm_core src_bias reset reset_b out tune dump cp_nbias cp_pbias en nbias receiver_core
 xservo vdd vss cm_servo vcm_ref src_bias nbias en common_mode_servo
@@ -29,6 +31,6 @@ iphoto inb in dc 32u
 ebalance balance_error vss in inb 100
 lbalance balance_error balance_hold 1meg
 cbalance balance_hold vss 1
-btune tune_set vss v = max(0.4, min(1.1, 0.7 + v(balance_hold)))
+btune tune_set vss v = tune_hold > 0 ? tune_hold : max(0.4, min(1.1, 0.7 + v(balance_hold)))
 ltune tune_set tune 1p
 .ends lock_point
