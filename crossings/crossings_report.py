@@ -66,8 +66,11 @@ def crossing_rows(config):
             if not row.get("stretch") and (not row.get("corners") or specification <= set(row["corners"]))]
 
 
-def holds(row, bench, params):
+def holds(row, bench, params, pinned=()):
+    """A run parameter that the row does not name, and that the command did not pin, belongs to another row."""
     if row.get("figure", "").split(".", 1)[0] != bench:
+        return False
+    if any(name not in row.get("at", {}) and name not in pinned for name in params):
         return False
     for name, wanted in row.get("at", {}).items():
         wanted = wanted if isinstance(wanted, list) else [wanted]
@@ -230,7 +233,7 @@ def check_coverage(run, rows):
 
     for line in lines:
         for row in rows:
-            if (samples and not row.get("samples")) or not holds(row, run["bench"], line["params"]):
+            if (samples and not row.get("samples")) or not holds(row, run["bench"], line["params"], run["command"]["at"]):
                 continue
             name = row["figure"].split(".", 1)[1]
             if name not in line["figures"]:
@@ -257,7 +260,7 @@ def run_entries(run, rows):
                 "start": "" if start is None else f"{start:g}", "run": kind}
         for name, figure in line["figures"].items():
             applying = [row for row in rows if row.get("figure") == f"{run['bench']}.{name}"
-                        and (row.get("samples") or not samples) and holds(row, run["bench"], line["params"])]
+                        and (row.get("samples") or not samples) and holds(row, run["bench"], line["params"], pinned)]
             shown = dict(base, figure=name, value=figure["text"])
             if not applying:
                 entries.append(dict(shown, row="", limit="", status="no limit"))

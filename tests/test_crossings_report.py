@@ -75,6 +75,18 @@ def test_script_writes_report(tmp_path):
     assert output.read_text().startswith("Made by crossings/crossings_report.py")
 
 
+def test_held_runs_belong_to_the_row_that_names_them():
+    text, _ = report(CASES / "held", benches=("dump_follower",), crossings=["ff_hot_low"])
+    hot = section(text, "ff_hot_low")
+    assert "| dump_follower |  | nominal | phase_margin_deg | 86.9 | dump_follower_stability | at least 60 deg | met |" in hot
+    assert ("| dump_follower (pump_sense=1 tune_hold=0.3) |  | nominal | phase_margin_deg | 55.1 "
+            "| dump_follower_acquisition | at least 60 deg | missed |") in hot
+    assert ("| dump_follower (pump_sense=0 tune_hold=0.15) |  | nominal | phase_margin_deg | 74.2 "
+            "| dump_follower_acquisition | at least 60 deg | met |") in hot
+    assert hot.count("dump_follower_stability") == 1
+    assert "| dump_follower |  | nominal | phase_margin_deg | 86.9 | dump_follower_acquisition" not in hot
+
+
 # MISSING BENCH
 
 def test_bench_missing_from_configuration():

@@ -15,3 +15,14 @@ min = -10
 max = 10
 at = {tune_start = [0, 1]}
 unit = "mV"
+
+[[bench]]
+name = "dump_follower"
+deck = "benches/dump_follower.sp"
+
+[[spec]]
+name = "dump_follower_acquisition"
+figure = "dump_follower.phase_margin_deg"
+min = 60
+at = {tune_hold = [0.15, 0.3], pump_sense = [0, 1]}
+unit = "deg"

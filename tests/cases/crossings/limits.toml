@@ -74,3 +74,9 @@ max = 0
 stretch = true
 at = {tune_start = 0, peak_current = 20e-6}
 unit = "cycles"
+
+[[spec]]
+name = "dump_follower_stability"
+figure = "dump_follower.phase_margin_deg"
+min = 60
+unit = "deg"
