@@ -215,7 +215,8 @@ and crossing waveforms of the first whole circuit.
      - The dump follower could give about 20 uA either way against a 24 uA
        pump.
      - moderate
-     - The follower's tail is 10 uA, so its output gives about 40 uA.
+     - The follower's output mirrors four times its load currents, about
+       85 uA either way from a 22 uA tail.
      - The receiver bench prints ``dump_error_max_mv`` over the lock window,
        and ``dump_follower_stability``.
    * - C6
@@ -327,10 +328,17 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        beside the NMOS pair covers tune down to ground, and one tail on
        nbias is steered between the pairs by a device gated by nbias, so
        the pairs overlap below where tune locks and the standing current
-       stays as before. Both pairs drive the same 4x source and sink, and
-       the sink has no cascode, so it still works with dump near ground.
+       does not change with tune. The sinks on dump have no cascode, so
+       they still work with dump near ground.
      - ``dump_follow`` (project row, 100 mV from 5 ns after enable, samples
        from both rails) and ``dump_follower_stability``.
+   * - F7
+     - Tune held at 0.15 to 0.45 V left the dump follower 9 to 17 deg, its
+       PMOS pair one mirror deeper.
+     - serious
+     - The PMOS pair's tune side sinks dump directly, with shorter folds and
+       a 0.25 pF hold.
+     - ``dump_follower_acquisition``
    * - F6
      - The jitter estimate left out the photocurrent's shot noise, the
        buffer's noise and the charge pump's noise on tune.

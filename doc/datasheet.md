@@ -20,7 +20,7 @@ The clock receiver regenerates a rail-to-rail 1.0 GHz clock from the photocurren
 
 The drawn core (receiver_core) holds the input bias, the reset pair and the charge pump. The common-mode servo and the dump follower sit outside it, so that each loop can be broken at a net of the assembly with the extracted core inside.
 
-The dump follower holds the charge pump's dump node at tune from ground to vdd. An NMOS pair covers tune from about 0.45 V up, a weak-inversion PMOS pair covers it down to ground, and one tail on nbias is steered to the PMOS pair by a device gated by nbias once tune falls below about nbias, so the pairs overlap below where tune locks and the standing current does not change with tune. Both pairs drive the same 4x source and 3.6x sink into a 0.19 pF hold capacitor behind about 1 kOhm, whose zero keeps the loop's margin. The charge pump works on 0.2 pF of tune capacitor.
+The dump follower holds the charge pump's dump node at tune from ground to vdd. An NMOS pair covers tune from about 0.45 V up, a weak-inversion PMOS pair covers it down to ground, and one tail on nbias is steered to the PMOS pair by a device gated by nbias once tune falls below about nbias, so the pairs overlap below where tune locks and the standing current does not change with tune. The NMOS pair drives a 4x source and a 3.8x sink through the PMOS loads. The PMOS pair's feedback side folds 2:1 into the source's load and its tune side sinks from dump directly at 6.6:1, so either pair reaches dump through three mirror nodes. Dump carries a 0.25 pF hold capacitor behind about 1.35 kOhm, whose zero keeps the loop's margin. The charge pump works on 0.2 pF of tune capacitor.
 
 The reset sink is steered between in (reset closed) and inb (reset open), and the PMOS source into inb is always on, a 1:1 copy of a replica of the sink. The reset pair therefore puts the same total current into the inputs at any duty, and the common-mode servo only trims the mismatch of source and sink. The inputs sit at 0.55 vdd, and the first pair's gates about 0.27 V higher through a resistive level shift bypassed by 100 fF, so that both the source above inb and the first tail keep their headroom at 1.08 V.
 
@@ -61,48 +61,49 @@ The stretch conditions are 20 uA of peak photocurrent and a 1.25 GHz input clock
 
 ## Electrical characteristics
 
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 037027e (bench named in the last column), unless the row says otherwise.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 9bc930d (bench named in the last column), unless the row says otherwise. The two loop benches break their loop by Tian's double injection, a voltage run and a current run combined, so that the loading of the break is counted.
 
 | parameter | condition | min | typ | max | unit | source, bench |
 |---|---|---|---|---|---|---|
 | cycle slips, cycles 41 to 80 | 40 uA, 1.0 GHz, nominal and samples, both rails | 0 | 0 | 0 | cycles | extracted core, receiver |
-| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0012 / 0.0009 | 0.0012 / 0.0014 | 0.0019 / 0.0035 | UI | extracted core, receiver |
+| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0011 / 0.0012 | 0.0012 / 0.0015 | 0.0020 / 0.0036 | UI | extracted core, receiver |
 | lock time from enable | tune from ground / vdd | 16.6 / 9.8 | 16.7 / 11.7 | 17.8 / 14.7 | ns | extracted core, receiver |
-| lock time from enable, samples | tune from ground / vdd | 15.7 / 8.9 | | 20.9 / 16.7 | ns | extracted core, receiver |
-| tune overshoot | tune from ground / vdd | 3.4 / 4.2 | 6.0 / 5.9 | 11.2 / 10.7 | % of travel | extracted core, receiver |
-| output duty cycle, nominal | tune from ground / vdd | 48.6 / 48.8 | 50.1 / 50.1 | 50.7 / 50.6 | % | extracted core, receiver |
+| lock time from enable, samples | tune from ground / vdd | 15.5 / 8.9 | | 20.9 / 15.7 | ns | extracted core, receiver |
+| tune overshoot | tune from ground / vdd | 3.5 / 4.3 | 6.3 / 5.9 | 12.2 / 11.8 | % of travel | extracted core, receiver |
+| output duty cycle, nominal | tune from ground / vdd | 48.6 / 48.8 | 50.2 / 50.1 | 50.7 / 50.6 | % | extracted core, receiver |
 | output duty cycle, samples | tune from ground | 47.8 | 49.1 to 52.0 | 52.6 | % | extracted core, receiver |
-| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 27 / 20 | 32 / 37 | 32 / 37 | cycle | extracted core, receiver |
-| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.93 | 1.93 | 2.64 | ps | extracted core, jitter |
+| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 26 / 20 | 32 / 35 | 32 / 35 | cycle | extracted core, receiver |
+| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.92 | 1.92 | 2.67 | ps | extracted core, jitter |
 | jitter parts, open / shot / reset / tune | typical | | 1.67 / 0.74 / 0.55 / 0.27 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | slow_cold | | 1.51 / 0.79 / 0.54 / 1.95 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | fast_hot | | 2.06 / 0.74 / 0.60 / 0.20 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | slow_cold | | 1.50 / 0.79 / 0.54 / 1.99 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | fast_hot | | 2.06 / 0.74 / 0.60 / 0.21 | | ps | extracted core, jitter |
 | input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open | 1.87 | 1.93 | 2.25 | mV rms | extracted core, jitter |
-| input slope at the crossing | | 1.09 | 1.16 | 1.24 | V/ns | extracted core, jitter |
-| loop delay, input crossing to reset edge | in lock, tune from ground | 197 | 277 | 376 | ps | extracted core, receiver |
-| supply power | 1.0 GHz, 20 fF load, iref branch included | 1096 | 1363 | 1698 | uW | extracted core, receiver |
-| supply power, samples at typical | | 1260 | | 1421 | uW | extracted core, receiver |
-| common-mode servo phase margin | loop broken at cm_sense | 63.7 | 65.8 | 68.0 | deg | extracted core, cm_servo |
-| dump follower phase margin | loop broken at its inverting input | 67.5 | 72.5 | 75.9 | deg | extracted core, dump_follower |
-| input common mode against vcm_ref, nominal | tune from ground / vdd | -1.9 / -2.9 | -1.0 / -2.9 | 2.9 / 1.0 | mV | extracted core, receiver |
-| input common mode against vcm_ref, samples | both rails | -10.9 | | 22.3 | mV | extracted core, receiver |
+| input slope at the crossing | | 1.09 | 1.16 | 1.25 | V/ns | extracted core, jitter |
+| loop delay, input crossing to reset edge | in lock, tune from ground | 197 | 277 | 375 | ps | extracted core, receiver |
+| supply power | 1.0 GHz, 20 fF load, iref branch included | 1115 | 1380 | 1721 | uW | extracted core, receiver |
+| supply power, samples at typical | both rails | 1286 | | 1434 | uW | extracted core, receiver |
+| common-mode servo phase margin | loop broken at cm_sense, at the lock point (reset closed, 32 uA) | 62.5 | 63.4 | 65.1 | deg | extracted core, cm_servo |
+| dump follower phase margin, lock point | loop broken at its inverting input, tune where the input balances (0.51 to 0.64 V), pump sense at mid-rail | 86.5 | 92.0 | 97.7 | deg | extracted core, dump_follower |
+| dump follower phase margin, held tune | least of tune 0.15, 0.30, 0.45 and 0.80 V with the pump's sense input high and low | 64.8 | 70.7 | 75.5 | deg | extracted core, dump_follower |
+| input common mode against vcm_ref, nominal | tune from ground / vdd | -1.8 / -2.8 | -1.0 / -2.8 | 3.0 / 0.7 | mV | extracted core, receiver |
+| input common mode against vcm_ref, samples | both rails | -11.1 | | 22.5 | mV | extracted core, receiver |
 | vcm in lock | | 0.593 | 0.660 | 0.728 | V | extracted core, receiver |
 | least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.222 | 0.330 | 0.446 | V | extracted core, receiver |
-| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.359 | 0.389 | 0.474 | V | extracted core, receiver |
-| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 57 / 47 | 66 / 62 | 90 / 83 | mV | extracted core, receiver |
+| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.358 | 0.388 | 0.473 | V | extracted core, receiver |
+| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 57 / 46 | 64 / 56 | 88 / 82 | mV | extracted core, receiver |
 | differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
 | differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
 | reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
 | input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
-| charge-pump tune slope up / down | out held high / low, at the model's lock tune | 51.8 / 50.7 | 58.3 / 59.4 | 59.5 / 62.3 | mV/ns | extracted core, model |
-| tune capacitance | | 285 | 302 | 321 | fF | extracted core, model |
+| charge-pump tune slope up / down | out held high / low, at the model's lock tune | 52.9 / 51.8 | 59.8 / 61.0 | 61.3 / 64.2 | mV/ns | extracted core, model |
+| tune capacitance | | 279 | 294 | 311 | fF | extracted core, model |
 | lock detector setup / hold slack | slow and fast Liberty, 5 % derate | | 0.065 / 0.119 | | ns | routed netlist, lock_detector_flow |
 
-For a row that holds two conditions, min and max are taken for each condition on its own. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 22 mV, which the samples show.
+For a row that holds two conditions, min and max are taken for each condition on its own. The follower's two margin rows take tune at 0.15, 0.30, 0.45 and 0.80 V and at the lock point, which spans what acquisition passes from 0.15 to 0.80 V at those points. No row covers tune below 0.15 V or above 0.80 V. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 22 mV, which the samples show.
 
 ## Disabled state
 
-With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 7019845).
+With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 9bc930d).
 
 | parameter | typical | slow_cold | fast_hot | limit | unit |
 |---|---|---|---|---|---|
@@ -131,19 +132,19 @@ The bench runs the model with its built-in plan values (no block figures), becau
 
 ## Model
 
-The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 037027e.
+The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 9bc930d.
 
 | figure | typical | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| free-running loop delay t_d | 247 | 317 | 208 | ps |
+| free-running loop delay t_d | 246 | 316 | 208 | ps |
 | delay of the two stages and the buffer on a 40 uA step | 256 | 334 | 187 | ps |
 | DC gain of the two stages | 1.80 | 1.96 | 1.48 | |
 | input switching offset | 16.4 | 25.8 | -4.3 | mV |
 | photodiode knee, trough | 0.652, -1.130 | 0.703, -1.026 | 0.541, -1.209 | V |
 | model duty from ground / vdd | 50.5 / 50.5 | 51.2 / 51.2 | 49.4 / 49.3 | % |
-| transistor duty from ground / vdd | 50.1 / 50.1 | 50.7 / 50.6 | 48.6 / 48.8 | % |
-| duty error, worst rail (model_duty row, limit 1 pp) | 0.42 | 0.59 | 0.85 | pp |
-| model lock time from ground / vdd | 10.6 / 16.7 | 11.7 / 12.8 | 9.5 / 21.6 | ns |
+| transistor duty from ground / vdd | 50.2 / 50.1 | 50.7 / 50.6 | 48.6 / 48.8 | % |
+| duty error, worst rail (model_duty row, limit 1 pp) | 0.34 | 0.51 | 0.82 | pp |
+| model lock time from ground / vdd | 10.6 / 15.7 | 11.8 / 11.8 | 9.5 / 20.6 | ns |
 | transistor lock time from ground / vdd | 16.7 / 11.7 | 17.8 / 9.8 | 16.6 / 14.7 | ns |
 
 The model's duty is the pump's balance point, I_down / (I_up + I_down), and it lands within 0.9 points of the transistors at every corner. From ground the model locks 6 to 7 ns early, because it has no bias or common-mode settling after enable, and the up source's bias, which starts from vdd, needs about 6 ns to settle in the transistors. The model also locks over a wider range than the transistors. `make model-sweeps` (doc/model_sweeps.md, from the run of e1e4db9, not renewed) found lock from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner, where the transistors now slip at slow_cold at 20 uA. The model has a fixed loop delay and no headroom limits, so it does not capture those failures, and its lock range must not be read as the receiver's.
@@ -155,11 +156,11 @@ The technique was first built in 45 nm SOI (the injection-locked optical clock r
 - The first pair's sources sit on their tail, so its threshold carries body effect, and at slow_cold the first tail needs the pair's gates at 0.85 V or more while the PMOS reset source on inb needs inb at 0.83 V or less, with inb rising half the trough above the input common mode. No single common mode fits both at 1.08 V. The inputs therefore sit at 0.55 vdd from a divider, and a bypassed resistive level shift (0.5 uA into 540 kOhm, 100 fF across it) lifts the first pair's gates about 0.27 V above in and inb. SOI needed neither.
 - The reset cannot be a differential pair with enough headroom at 1.08 V, so it is an NMOS sink steered between in and inb and a PMOS source into inb that is always on, a copy of a replica of the sink. The two halves do not match exactly, so a common-mode servo trims the source. The servo is the second feedback amplifier of the design. Its input pair works at the input common mode of 0.59 V at slow_cold, which the degeneration and compensation were redrawn for.
 - Least source-drain voltage of the reset source is 0.36 V and least voltage on the first tail 0.22 V in the worst mismatch sample, both at slow_cold, against 0.25 V and 0.16 V.
-- The loop delay is 197 to 376 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz and at 1.25 GHz but slips from 20 uA.
-- Supply power is 1363 uW at typical (1096 to 1698 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
+- The loop delay is 197 to 375 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz and at 1.25 GHz but slips from 20 uA.
+- Supply power is 1380 uW at typical (1115 to 1721 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
 ## Plots
 
-Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 037027e, except the layout.
+Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 9bc930d, except the layout.
 
 ![Acquisition from each tune rail at typical](acquisition_typical.png)
 
@@ -179,14 +180,13 @@ The layout plot is drawn by `make layout-png` from build/gds/receiver_core.gds.
 
 ## Not met
 
-Every row is met at the three corners. At the crossings of the ranges (`make crossings` at 037027e, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
+Every binding row is met at the three corners. At the crossings of the ranges (`make crossings` on the circuit of 9bc930d, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
 
 | row | crossing | figure | limit | cause |
 |---|---|---|---|---|
-| jitter | ss, 1.08 V, 0 C, bcs | 3.62 ps (tune part 2.50, open part 2.43) | 3 ps | not yet analysed |
-| tune_overshoot | ss, 1.08 V, 0 C, bcs | 22.3 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
+| jitter | ss, 1.08 V, 0 C, bcs | 3.67 ps (tune part 2.57, open part 2.43) | 3 ps | not yet analysed |
+| tune_overshoot | ss, 1.08 V, 0 C, bcs | 25.1 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
 | tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.153 V | 0.16 V | not yet worked on |
-| dump_follow | ss, 1.08 V, 0 C, bcs | 107 mV from ground, 127 mV from vdd | 100 mV | the follower lags tune as it falls from vdd |
-| input_common_mode | ff, 1.32 V, 85 C, wcs | 15.8 mV from vdd | 10 mV | the sink's replica leaves saturation with tune near vdd, and the servo's trim becomes excess as tune reaches lock |
+| input_common_mode | ff, 1.32 V, 85 C, wcs | 14.2 mV from vdd | 10 mV | the sink's replica leaves saturation with tune near vdd, and the servo's trim becomes excess as tune reaches lock |
 
-The stretch row at 1.25 GHz is met at every corner. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 509 ps and tune overshoots 28.5 % of its travel and still drifts 0.18 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
+The stretch row at 1.25 GHz is met at typical and fast_hot and missed at slow_cold, where the nominal run from ground slips 2 cycles and drifts 0.18 UI. There the locked phase sits 0.19 UI from the next window with a loop delay of 415 ps, and the phase rings while tune settles. With the ten samples it slips in 5 of 10 runs, and with the follower before 9bc930d it slipped in 3 of 10, so it was met on the nominal run alone before. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 513 ps and tune overshoots 29.8 % of its travel and still drifts 0.19 UI in the window, and it is met at typical and fast_hot. Both gate nothing.

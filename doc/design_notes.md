@@ -305,6 +305,23 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
   - model_duty at 1.02 pp against 1 pp at fast_hot (CI run of abda59c, clean clone). With the sink at 4x, dump sat about 3 mV below tune in lock, where the old follower held it about 3 mV above, so the steering charge raised the transistors' duty at fast_hot from vdd by 0.15 points, to 49.30 %, while the model, which settles more slowly from vdd there, reads 48.28 %. The sink at 3.6x puts dump back on tune in lock and the duty back to the old follower's, 48.63 and 49.17 % from ground and from vdd (copies of the fast_hot decks).
 - Figures of the kept design at 3ce6902 (signoff sim, receiver bench, extracted core, nominal and ten samples, both rails): dump_follow 78 and 60 mV nominal and at most 84 and 72 mV over the samples at fast_hot, 61 and 80 and at most 71 and 93 mV at slow_cold, 48 and 72 and at most 61 and 82 mV at typical, from ground and from vdd. In lock dump sits within -22 to +26 mV of tune. The duty is within 0.05 points of the old follower's, power at typical is 1354 and 1361 uW against 1346 and 1352 uW, the dump_follower bench gives 66.0, 67.7 and 64.1 degrees at typical, slow_cold and fast_hot, the disabled supply is 24.82 uA at fast_hot, and model_duty is 0.89 pp at fast_hot (signoff sim of the dump_follower, disabled and model benches).
 
+## Dump follower margin below the lock tune (F7)
+- Seen: with tune held at 0.15, 0.30 and 0.45 V and the pump's sense input high and low, the follower of bcf6c05 kept 9.3, 15.1 and 17.2 degrees at typical, slow_cold and fast_hot, worst at 0.30 V with the sense input high, (signoff sim, dump_follower bench at 5662d42), and 59.4 degrees at fast_hot with tune at 0.80 V (the same bench with the row's 0.80 V entries and the old follower's netlist). The crossover was 220 to 260 MHz. The lock point alone gave 66.9, 70.3 and 62.1 degrees. The bench had read 72.5, 75.9 and 67.5 degrees there by voltage injection, which reads 5 to 6 degrees high at this break because the follower's input gates are not light against dump, so both loop benches now use Tian's double injection.
+- Cause: the PMOS pair reached dump through its NMOS diodes and the 2:1 folds into the PMOS loads, and its tune side also through the left load and the sink's diode, four nodes against the NMOS pair's two. With tune at 0.30 V at typical the diode node held 80 fF (the 4/1 um diode and the 8/1 um fold) against 96 uS, a pole at 192 MHz, and the load nodes sat at 400 to 530 MHz (the 12/0.3 um source's gate). These were read by injecting a current at each node with the loop opened by 1 MH, in scratch copies of the bench. Where both pairs conduct (0.3 to 0.45 V) the loop gain is highest at fast_hot, 1.4 to 2.2 dB above the NMOS region's in the attempts below, and at slow_cold the same span has the least gain. The tail also falls into triode while it is steered to the PMOS pair (10 to 12.5 uA with its drain at 54 to 100 mV, against 16 to 22 uA at the lock tune).
+- Attempts. Each was run in scratch copies of the dump_follower deck with the follower's netlist swapped (tune held from 0.1 to 1.0 V, sense input low, mid-rail and high, Tian's method), and the promising ones by signoff sim of the receiver bench in a scratch worktree with the netlist swapped, nominal and ten samples from both rails. Margins are the least at typical, slow_cold and fast_hot.
+  1. Diodes and folds at 1.2/0.3 and 2.4/0.3 um: 33.5, 40.3 and 28.3 degrees. The fold pole moved to about 900 MHz, but the crossover rose to about 400 MHz and the load nodes then set the margin.
+  2. Folds at 1:1 with 0.15 um output mirrors: 65.7, 71.0 and 58.2 degrees, but the PMOS side's gain halved and dump lagged 131 mV at slow_cold from ground (receiver, nominal).
+  3. A larger hold (12.5 by 12.5 um) behind 5.5 squares, with a 3.6/0.3 um PMOS pair, 0.2 um folds and output mirrors of half width: 69.6, 75.6 and 63.0 degrees, but 86 mV at slow_cold from vdd, from the larger step that each pump switch puts across the resistor. With the folds at 1.6:1, the hold at 12 um and 4.5 squares, 96 mV at slow_cold from ground, where the lower gain lets dump lag the ramp.
+  4. The PMOS pair's tune side sinking dump directly, with the PMOS tail mirrored 2:1: 59.5, 63.6 and 53.5 degrees, and 93 mV at slow_cold from ground. Near 0.45 V at slow_cold the doubled PMOS tail runs out of headroom. With the old output mirrors dump sat 39 mV under tune there with the sense input high, against 18 mV before.
+  5. The direct sink with 0.8/0.2 um diodes, a 4.8/0.3 um pair, half-width output mirrors at 0.3 um, a 1.25 times tail and a 0.25 pF hold behind 5 squares, found by a coordinate search over the sizes on the held-tune deck: 72.1, 76.3 and 66.1 degrees, but 103 mV in slow_cold sample 1 from ground, against 70 mV nominal. Devices of 0.16 um2 mismatch too much.
+  6. As 5 with 1.2/0.3 um diodes, a 13 um hold and a 1.5 times tail: 70.5, 74.5 and 65.7 degrees and at most 71.8, 87.2 and 79.2 mV with the samples, but 30 uW more at typical, and with tune at 0.9 V and above at slow_cold the half-width loads left the NMOS pair no headroom (no crossover with the sense input low, 143 mV of error at 1.0 V with it high).
+  7. As 6 with the tail as before and the PMOS tail mirrored 2:1: 65.8 to 69.0 degrees at fast_hot, but 95.7 and 97.5 mV in slow_cold sample 4 from vdd.
+  8. A steering device and NMOS pair two to four times wider, so that the tail stays saturated: 13.4 to 15.7 uA while steered, but no more margin (0 to 5 degrees less), because the crossover rose with the current.
+- Fix, kept at 9bc930d: the PMOS pair's tune side sinks from dump through a 7.92/0.3 um device at 6.6:1 to its 1.2/0.3 um diode, in place of the fold into the left load, so that each pair reaches dump through three mirror nodes. The feedback side folds 2:1 into the right load (1.2/0.3 and 2.4/0.3 um), the pair is 4.8/0.3 um, the PMOS loads and output sources are 0.2 um long at their old ratios (2.5, 5 and 10 um wide), the tail is 3/0.5 um (about 22 uA), the sink is 3.8 times the left load, and the hold is 13 by 13 um (0.25 pF) behind 5 squares of 1 um rppd (1.35 kOhm). The sink at 3.8 times puts dump about 4 mV lower at the lock point than at 3.6 times, which raises the transistors' duty at fast_hot by 0.08 points, so model_duty reads 0.82 pp where 3.6 times gave 0.90 pp (signoff sim, model bench, fast_hot).
+- Figures of the kept design (signoff run at 9bc930d in the work tree, extracted core): dump_follower_acquisition at least 70.7, 75.5 and 64.8 degrees (worst at 0.30 and 0.45 V), dump_follower_stability 92.0, 97.7 and 86.5 degrees, dump_follow at most 69.7, 82.0 and 87.9 mV with the samples against 81.5, 87.6 and 90.0 mV before, duty 47.84 to 52.61 % against 47.84 to 52.56 %, duty_settle at most 35, 32 and 32, lock within 20.9 ns, power 1380 uW at typical against 1363 uW, model_duty 0.34, 0.51 and 0.82 pp, disabled supply 24.82 uA at fast_hot. A sweep of the scratch deck from 0.05 to 1.0 V with the sense input low, mid-rail and high gave at least 70.7, 75.4 and 64.0 degrees (the last at 0.35 V, sense high), and at slow_cold the follower keeps a crossover up to tune 1.0 V.
+- Seen on the way: the 1.25 GHz stretch row now slips 2 cycles at slow_cold from ground in the nominal run. There the locked phase sits 0.81 UI after the light edge, 0.19 UI from the next window, with a loop delay of 415 ps (0.52 T), and the phase rings by 0.1 to 0.2 UI while tune settles. With the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground) the follower of bcf6c05 slipped in 3 samples and drifted 0.11 UI in a fourth, this one slips in 5, and attempt 6 also in 5 while its nominal run held. The row was therefore met on the nominal sample alone before, and it stays a stretch row that gates nothing.
+- Seen at the crossings (`make crossings` on the circuit of 9bc930d): dump_follow at ss, 1.08 V, 0 C with bcs passives is now 77 and 81 mV, inside 100 mV, where it was 107 and 127 mV. tune_overshoot there from vdd reads 25.1 % against 22.3 %, with lock at 17.9 ns against 11.8 ns (signoff sim of the crossing, both followers). The waveforms part after 12 ns, when tune turns back up from its lowest point and the output first switches every cycle, and the new follower's tune rings once more before it settles.
+
 ## Duty spread over the corners, again
 - Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
 - Cause: the up source and its diode, 9/1 um, see different source-drain voltages (vdd minus tune against their own gate voltage), so their ratio moves with the supply and the process, and the nominal duty ran from 48.3 % at fast_hot to 51.7 % at slow_cold.
