@@ -63,7 +63,7 @@ Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter
 | lock_detector_failures, lock_detector_unknowns | 0, 0 | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.065, 0.119 | | | met |
 | lock_20ua (stretch), slips | 0 cycles | 0 | 24 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 2 | 0 | missed at slow_cold, and with the samples before 9bc930d too |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 2 | 0 | missed at slow_cold, where before 9bc930d 3 of 10 samples slipped too |
 
 Rows of the project's own configuration:
 

@@ -93,8 +93,8 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passi
 | largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 57 / 46 | 64 / 56 | 88 / 82 | mV | extracted core, receiver |
 | differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
 | differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
-| reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
-| input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset in signoff/receiver_core.toml at commit 037027e |
+| reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 9bc930d |
+| input capacitance of in / inb | core alone, devices included | 6.97 / 12.65 | | 7.80 / 15.25 | fF | extracted core, core_reset in signoff/receiver_core.toml at commit 9bc930d |
 | charge-pump tune slope up / down | out held high / low, at the model's lock tune | 52.9 / 51.8 | 59.8 / 61.0 | 61.3 / 64.2 | mV/ns | extracted core, model |
 | tune capacitance | | 279 | 294 | 311 | fF | extracted core, model |
 | lock detector setup / hold slack | slow and fast Liberty, 5 % derate | | 0.065 / 0.119 | | ns | routed netlist, lock_detector_flow |
@@ -156,7 +156,7 @@ The technique was first built in 45 nm SOI (the injection-locked optical clock r
 - The first pair's sources sit on their tail, so its threshold carries body effect, and at slow_cold the first tail needs the pair's gates at 0.85 V or more while the PMOS reset source on inb needs inb at 0.83 V or less, with inb rising half the trough above the input common mode. No single common mode fits both at 1.08 V. The inputs therefore sit at 0.55 vdd from a divider, and a bypassed resistive level shift (0.5 uA into 540 kOhm, 100 fF across it) lifts the first pair's gates about 0.27 V above in and inb. SOI needed neither.
 - The reset cannot be a differential pair with enough headroom at 1.08 V, so it is an NMOS sink steered between in and inb and a PMOS source into inb that is always on, a copy of a replica of the sink. The two halves do not match exactly, so a common-mode servo trims the source. The servo is the second feedback amplifier of the design. Its input pair works at the input common mode of 0.59 V at slow_cold, which the degeneration and compensation were redrawn for.
 - Least source-drain voltage of the reset source is 0.36 V and least voltage on the first tail 0.22 V in the worst mismatch sample, both at slow_cold, against 0.25 V and 0.16 V.
-- The loop delay is 197 to 375 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz and at 1.25 GHz but slips from 20 uA.
+- The loop delay is 197 to 375 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz but slips at 1.25 GHz and from 20 uA.
 - Supply power is 1380 uW at typical (1115 to 1721 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
 ## Plots
 
@@ -189,4 +189,4 @@ Every binding row is met at the three corners. At the crossings of the ranges (`
 | tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.153 V | 0.16 V | not yet worked on |
 | input_common_mode | ff, 1.32 V, 85 C, wcs | 14.2 mV from vdd | 10 mV | the sink's replica leaves saturation with tune near vdd, and the servo's trim becomes excess as tune reaches lock |
 
-The stretch row at 1.25 GHz is met at typical and fast_hot and missed at slow_cold, where the nominal run from ground slips 2 cycles and drifts 0.18 UI. There the locked phase sits 0.19 UI from the next window with a loop delay of 415 ps, and the phase rings while tune settles. With the ten samples it slips in 5 of 10 runs, and with the follower before 9bc930d it slipped in 3 of 10, so it was met on the nominal run alone before. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 513 ps and tune overshoots 29.8 % of its travel and still drifts 0.19 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
+The stretch row at 1.25 GHz is met at typical and fast_hot and missed at slow_cold, where the nominal run from ground slips 2 cycles and drifts 0.18 UI. There the locked phase sits 0.19 UI from the next window with a loop delay of 415 ps, and the phase rings while tune settles. With the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground) it slips in 5 of 10 runs, and with the follower before 9bc930d it slipped in 3 of 10, so it was met on the nominal run alone before. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 513 ps and tune overshoots 29.8 % of its travel and still drifts 0.19 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
