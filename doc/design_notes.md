@@ -319,6 +319,7 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
   8. A steering device and NMOS pair two to four times wider, so that the tail stays saturated: 13.4 to 15.7 uA while steered, but no more margin (0 to 5 degrees less), because the crossover rose with the current.
 - Fix, kept at 9bc930d: the PMOS pair's tune side sinks from dump through a 7.92/0.3 um device at 6.6:1 to its 1.2/0.3 um diode, in place of the fold into the left load, so that each pair reaches dump through three mirror nodes. The feedback side folds 2:1 into the right load (1.2/0.3 and 2.4/0.3 um), the pair is 4.8/0.3 um, the PMOS loads and output sources are 0.2 um long at their old ratios (2.5, 5 and 10 um wide), the tail is 3/0.5 um (about 22 uA), the sink is 3.8 times the left load, and the hold is 13 by 13 um (0.25 pF) behind 5 squares of 1 um rppd (1.35 kOhm). The sink at 3.8 times puts dump about 4 mV lower at the lock point than at 3.6 times, which raises the transistors' duty at fast_hot by 0.08 points, so model_duty reads 0.82 pp where 3.6 times gave 0.90 pp (signoff sim, model bench, fast_hot).
 - Figures of the kept design (signoff run at 9bc930d in the work tree, extracted core): dump_follower_acquisition at least 70.7, 75.5 and 64.8 degrees (worst at 0.30 and 0.45 V), dump_follower_stability 92.0, 97.7 and 86.5 degrees, dump_follow at most 69.7, 82.0 and 87.9 mV with the samples against 81.5, 87.6 and 90.0 mV before, duty 47.84 to 52.61 % against 47.84 to 52.56 %, duty_settle at most 35, 32 and 32, lock within 20.9 ns, power 1380 uW at typical against 1363 uW, model_duty 0.34, 0.51 and 0.82 pp, disabled supply 24.82 uA at fast_hot. A sweep of the scratch deck from 0.05 to 1.0 V with the sense input low, mid-rail and high gave at least 70.7, 75.4 and 64.0 degrees (the last at 0.35 V, sense high), and at slow_cold the follower keeps a crossover up to tune 1.0 V.
+- Whole receiver by the same method (scratch deck: the assembly of spice/clock_receiver.spice with the gain stages and buffer on the inputs, the core's sense input and reset lines held from sources with the reset open, no light, tune held, broken at the follower's feedback input, on the cells of the signoff run at 9bc930d). With the old follower's netlist it gives 9.6 and 15.0 degrees at typical with tune at 0.30 V and the sense input high and low, 32.7 and 20.5 degrees at 0.15 V, and 17.3 degrees at fast_hot, 0.30 V, sense high. With the kept follower, tune at 0.15, 0.30, 0.45, 0.55 and 0.80 V and the sense input high and low, it gives at least 70.5, 75.3 and 64.6 degrees at typical, slow_cold and fast_hot, within 0.3 degrees of the dump_follower bench.
 - Waveforms read (signoff run at 9bc930d): in fast_hot sample 10 from ground, the worst of dump_follow (87.9 mV), dump sits 88 mV above tune from 4 to 7 ns while tune still rests at ground before the pump moves it, then follows the ramp within about 50 mV. In slow_cold sample 4 from vdd (82.0 mV) dump lags the falling tune, and the largest error is a step at a pump switch at 9.4 ns near the lock tune. In slow_cold sample 1 from ground (80.0 mV) dump lags the ramp most at 14 ns with tune at 0.44 V, where both pairs conduct. In lock dump ripples about 40 mV either side of tune at every corner.
 - Seen on the way: the 1.25 GHz stretch row now slips 2 cycles at slow_cold from ground in the nominal run. There the locked phase sits 0.81 UI after the light edge, 0.19 UI from the next window, with a loop delay of 415 ps (0.52 T), and the phase rings by 0.1 to 0.2 UI while tune settles. With the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground) the follower of bcf6c05 slipped in 3 samples and drifted 0.11 UI in a fourth, this one slips in 5, and attempt 6 also in 5 while its nominal run held. The row was therefore met on the nominal sample alone before, and it stays a stretch row that gates nothing.
 - Seen at the crossings (`make crossings` on the circuit of 9bc930d): dump_follow at ss, 1.08 V, 0 C with bcs passives is now 77 and 81 mV, inside 100 mV, where it was 107 and 127 mV. tune_overshoot there from vdd reads 25.1 % against 22.3 %, with lock at 17.9 ns against 11.8 ns (signoff sim of the crossing, both followers). The waveforms part after 12 ns, when tune turns back up from its lowest point and the output first switches every cycle, and the new follower's tune rings once more before it settles.
