@@ -28,7 +28,7 @@ def known_loops(values, frequency):
     s = 2j * np.pi * frequency
     driven = 1 / (1 / values["ri"] + s * values["ci"])
     source = 1 / (1 / values["ro"] + s * values["co"])
-    forward = values["gm"] / (1 + s * 1e3 * values["cp"])
+    forward = values["gm"] / (1 + s * values["rp"] * values["cp"])
     true_loop = forward * source * driven / (source + driven)
     voltage_loop = forward * source + source / driven
     return true_loop, voltage_loop

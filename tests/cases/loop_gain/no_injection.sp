@@ -1,9 +1,9 @@
 no_injection: the same loop without the current source that the second run drives
-.param gm=2e-3 ri=5e3 ci=0.5e-12 ro=20e3 co=1e-12 cp=0.53e-12
+.param gm=2e-3 ri=5e3 ci=0.5e-12 ro=20e3 co=1e-12 rp=1e3 cp=0.53e-12
 ri loop_drive 0 {ri}
 ci loop_drive 0 {ci}
 epole pole_in 0 loop_drive 0 1
-rpole pole_in pole 1e3
+rpole pole_in pole {rp}
 cpole pole 0 {cp}
 gforward loop_return 0 pole 0 {gm}
 ro loop_return 0 {ro}
