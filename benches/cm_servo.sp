@@ -1,16 +1,53 @@
-cm_servo: common-mode servo loop gain at the lock point, broken at cm_sense
+cm_servo: common-mode servo loop gain at the lock point, broken at cm_sense, with the gain stages and buffer on the input
+* Two lock points, each a circuit of its own: reset_closed (sink on in, 32 uA) and averaged (both
+* steering switches on, 16 uA), each balanced by its own DC loop. The gain stages and the output buffer
+* load in and inb as the assembly connects them, with its wire loads. The buffer drives its own nets,
+* since the lock point holds the core's reset and pump inputs from sources.
 .include lock_point.spice
 vsupply vdd 0 {vdd}
-xpoint vdd 0 loop_return loop_drive dump dump lock_point
-vbreak loop_drive loop_return dc 0 ac 1
-iinject 0 loop_drive dc 0 ac 0
+
+xclosed vdd 0 return_reset_closed drive_reset_closed closed_dump closed_dump closed_in closed_inb closed_nbias closed_pkeep lock_point steering=0
+xstage1_closed vdd 0 closed_in closed_inb closed_s1p closed_s1n closed_nbias vdd closed_pkeep gain_stage1
+xstage2_closed vdd 0 closed_s1p closed_s1n closed_s2p closed_s2n closed_nbias vdd gain_stage2
+xbuffer_closed vdd 0 closed_s2p closed_s2n closed_nbias vdd closed_out closed_reset closed_reset_b output_buffer
+xw_closed_cm_sense return_reset_closed 0 cparasitic c=3f
+xw_closed_s1p closed_s1p 0 cparasitic c=3f
+xw_closed_s1n closed_s1n 0 cparasitic c=3f
+xw_closed_s2p closed_s2p 0 cparasitic c=3f
+xw_closed_s2n closed_s2n 0 cparasitic c=3f
+xw_closed_out closed_out 0 cparasitic c=5f
+xw_closed_reset closed_reset 0 cparasitic c=5f
+xw_closed_reset_b closed_reset_b 0 cparasitic c=5f
+vbreak_reset_closed drive_reset_closed return_reset_closed dc 0 ac 1
+iinject_reset_closed 0 drive_reset_closed dc 0 ac 0
+
+xaveraged vdd 0 return_averaged drive_averaged averaged_dump averaged_dump averaged_in averaged_inb averaged_nbias averaged_pkeep lock_point steering=1
+xstage1_averaged vdd 0 averaged_in averaged_inb averaged_s1p averaged_s1n averaged_nbias vdd averaged_pkeep gain_stage1
+xstage2_averaged vdd 0 averaged_s1p averaged_s1n averaged_s2p averaged_s2n averaged_nbias vdd gain_stage2
+xbuffer_averaged vdd 0 averaged_s2p averaged_s2n averaged_nbias vdd averaged_out averaged_reset averaged_reset_b output_buffer
+xw_averaged_cm_sense return_averaged 0 cparasitic c=3f
+xw_averaged_s1p averaged_s1p 0 cparasitic c=3f
+xw_averaged_s1n averaged_s1n 0 cparasitic c=3f
+xw_averaged_s2p averaged_s2p 0 cparasitic c=3f
+xw_averaged_s2n averaged_s2n 0 cparasitic c=3f
+xw_averaged_out averaged_out 0 cparasitic c=5f
+xw_averaged_reset averaged_reset 0 cparasitic c=5f
+xw_averaged_reset_b averaged_reset_b 0 cparasitic c=5f
+vbreak_averaged drive_averaged return_averaged dc 0 ac 1
+iinject_averaged 0 drive_averaged dc 0 ac 0
 .option method=gear reltol=1e-4
 
 .control
 op
-let tune_v = v(xpoint.tune)
-let cm_error_mv = ((v(xpoint.in) + v(xpoint.inb)) / 2 - v(xpoint.vcm_ref)) * 1e3
-print tune_v cm_error_mv
+let tune_v_reset_closed = v(xclosed.tune)
+let offset_mv_reset_closed = (v(closed_in) - v(closed_inb)) * 1e3
+let cm_error_mv_reset_closed = ((v(closed_in) + v(closed_inb)) / 2 - v(xclosed.vcm_ref)) * 1e3
+let tune_v_averaged = v(xaveraged.tune)
+let offset_mv_averaged = (v(averaged_in) - v(averaged_inb)) * 1e3
+let cm_error_mv_averaged = ((v(averaged_in) + v(averaged_inb)) / 2 - v(xaveraged.vcm_ref)) * 1e3
+print tune_v_reset_closed offset_mv_reset_closed cm_error_mv_reset_closed
+print tune_v_averaged offset_mv_averaged cm_error_mv_averaged
+set loops = ( reset_closed averaged )
 .endc
 .include loop_gain.spice
 .end

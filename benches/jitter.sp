@@ -67,7 +67,7 @@ vshot_sense shot_return 0 dc 0
 fshot fe_inb fe_in vshot_sense 1
 
 * RESET PAIR AND TUNE AT LOCK
-xpoint vdd 0 point_cm point_cm point_dump point_dump lock_point
+xpoint vdd 0 point_cm point_cm point_dump point_dump point_in point_inb point_nbias point_pkeep lock_point
 
 .option method=gear reltol=1e-4
 .tran 2p 40n
@@ -91,7 +91,7 @@ print loop_delay_ps light_ps
 
 op
 let offset_mv = (v(fe_in) - v(fe_inb)) * 1e3
-let lock_offset_mv = (v(xpoint.in) - v(xpoint.inb)) * 1e3
+let lock_offset_mv = (v(point_in) - v(point_inb)) * 1e3
 let lock_tune_v = v(xpoint.tune)
 print offset_mv lock_offset_mv lock_tune_v
 
@@ -150,9 +150,9 @@ print shot_density_ratio jitter_shot_ps
 * The lock-point photocurrent has no AC value of its own, because cm_servo runs its loop gain on the
 * same subcircuit, and .noise fails to converge on an input source without one.
 alter @i.xpoint.iphoto[acmag] = 1
-noise v(xpoint.in, xpoint.inb) i.xpoint.iphoto dec 100 1e6 1e10
+noise v(point_in, point_inb) i.xpoint.iphoto dec 100 1e6 1e10
 alter @l.xpoint.ltune[inductance] = 1e6
-noise v(xpoint.in, xpoint.inb) i.xpoint.iphoto dec 100 1e6 1e10
+noise v(point_in, point_inb) i.xpoint.iphoto dec 100 1e6 1e10
 setplot noise9
 let hold_s = tran1.loop_delay_ps * 1e-12
 let window = (sin(pi * frequency * hold_s) / (pi * frequency))^2

@@ -42,9 +42,10 @@ def test_loaded_break_reads_the_true_loop_gain():
     true_loop, _ = known_loops(parameters("known_loop.sp"), frequency)
     crossover, margin, dc_gain = crossing(true_loop, frequency)
 
-    assert abs(figures["phase_margin_deg"] - margin) < 0.3, output
-    assert abs(figures["crossover_hz"] / crossover - 1) < 0.01, output
-    assert abs(figures["dc_gain_db"] - dc_gain) < 0.05, output
+    assert abs(figures["phase_margin_deg_known"] - margin) < 0.3, output
+    assert abs(figures["crossover_hz_known"] / crossover - 1) < 0.01, output
+    assert abs(figures["dc_gain_db_known"] - dc_gain) < 0.05, output
+    assert figures["phase_margin_deg"] == figures["phase_margin_deg_known"], output
 
 
 def test_case_tells_the_methods_apart():
@@ -54,11 +55,35 @@ def test_case_tells_the_methods_apart():
     assert abs(crossing(voltage_loop, frequency)[1] - crossing(true_loop, frequency)[1]) > 10
 
 
+# TWO LOOPS IN ONE DECK
+
+def test_two_loops_print_each_margin_and_the_least():
+    output, figures = run("two_loops.sp")
+    frequency = np.logspace(3, 10, 400001)
+    values = parameters("two_loops.sp")
+    margins = {}
+    for name, rp in (("known", values["rp"]), ("slow", values["slow_rp"])):
+        true_loop, _ = known_loops(dict(values, rp=rp), frequency)
+        margins[name] = crossing(true_loop, frequency)[1]
+        assert abs(figures[f"phase_margin_deg_{name}"] - margins[name]) < 0.3, output
+
+    assert margins["slow"] < margins["known"] - 5
+    assert figures["phase_margin_deg"] == figures["phase_margin_deg_slow"], output
+
+
 # MISSING PARTS
 
 def test_open_loop_gives_no_margin():
     output, figures = run("open_loop.sp")
 
+    assert "phase_margin_deg" not in figures
+    assert "failed" in output
+
+
+def test_one_open_loop_of_two_gives_no_least_margin():
+    output, figures = run("one_open.sp")
+
+    assert "phase_margin_deg_known" in figures
     assert "phase_margin_deg" not in figures
     assert "failed" in output
 
