@@ -47,9 +47,13 @@ C {lab_pin.sym} 20 420 0 1 {name=l21 lab=source1}
 C {lab_pin.sym} -20 450 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 20 480 0 1 {name=l23 lab=tail1}
 C {lab_pin.sym} 20 450 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-T {about 0.6 pF, crossover 10 to 17 MHz at the lock point and the crossings, bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1400 -280 0 1 {name=l25 lab=out1}
+C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {about 0.39 pF, crossover 15 to 19 MHz at the lock point and 10 to 25 MHz at the crossings, fast enough that the trim built during acquisition from vdd unwinds before the window; bottom plate on the diode side} 1380 -195 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -280 0 1 {name=l25 lab=zero}
+C {sg13g2_pr/rppd.sym} 1700 -250 0 0 {name=Rz w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 10.3 kOhm, a zero near 40 MHz with C1 that gives back the phase which the gain stages' load on in and inb takes near the crossover} 1680 -195 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -280 0 0 {name=l105 lab=out1}
+C {lab_pin.sym} 1700 -220 0 0 {name=l106 lab=zero}
 C {lab_pin.sym} 1400 -220 0 1 {name=l26 lab=mirror1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M7 l=1u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {about 17 uA, L=1u holds it over corners. Trim bound is twice this, enough for the gate-switched source at every corner} 1380 305 0 0 0.2 0.2 {}
