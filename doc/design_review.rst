@@ -302,7 +302,7 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        steered between in and inb, so the total sink and source currents do
        not depend on the duty, and the servo trims only their mismatch. The
        capacitor on src_bias was removed so the source follows the replica
-       while tune moves, and the servo's first stage runs at 3 uA on 0.6 pF.
+       while tune moves, and the servo's first stage runs at 3 uA.
      - ``input_common_mode`` (10 mV, both rails) at every corner, and the
        F1 rows.
    * - F4
@@ -339,6 +339,12 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The PMOS pair's tune side sinks dump directly, with shorter folds and
        a 0.25 pF hold.
      - ``dump_follower_acquisition``
+   * - F8
+     - With the gain stages loading in and inb the servo kept 55.8 to 59.0
+       deg at the lock states.
+     - moderate
+     - 0.39 pF behind a 10 kOhm zero.
+     - ``cm_servo_reset_closed`` and ``cm_servo_averaged``
    * - F6
      - The jitter estimate left out the photocurrent's shot noise, the
        buffer's noise and the charge pump's noise on tune.

@@ -324,6 +324,20 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
 - Seen on the way: the 1.25 GHz stretch row now slips 2 cycles at slow_cold from ground in the nominal run. There the locked phase sits 0.81 UI after the light edge, 0.19 UI from the next window, with a loop delay of 415 ps (0.52 T), and the phase rings by 0.1 to 0.2 UI while tune settles. With the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground) the follower of bcf6c05 slipped in 3 samples and drifted 0.11 UI in a fourth, this one slips in 5, and attempt 6 also in 5 while its nominal run held. The row was therefore met on the nominal sample alone before, and it stays a stretch row that gates nothing.
 - Seen at the crossings (`make crossings` on the circuit of 9bc930d): dump_follow at ss, 1.08 V, 0 C with bcs passives is now 77 and 81 mV, inside 100 mV, where it was 107 and 127 mV. tune_overshoot there from vdd reads 25.1 % against 22.3 %, with lock at 17.9 ns against 11.8 ns (signoff sim of the crossing, both followers). The waveforms part after 12 ns, when tune turns back up from its lowest point and the output first switches every cycle, and the new follower's tune rings once more before it settles.
 
+## Servo margin with the gain stages on the input (F8)
+- Seen: with the gain stages and buffer on in and inb as the assembly loads them, the input balanced and the loop broken at cm_sense by Tian's method, the servo kept 57.1, 59.0 and 58.2 degrees with the reset closed (32 uA) and 55.8, 56.5 and 58.2 degrees at the averaged lock (both steering switches on, 16 uA) at typical, slow_cold and fast_hot (signoff sim, cm_servo bench at 2f6d023). The bench had read 63.4 to 65.1 degrees without the stages. At the crossings the same bench gave 52.7 degrees at ff, 1.32 V, 0 C with bcs passives (scratch copies of the crossing decks with the old servo).
+- Cause: the first stage's input network (the 100 fF level-shift capacitors into the pair's gates, the shift sources and the return sinks) loads in and inb and moves the loop's second pole down, which costs about 5 degrees near the 10 to 12 MHz crossover. The compensation had been set on a lock point without the stages.
+- Attempts, each on the cm_servo deck at the three corners and on the receiver run at ff, 1.32 V, 85 C with wcs passives from vdd, where input_common_mode read 14.2 mV (a listed miss), in scratch copies of the signoff run folders with the servo's netlist swapped. A change that worsens that figure by over a tenth is not kept.
+  1. A 0.5 by 13 um rppd (6.7 kOhm) in series with the 0.6 pF: 69.5 to 74.4 degrees, but 17.9 mV at that crossing. The common-mode lobe after acquisition peaked lower (96 against 117 mV) but its tail decayed more slowly, where the less damped loop had undershot.
+  2. 0.6 pF behind 3.3 and 5.7 kOhm: 63.4 and 66.9 degrees at least, 16.4 and 17.4 mV.
+  3. 0.49 pF behind 5.7 and 6.7 kOhm: 63.7 and 66.9 degrees, 9.7 and 10.8 mV.
+  4. 0.39 pF behind 6.7, 8.3 and 10.3 kOhm: 60.8, 63.5 and 66.9 degrees, 3.3, 4.5 and 5.9 mV. 0.44 pF behind 8.3 and 10.3 kOhm: 66.9 and 70.5 degrees, 8.1 and 9.3 mV.
+- Fix, kept at 8ad03d8: C1 is 16 by 16 um (about 0.39 pF) behind Rz, 0.5 by 20 um rppd (about 10.3 kOhm), a zero near 40 MHz. The crossover rises to 15 to 19 MHz, so the trim built during acquisition unwinds sooner.
+- Figures of the kept design (signoff run of signoff/clock_receiver.toml at 8ad03d8 in the work tree, extracted core): cm_servo_stability 66.8, 67.3 and 69.8 degrees, the averaged lock being the lesser state, and 68.3, 69.8 and 70.0 degrees with the reset closed. Every row of the run is met. duty_settle is at most 33 against 35, the common mode with mismatch -9.8 to 14.6 mV against -11.1 to 22.5 mV, duty 47.73 to 52.53 % against 47.84 to 52.61 %, model_duty 0.35, 0.53 and 0.87 pp against 0.34, 0.51 and 0.82 pp, and jitter 1.94, 2.76 and 2.28 ps against 1.92, 2.67 and 2.27 ps (reset part 0.57 against 0.55 ps at typical, and the slope at slow_cold 1.23 against 1.25 V/ns). make crossings on this circuit: 63.9 to 73.7 degrees at the five crossings, input_common_mode at ff, 1.32 V, 85 C with wcs passives 5.9 mV from vdd, so it left pending; jitter at ss, 1.08 V, 0 C with bcs passives 3.73 against 3.67 ps, tune_overshoot there 24.8 against 25.1 %, and the first tail 0.152 against 0.153 V.
+- Not covered: the enabled receiver without light, the reset open and tune at 0.03 V, gave 44.8, 44.6 and 49.0 degrees with the old servo and 59.0, 60.4 and 58.1 degrees with this one (scratch copy of the cm_servo deck). No row holds that state.
+- Waveforms read: Rz adds a device, so each mismatch sample draws different values after it, and samples are not alike before and after. slow_cold sample 1 from ground, whose largest dump to tune difference over cycles 41 to 80 rose from 53 to 66 mV, gives 66.6 mV with the old servo and a dummy resistor in Rz's place, so that rise comes from the draws. slow_cold sample 6 from vdd locks in 13.9 ns, against 10.9 ns with the old servo and the same draws: the faster servo recovers from the 220 mV dip after enable sooner and overshoots to 76 mV above vcm_ref at 12 to 14 ns, tune falls to 0.54 V before it settles at 0.61 V. At typical from vdd the lobe now peaks at cycle 14 (182 mV in sample 9, pump ripple included) and the duty settles by cycle 31.
+- Seen on the way: the 1.25 GHz stretch row now holds in the nominal run at slow_cold (0 slips, 0.090 UI), but with the ten samples 5 of 10 slip (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground).
+
 ## Duty spread over the corners, again
 - Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
 - Cause: the up source and its diode, 9/1 um, see different source-drain voltages (vdd minus tune against their own gate voltage), so their ratio moves with the supply and the process, and the nominal duty ran from 48.3 % at fast_hot to 51.7 % at slow_cold.
