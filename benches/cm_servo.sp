@@ -6,33 +6,29 @@ cm_servo: common-mode servo loop gain at the lock point, broken at cm_sense, wit
 .include lock_point.spice
 vsupply vdd 0 {vdd}
 
+* The gain stages and the output buffer on a lock point's input, with the assembly's wire loads
+.subckt loaded_input vdd vss in inb nbias pkeep
+xstage1 vdd vss in inb s1p s1n nbias vdd pkeep gain_stage1
+xstage2 vdd vss s1p s1n s2p s2n nbias vdd gain_stage2
+xbuffer vdd vss s2p s2n nbias vdd out reset reset_b output_buffer
+xw_s1p s1p vss cparasitic c=3f
+xw_s1n s1n vss cparasitic c=3f
+xw_s2p s2p vss cparasitic c=3f
+xw_s2n s2n vss cparasitic c=3f
+xw_out out vss cparasitic c=5f
+xw_reset reset vss cparasitic c=5f
+xw_reset_b reset_b vss cparasitic c=5f
+.ends loaded_input
+
 xclosed vdd 0 return_reset_closed drive_reset_closed closed_dump closed_dump closed_in closed_inb closed_nbias closed_pkeep lock_point steering=0
-xstage1_closed vdd 0 closed_in closed_inb closed_s1p closed_s1n closed_nbias vdd closed_pkeep gain_stage1
-xstage2_closed vdd 0 closed_s1p closed_s1n closed_s2p closed_s2n closed_nbias vdd gain_stage2
-xbuffer_closed vdd 0 closed_s2p closed_s2n closed_nbias vdd closed_out closed_reset closed_reset_b output_buffer
+xinput_closed vdd 0 closed_in closed_inb closed_nbias closed_pkeep loaded_input
 xw_closed_cm_sense return_reset_closed 0 cparasitic c=3f
-xw_closed_s1p closed_s1p 0 cparasitic c=3f
-xw_closed_s1n closed_s1n 0 cparasitic c=3f
-xw_closed_s2p closed_s2p 0 cparasitic c=3f
-xw_closed_s2n closed_s2n 0 cparasitic c=3f
-xw_closed_out closed_out 0 cparasitic c=5f
-xw_closed_reset closed_reset 0 cparasitic c=5f
-xw_closed_reset_b closed_reset_b 0 cparasitic c=5f
 vbreak_reset_closed drive_reset_closed return_reset_closed dc 0 ac 1
 iinject_reset_closed 0 drive_reset_closed dc 0 ac 0
 
 xaveraged vdd 0 return_averaged drive_averaged averaged_dump averaged_dump averaged_in averaged_inb averaged_nbias averaged_pkeep lock_point steering=1
-xstage1_averaged vdd 0 averaged_in averaged_inb averaged_s1p averaged_s1n averaged_nbias vdd averaged_pkeep gain_stage1
-xstage2_averaged vdd 0 averaged_s1p averaged_s1n averaged_s2p averaged_s2n averaged_nbias vdd gain_stage2
-xbuffer_averaged vdd 0 averaged_s2p averaged_s2n averaged_nbias vdd averaged_out averaged_reset averaged_reset_b output_buffer
+xinput_averaged vdd 0 averaged_in averaged_inb averaged_nbias averaged_pkeep loaded_input
 xw_averaged_cm_sense return_averaged 0 cparasitic c=3f
-xw_averaged_s1p averaged_s1p 0 cparasitic c=3f
-xw_averaged_s1n averaged_s1n 0 cparasitic c=3f
-xw_averaged_s2p averaged_s2p 0 cparasitic c=3f
-xw_averaged_s2n averaged_s2n 0 cparasitic c=3f
-xw_averaged_out averaged_out 0 cparasitic c=5f
-xw_averaged_reset averaged_reset 0 cparasitic c=5f
-xw_averaged_reset_b averaged_reset_b 0 cparasitic c=5f
 vbreak_averaged drive_averaged return_averaged dc 0 ac 1
 iinject_averaged 0 drive_averaged dc 0 ac 0
 .option method=gear reltol=1e-4

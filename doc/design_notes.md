@@ -338,6 +338,11 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
 - Waveforms read: Rz adds a device, so each mismatch sample draws different values after it, and samples are not alike before and after. slow_cold sample 1 from ground, whose largest dump to tune difference over cycles 41 to 80 rose from 53 to 66 mV, gives 66.6 mV with the old servo and a dummy resistor in Rz's place, so that rise comes from the draws. slow_cold sample 6 from vdd locks in 13.9 ns, against 10.9 ns with the old servo and the same draws: the faster servo recovers from the 220 mV dip after enable sooner and overshoots to 76 mV above vcm_ref at 12 to 14 ns, tune falls to 0.54 V before it settles at 0.61 V. At typical from vdd the lobe now peaks at cycle 14 (182 mV in sample 9, pump ripple included) and the duty settles by cycle 31.
 - Seen on the way: the 1.25 GHz stretch row now holds in the nominal run at slow_cold (0 slips, 0.090 UI), but with the ten samples 5 of 10 slip (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground).
 
+## Loop names in the loop gain include
+- Seen: with the loops named in a list, the known test loop read -33 dB at 1 kHz, and the least margin was never printed (tests/cases/loop_gain/known_loop.sp, run by ngspice while the include was written).
+- Cause: ngspice reads `$loop[acmag]` as an element of a list variable, so the current run was never switched on, and a `<` in a `let` line is taken as a redirection of input.
+- Fix: the include writes the name as `{$loop}` where a bracket or a name follows, and compares margins in an `if`, where `<` is a comparison.
+
 ## Duty spread over the corners, again
 - Seen: with the up-bias copy at 3.75 um, the ten samples at each corner spread the duty over 47.37 to 52.88 %, 0.12 points inside the limit at slow_cold sample 3 (signoff run of 3ad21b8, clean clone).
 - Cause: the up source and its diode, 9/1 um, see different source-drain voltages (vdd minus tune against their own gate voltage), so their ratio moves with the supply and the process, and the nominal duty ran from 48.3 % at fast_hot to 51.7 % at slow_cold.
