@@ -27,7 +27,8 @@ cload out 0 20f
 * FRONT END AT THE UPWARD CROSSING
 * The reset is held open and the core's output low, as they are when the input crosses zero on its way up.
 * A DC-only loop (1 MH against 1 F) cancels the offset current so that the buffer pair sits balanced
-* (single at mirror), and it is open at every frequency that .noise sweeps.
+* (single at mirror), and it is open at every frequency that .noise sweeps. The common-mode servo
+* sets src_bias with its wire loads as in the assembly, so its noise reaches inb through the reset source.
 iref_fe vdd fe_iref dc 20u
 rref_fe vdd fe_iref 10meg
 dphoto_fe fe_in fe_inb photodiode
@@ -42,6 +43,7 @@ xstage2_fe vdd 0 fe_s1p fe_s1n fe_s2p fe_s2n fe_nbias en gain_stage2
 xbuffer_fe vdd 0 fe_s2p fe_s2n fe_nbias en fe_out fe_reset fe_reset_b output_buffer
 xcore_fe vdd 0 fe_in fe_inb fe_vcm fe_cm_sense fe_src_bias 0 vdd 0 fe_tune fe_dump fe_cp_nbias fe_cp_pbias en fe_nbias receiver_core
 xfollower_fe vdd 0 fe_tune fe_dump fe_dump fe_nbias en tune_follower
+xservo_fe vdd 0 fe_cm_sense fe_vcm_ref fe_src_bias fe_nbias en common_mode_servo
 xw_fe_s1p fe_s1p 0 cparasitic c=3f
 xw_fe_s1n fe_s1n 0 cparasitic c=3f
 xw_fe_s2p fe_s2p 0 cparasitic c=3f
@@ -49,6 +51,8 @@ xw_fe_s2n fe_s2n 0 cparasitic c=3f
 xw_fe_out fe_out 0 cparasitic c=5f
 xw_fe_reset fe_reset 0 cparasitic c=5f
 xw_fe_reset_b fe_reset_b 0 cparasitic c=5f
+xw_fe_cm_sense fe_cm_sense 0 cparasitic c=3f
+xw_fe_src_bias fe_src_bias 0 cparasitic c=4f
 cload_fe fe_out 0 20f
 vtune_fe fe_tune 0 {lock_tune}
 ebalance_sense balance_error 0 xbuffer_fe.single xbuffer_fe.mirror 1
@@ -98,9 +102,10 @@ print offset_mv lock_offset_mv lock_tune_v
 * OPEN PART
 * Noise of the balanced front end at the buffer pair's output (single), which the inverters read
 * against their own threshold, referred to the input by the gain to that node at each frequency and
-* divided by the input slope. It counts the stages, the buffer pair, the bias and the input resistors
-* as a stationary voltage on the input, and leaves out the inverters after single. The referred density
-* rises where the gain rolls off above a few gigahertz, so this part reads high.
+* divided by the input slope. It counts the stages, the buffer pair, the bias, the servo, the reset
+* source and the input resistors as a stationary voltage on the input, and leaves out the inverters
+* after single. The referred density rises where the gain rolls off above a few gigahertz, so this
+* part reads high.
 ac dec 40 1e6 1e10
 let gain = mag(v(xbuffer_fe.single) / (v(fe_in) - v(fe_inb)))
 alter fshot gain=0
