@@ -97,6 +97,8 @@ op
 let offset_mv = (v(fe_in) - v(fe_inb)) * 1e3
 let lock_offset_mv = (v(point_in) - v(point_inb)) * 1e3
 let lock_tune_v = v(xpoint.tune)
+let supply_v = v(vdd)
+set supply = "$&supply_v"
 print offset_mv lock_offset_mv lock_tune_v
 
 * OPEN PART
@@ -146,8 +148,11 @@ print shot_density_ratio jitter_shot_ps
 * noise, referred to the photocurrent, is weighted by the window of one loop delay, |sin(pi f t) / (pi f)|^2.
 * The reset part holds tune through the 1 pH of ltune and counts the reset pair, the bias, the servo
 * and the input resistors. The tune part is what a free tune adds (ltune at 1 MH), mostly the charge
-* pump. With out at mid-rail each pump source feeds tune half its current all the time, where in
-* operation it feeds it wholly half the time, so the pump's power is counted at half. The autotune
+* pump. In operation out sits at a rail for half of each period, with one pump source wholly on tune
+* and the pump's switches fully on or off, so the free-tune noise is run with out held high and held
+* low and their powers are averaged. Out at mid-rail would leave the pump's inverter at its threshold,
+* a state that out only passes on its edges, and at slow_cold that inverter's own noise would then be
+* most of this part. The edges, about 30 ps each, are left out. The autotune
 * loop holds tune below its crossover, estimated by hand near 40 MHz on 0.3 pF and so near 60 MHz on the
 * 0.2 pF tune capacitor. The tune noise is weighted by a first-order loop at half that
 * crossover, (f/ft)^2 / (1 + (f/ft)^2). A tune kick at slow_cold decays with 1.7 ns on 0.2 pF (about
@@ -157,14 +162,17 @@ print shot_density_ratio jitter_shot_ps
 alter @i.xpoint.iphoto[acmag] = 1
 noise v(point_in, point_inb) i.xpoint.iphoto dec 100 1e6 1e10
 alter @l.xpoint.ltune[inductance] = 1e6
+alter @v.xpoint.vout[dc] = $supply
 noise v(point_in, point_inb) i.xpoint.iphoto dec 100 1e6 1e10
-setplot noise9
+alter @v.xpoint.vout[dc] = 0
+noise v(point_in, point_inb) i.xpoint.iphoto dec 100 1e6 1e10
+setplot noise11
 let hold_s = tran1.loop_delay_ps * 1e-12
 let window = (sin(pi * frequency * hold_s) / (pi * frequency))^2
 let reset_power = integ(noise7.inoise_spectrum^2 * window)
 let reset_points = length(reset_power)
 let reset_c = sqrt(reset_power[reset_points - 1])
-let tune_density_power = inoise_spectrum^2 - noise7.inoise_spectrum^2
+let tune_density_power = (noise9.inoise_spectrum^2 + inoise_spectrum^2) / 2 - noise7.inoise_spectrum^2
 let tune_density_power = (tune_density_power + abs(tune_density_power)) / 2
 let tune_loop = (frequency / tune_loop_hz)^2 / (1 + (frequency / tune_loop_hz)^2)
 let tune_power = integ(tune_density_power * window * tune_loop)

@@ -9,8 +9,9 @@
 * A tune_hold above zero replaces that loop by a fixed tune, for the tunes that acquisition passes,
 * and pump_sense sets the pump's sense input as a share of vdd (high steers the down source to dump).
 * The loop sets tune through ltune, a short as drawn. The jitter bench raises it to 1 MH for its last
-* .noise run, so that the charge pump's noise reaches the reset current. It does so only after its
-* transient, which stops with a timestep too small while 1 MH sits on tune.
+* two .noise runs, with vout moved to each rail, so that the charge pump's noise reaches the reset
+* current. It does so only after its transient, which stops with a timestep too small while 1 MH sits
+* on tune.
 .subckt lock_point vdd vss cm_core cm_servo dump feedback in inb nbias pkeep params: tune_hold=0 pump_sense=0.5 steering=0
 iref vdd iref dc 20u
 rref_source vdd iref 10meg
