@@ -45,7 +45,7 @@ The reset sink is steered between in (reset closed) and inb (reset open), and th
 
 ## Results
 
-Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) at commit 8ad03d8, and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 9bc930d, whose core is the same. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots.
+Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) at commit 7f99cc4, and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 9bc930d, whose core is the same. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter
 | lock_time | 30 ns | 16.7 / 11.7 | 17.8 / 9.8 | 16.6 / 14.7 | met |
 | tune_overshoot | 20 % | 6.9 / 5.9 | 12.2 / 11.8 | 3.6 / 3.4 | met |
 | duty_cycle, samples | 47 to 53 % | 49.10 to 52.05 | 49.59 to 52.53 | 47.73 to 50.36 | met, 1.5-point margin missed at every corner |
-| jitter (estimate, open, shot, reset and tune parts) | 3 ps | 1.94 (1.68, 0.74, 0.57, 0.28) | 2.76 (1.52, 0.80, 0.58, 2.08) | 2.28 (2.06, 0.74, 0.62, 0.21) | met |
+| jitter (estimate, open, shot, reset and tune parts) | 3 ps | 2.54 (2.34, 0.74, 0.57, 0.29) | 2.35 (2.11, 0.80, 0.58, 0.27) | 2.65 (2.45, 0.74, 0.62, 0.28) | met |
 | power | 1500 uW | 1379 / 1378 | | | met, 10 % margin missed by 29 uW |
 | cm_servo_stability, least of the reset-closed and averaged lock states, gain stages on the input | 60 deg | 66.8 | 67.3 | 69.8 | met |
 | dump_follower_stability, lock point | 60 deg | 92.0 | 97.7 | 86.5 | met |
@@ -91,7 +91,7 @@ The input common mode of the table is taken on the nominal runs, as the row asks
 
 Both loop benches (cm_servo and dump_follower) break their loop by Tian's double injection, a voltage run and a current run combined, which counts the loading of the break. The servo's margin is taken with the gain stages and buffer on in and inb as the assembly loads them, input balanced, at two lock states: the reset closed with 32 uA, and the averaged lock with both steering switches on and 16 uA (project rows cm_servo_reset_closed and cm_servo_averaged). No row covers the enabled receiver without light, with the reset open and tune near ground. The dump follower's margin is taken at the lock point and with tune held at 0.15, 0.30, 0.45 and 0.80 V with the pump's sense input high and low, where the PMOS pair, or both pairs, carry the signal during acquisition.
 
-The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds four parts in quadrature. The open part integrates the noise of the balanced front end at the output buffer's pair from .noise (1 MHz to 10 GHz), refers it to the input by the gain to that node and divides it by the input slope at the crossing, taken from a transient (1.15 V/ns at typical). The shot part is the photocurrent's shot noise (2qI on the input) over the window from the light's edge to the upward crossing, as charge over the 40 uA peak. The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weighted over one loop delay. The tune part is what a free tune adds, mostly the charge pump's noise, weighted by the auto-tune loop as a first-order high-pass at 30 MHz, half its crossover estimated by hand for the 0.2 pF tune capacitor.
+The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds four parts in quadrature. The open part integrates the noise of the balanced front end, the common-mode servo on src_bias included, at the output buffer's pair from .noise (1 MHz to 10 GHz), refers it to the input by the gain to that node and divides it by the input slope at the crossing, taken from a transient (1.15 V/ns at typical). The shot part is the photocurrent's shot noise (2qI on the input) over the window from the light's edge to the upward crossing, as charge over the 40 uA peak. The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weighted over one loop delay. The tune part is what a free tune adds, mostly the charge pump's noise, weighted by the auto-tune loop as a first-order high-pass at 30 MHz, half its crossover estimated by hand for the 0.2 pF tune capacitor. It is run with the output held at vdd and at ground, and the two powers are averaged, because the output sits at a rail for half of each period. The output's edges are left out. With the ten mismatch samples, run outside CI, the estimate reads 2.48 to 2.55 ps at typical, 2.27 to 2.37 ps at slow_cold and 2.60 to 2.69 ps at fast_hot (signoff sim, jitter bench, --samples 10, on the bench of 7f99cc4).
 
 ### Model
 
@@ -103,7 +103,7 @@ rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 
 
 ### Crossings and faults
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was last run on the circuit of 8ad03d8. At all five crossings the receiver locks from both rails (at most 21.8 ns), the common-mode servo keeps 63.9 to 73.7 degrees of phase margin at the two lock states with the gain stages on the input, the dump follower 86.9 to 96.5 degrees at the lock point and 65.4 degrees or more with tune held, and input_common_mode, dump_follow and duty_settle are met, with the samples at the two crossings furthest from 50 % duty too. One binding row is missed: the jitter estimate is 3.73 ps at ss, 1.08 V, 0 C with bcs passives (tune part 2.64 ps, open part 2.44 ps). A second, tune_overshoot, reads 24.8 % from vdd at that crossing against 20 %. There the strong reset cuts the output pulses so short during acquisition that out, with its 20 fF load, does not reach mid-rail while reset swings, so the pump keeps pulling tune down. Of the project rows, the first tail keeps 0.152 V there against 0.16 V. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was last run at 7f99cc4. At all five crossings the receiver locks from both rails (at most 21.8 ns), the common-mode servo keeps 63.9 to 73.7 degrees of phase margin at the two lock states with the gain stages on the input, the dump follower 86.9 to 96.5 degrees at the lock point and 65.4 degrees or more with tune held, and input_common_mode, dump_follow and duty_settle are met, with the samples at the two crossings furthest from 50 % duty too. The jitter estimate is 2.11 to 2.84 ps, the most at ff, 1.32 V, 85 C with wcs passives. One binding row is missed: tune_overshoot reads 24.8 % from vdd at ss, 1.08 V, 0 C with bcs passives against 20 %. There the strong reset cuts the output pulses so short during acquisition that out, with its 20 fF load, does not reach mid-rail while reset swings, so the pump keeps pulling tune down. Of the project rows, the first tail keeps 0.152 V there against 0.16 V. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
 
 Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_from_vdd (the duty, 47 to 53 %, at every corner without samples, so that the fault reruns three receiver runs rather than thirty) and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 

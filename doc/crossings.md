@@ -23,7 +23,7 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | ss_hot_low | met | met | met | met | met |  |
 | ff_hot_low | met | met | met | met | met |  |
 | ff_cold_high | met | met | met | met | met | met |
-| ss_bcs | missed 3 | missed 1 | met | met | met |  |
+| ss_bcs | missed 3 | met | met | met | met |  |
 | ff_wcs | met | met | met | met | met | met |
 
 ## Duty cycle selection
@@ -88,16 +88,16 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | jitter |  | nominal | rising_s | 3.0385e-08 |  |  | no limit |
 | jitter |  | nominal | loop_delay_ps | 303.16 |  |  | no limit |
 | jitter |  | nominal | light_ps | 169.89 |  |  | no limit |
-| jitter |  | nominal | offset_mv | -0.09771 |  |  | no limit |
+| jitter |  | nominal | offset_mv | -0.16898 |  |  | no limit |
 | jitter |  | nominal | lock_offset_mv | -0.53425 |  |  | no limit |
 | jitter |  | nominal | lock_tune_v | 0.64658 |  |  | no limit |
-| jitter |  | nominal | noise_uv | 2547.6 |  |  | no limit |
-| jitter |  | nominal | jitter_open_ps | 1.9876 |  |  | no limit |
+| jitter |  | nominal | noise_uv | 2679.2 |  |  | no limit |
+| jitter |  | nominal | jitter_open_ps | 2.0903 |  |  | no limit |
 | jitter |  | nominal | shot_density_ratio | 1 |  |  | no limit |
 | jitter |  | nominal | jitter_shot_ps | 0.80193 |  |  | no limit |
 | jitter |  | nominal | jitter_reset_ps | 0.57802 |  |  | no limit |
-| jitter |  | nominal | jitter_tune_ps | 0.74865 |  |  | no limit |
-| jitter |  | nominal | jitter_ps | 2.3427 | jitter | at most 3 ps | met |
+| jitter |  | nominal | jitter_tune_ps | 0.18264 |  |  | no limit |
+| jitter |  | nominal | jitter_ps | 2.3195 | jitter | at most 3 ps | met |
 | cm_servo |  | nominal | tune_v_reset_closed | 0.64648 |  |  | no limit |
 | cm_servo |  | nominal | offset_mv_reset_closed | -0.53516 |  |  | no limit |
 | cm_servo |  | nominal | cm_error_mv_reset_closed | -1.1289 |  |  | no limit |
@@ -236,16 +236,16 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | jitter |  | nominal | rising_s | 3.0354e-08 |  |  | no limit |
 | jitter |  | nominal | loop_delay_ps | 266.9 |  |  | no limit |
 | jitter |  | nominal | light_ps | 138.56 |  |  | no limit |
-| jitter |  | nominal | offset_mv | -0.15007 |  |  | no limit |
+| jitter |  | nominal | offset_mv | -0.27017 |  |  | no limit |
 | jitter |  | nominal | lock_offset_mv | -1.8108 |  |  | no limit |
 | jitter |  | nominal | lock_tune_v | 0.51892 |  |  | no limit |
-| jitter |  | nominal | noise_uv | 2362.2 |  |  | no limit |
-| jitter |  | nominal | jitter_open_ps | 2.0393 |  |  | no limit |
+| jitter |  | nominal | noise_uv | 2476 |  |  | no limit |
+| jitter |  | nominal | jitter_open_ps | 2.1375 |  |  | no limit |
 | jitter |  | nominal | shot_density_ratio | 1 |  |  | no limit |
 | jitter |  | nominal | jitter_shot_ps | 0.7148 |  |  | no limit |
 | jitter |  | nominal | jitter_reset_ps | 0.58049 |  |  | no limit |
-| jitter |  | nominal | jitter_tune_ps | 0.19334 |  |  | no limit |
-| jitter |  | nominal | jitter_ps | 2.2459 | jitter | at most 3 ps | met |
+| jitter |  | nominal | jitter_tune_ps | 0.25792 |  |  | no limit |
+| jitter |  | nominal | jitter_ps | 2.3416 | jitter | at most 3 ps | met |
 | cm_servo |  | nominal | tune_v_reset_closed | 0.51889 |  |  | no limit |
 | cm_servo |  | nominal | offset_mv_reset_closed | -1.8111 |  |  | no limit |
 | cm_servo |  | nominal | cm_error_mv_reset_closed | -0.39604 |  |  | no limit |
@@ -384,16 +384,16 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | jitter |  | nominal | rising_s | 3.0354e-08 |  |  | no limit |
 | jitter |  | nominal | loop_delay_ps | 241.22 |  |  | no limit |
 | jitter |  | nominal | light_ps | 138.58 |  |  | no limit |
-| jitter |  | nominal | offset_mv | -0.11535 |  |  | no limit |
+| jitter |  | nominal | offset_mv | -0.16625 |  |  | no limit |
 | jitter |  | nominal | lock_offset_mv | -1.9152 |  |  | no limit |
 | jitter |  | nominal | lock_tune_v | 0.50848 |  |  | no limit |
-| jitter |  | nominal | noise_uv | 1957.4 |  |  | no limit |
-| jitter |  | nominal | jitter_open_ps | 1.7701 |  |  | no limit |
+| jitter |  | nominal | noise_uv | 2693 |  |  | no limit |
+| jitter |  | nominal | jitter_open_ps | 2.4352 |  |  | no limit |
 | jitter |  | nominal | shot_density_ratio | 1 |  |  | no limit |
 | jitter |  | nominal | jitter_shot_ps | 0.71486 |  |  | no limit |
 | jitter |  | nominal | jitter_reset_ps | 0.57728 |  |  | no limit |
-| jitter |  | nominal | jitter_tune_ps | 0.25842 |  |  | no limit |
-| jitter |  | nominal | jitter_ps | 2.011 | jitter | at most 3 ps | met |
+| jitter |  | nominal | jitter_tune_ps | 0.33501 |  |  | no limit |
+| jitter |  | nominal | jitter_ps | 2.6243 | jitter | at most 3 ps | met |
 | cm_servo |  | nominal | tune_v_reset_closed | 0.50843 |  |  | no limit |
 | cm_servo |  | nominal | offset_mv_reset_closed | -1.9157 |  |  | no limit |
 | cm_servo |  | nominal | cm_error_mv_reset_closed | 0.095693 |  |  | no limit |
@@ -550,16 +550,16 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | jitter |  | nominal | rising_s | 3.0383e-08 |  |  | no limit |
 | jitter |  | nominal | loop_delay_ps | 307.49 |  |  | no limit |
 | jitter |  | nominal | light_ps | 168.36 |  |  | no limit |
-| jitter |  | nominal | offset_mv | -0.16597 |  |  | no limit |
+| jitter |  | nominal | offset_mv | -0.25636 |  |  | no limit |
 | jitter |  | nominal | lock_offset_mv | -0.72024 |  |  | no limit |
 | jitter |  | nominal | lock_tune_v | 0.62798 |  |  | no limit |
-| jitter |  | nominal | noise_uv | 3365.1 |  |  | no limit |
-| jitter |  | nominal | jitter_open_ps | 2.4444 |  |  | no limit |
+| jitter |  | nominal | noise_uv | 2514.3 |  |  | no limit |
+| jitter |  | nominal | jitter_open_ps | 1.8264 |  |  | no limit |
 | jitter |  | nominal | shot_density_ratio | 1 |  |  | no limit |
 | jitter |  | nominal | jitter_shot_ps | 0.798 |  |  | no limit |
 | jitter |  | nominal | jitter_reset_ps | 0.60646 |  |  | no limit |
-| jitter |  | nominal | jitter_tune_ps | 2.6359 |  |  | no limit |
-| jitter |  | nominal | jitter_ps | 3.732 | jitter | at most 3 ps | missed |
+| jitter |  | nominal | jitter_tune_ps | 0.34989 |  |  | no limit |
+| jitter |  | nominal | jitter_ps | 2.1125 | jitter | at most 3 ps | met |
 | cm_servo |  | nominal | tune_v_reset_closed | 0.62788 |  |  | no limit |
 | cm_servo |  | nominal | offset_mv_reset_closed | -0.72118 |  |  | no limit |
 | cm_servo |  | nominal | cm_error_mv_reset_closed | -0.6152 |  |  | no limit |
@@ -698,16 +698,16 @@ Every figure is judged against the rows of the configuration that hold at a cros
 | jitter |  | nominal | rising_s | 3.0373e-08 |  |  | no limit |
 | jitter |  | nominal | loop_delay_ps | 263.06 |  |  | no limit |
 | jitter |  | nominal | light_ps | 158.17 |  |  | no limit |
-| jitter |  | nominal | offset_mv | -0.08479 |  |  | no limit |
+| jitter |  | nominal | offset_mv | -0.11766 |  |  | no limit |
 | jitter |  | nominal | lock_offset_mv | -1.7895 |  |  | no limit |
 | jitter |  | nominal | lock_tune_v | 0.52105 |  |  | no limit |
-| jitter |  | nominal | noise_uv | 2098.1 |  |  | no limit |
-| jitter |  | nominal | jitter_open_ps | 1.9802 |  |  | no limit |
+| jitter |  | nominal | noise_uv | 2810.1 |  |  | no limit |
+| jitter |  | nominal | jitter_open_ps | 2.6522 |  |  | no limit |
 | jitter |  | nominal | shot_density_ratio | 1 |  |  | no limit |
 | jitter |  | nominal | jitter_shot_ps | 0.77084 |  |  | no limit |
 | jitter |  | nominal | jitter_reset_ps | 0.59966 |  |  | no limit |
-| jitter |  | nominal | jitter_tune_ps | 0.17131 |  |  | no limit |
-| jitter |  | nominal | jitter_ps | 2.2145 | jitter | at most 3 ps | met |
+| jitter |  | nominal | jitter_tune_ps | 0.23061 |  |  | no limit |
+| jitter |  | nominal | jitter_ps | 2.8356 | jitter | at most 3 ps | met |
 | cm_servo |  | nominal | tune_v_reset_closed | 0.52099 |  |  | no limit |
 | cm_servo |  | nominal | offset_mv_reset_closed | -1.7901 |  |  | no limit |
 | cm_servo |  | nominal | cm_error_mv_reset_closed | 0.17751 |  |  | no limit |
@@ -816,31 +816,31 @@ Every figure is judged against the rows of the configuration that hold at a cros
 
 | log | exit status | time |
 |---|---|---|
-| receiver.ss_hot_low.log | 0 | 60 s |
-| jitter.ss_hot_low.log | 0 | 112 s |
-| cm_servo.ss_hot_low.log | 0 | 4 s |
-| dump_follower.ss_hot_low.log | 0 | 8 s |
-| disabled.ss_hot_low.log | 0 | 29 s |
-| receiver.ff_hot_low.log | 0 | 60 s |
-| jitter.ff_hot_low.log | 0 | 107 s |
-| cm_servo.ff_hot_low.log | 0 | 4 s |
-| dump_follower.ff_hot_low.log | 0 | 8 s |
-| disabled.ff_hot_low.log | 0 | 28 s |
-| receiver.ff_cold_high.log | 1 | 62 s |
-| jitter.ff_cold_high.log | 0 | 114 s |
-| cm_servo.ff_cold_high.log | 0 | 4 s |
-| dump_follower.ff_cold_high.log | 0 | 8 s |
-| disabled.ff_cold_high.log | 0 | 28 s |
-| receiver.ss_bcs.log | 1 | 61 s |
-| jitter.ss_bcs.log | 1 | 108 s |
-| cm_servo.ss_bcs.log | 0 | 4 s |
-| dump_follower.ss_bcs.log | 0 | 8 s |
-| disabled.ss_bcs.log | 0 | 28 s |
-| receiver.ff_wcs.log | 1 | 61 s |
-| jitter.ff_wcs.log | 0 | 102 s |
-| cm_servo.ff_wcs.log | 0 | 4 s |
-| dump_follower.ff_wcs.log | 0 | 8 s |
-| disabled.ff_wcs.log | 0 | 28 s |
-| receiver.ff_wcs.samples.log | 1 | 335 s |
-| receiver.ff_cold_high.samples.log | 1 | 338 s |
+| receiver.ss_hot_low.log | 0 | 66 s |
+| jitter.ss_hot_low.log | 0 | 134 s |
+| cm_servo.ss_hot_low.log | 0 | 7 s |
+| dump_follower.ss_hot_low.log | 0 | 12 s |
+| disabled.ss_hot_low.log | 0 | 36 s |
+| receiver.ff_hot_low.log | 0 | 69 s |
+| jitter.ff_hot_low.log | 0 | 132 s |
+| cm_servo.ff_hot_low.log | 0 | 6 s |
+| dump_follower.ff_hot_low.log | 0 | 9 s |
+| disabled.ff_hot_low.log | 0 | 35 s |
+| receiver.ff_cold_high.log | 1 | 70 s |
+| jitter.ff_cold_high.log | 0 | 141 s |
+| cm_servo.ff_cold_high.log | 0 | 7 s |
+| dump_follower.ff_cold_high.log | 0 | 11 s |
+| disabled.ff_cold_high.log | 0 | 39 s |
+| receiver.ss_bcs.log | 1 | 72 s |
+| jitter.ss_bcs.log | 0 | 146 s |
+| cm_servo.ss_bcs.log | 0 | 7 s |
+| dump_follower.ss_bcs.log | 0 | 11 s |
+| disabled.ss_bcs.log | 0 | 38 s |
+| receiver.ff_wcs.log | 1 | 67 s |
+| jitter.ff_wcs.log | 0 | 151 s |
+| cm_servo.ff_wcs.log | 0 | 5 s |
+| dump_follower.ff_wcs.log | 0 | 9 s |
+| disabled.ff_wcs.log | 0 | 29 s |
+| receiver.ff_wcs.samples.log | 1 | 412 s |
+| receiver.ff_cold_high.samples.log | 1 | 424 s |
 

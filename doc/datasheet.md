@@ -61,7 +61,7 @@ The stretch conditions are 20 uA of peak photocurrent and a 1.25 GHz input clock
 
 ## Electrical characteristics
 
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 8ad03d8 (bench named in the last column), unless the row says otherwise. The two loop benches break their loop by Tian's double injection, a voltage run and a current run combined, so that the loading of the break is counted.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 7f99cc4 (bench named in the last column), unless the row says otherwise. The two loop benches break their loop by Tian's double injection, a voltage run and a current run combined, so that the loading of the break is counted.
 
 | parameter | condition | min | typ | max | unit | source, bench |
 |---|---|---|---|---|---|---|
@@ -73,11 +73,12 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passi
 | output duty cycle, nominal | tune from ground / vdd | 48.6 / 48.6 | 50.2 / 50.1 | 50.6 / 50.6 | % | extracted core, receiver |
 | output duty cycle, samples | tune from ground | 47.73 | 49.10 to 52.05 | 52.53 | % | extracted core, receiver |
 | last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 26 / 21 | 31 / 31 | 33 / 31 | cycle | extracted core, receiver |
-| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature | 1.94 | 1.94 | 2.76 | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | typical | | 1.68 / 0.74 / 0.57 / 0.28 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | slow_cold | | 1.52 / 0.80 / 0.58 / 2.08 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | fast_hot | | 2.06 / 0.74 / 0.62 / 0.21 | | ps | extracted core, jitter |
-| input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open | 1.87 | 1.93 | 2.25 | mV rms | extracted core, jitter |
+| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature, tune part averaged over out at each rail | 2.35 | 2.54 | 2.65 | ps | extracted core, jitter |
+| rms jitter, samples (run outside CI) | ten samples a corner | 2.27 | 2.48 to 2.55 | 2.69 | ps | extracted core, jitter, signoff sim --samples 10 on the bench of 7f99cc4 |
+| jitter parts, open / shot / reset / tune | typical | | 2.34 / 0.74 / 0.57 / 0.29 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | slow_cold | | 2.11 / 0.80 / 0.58 / 0.27 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | fast_hot | | 2.45 / 0.74 / 0.62 / 0.28 | | ps | extracted core, jitter |
+| input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open, servo on src_bias | 2.60 | 2.69 | 2.69 | mV rms | extracted core, jitter |
 | input slope at the crossing | | 1.09 | 1.15 | 1.23 | V/ns | extracted core, jitter |
 | loop delay, input crossing to reset edge | in lock, tune from ground | 197 | 280 | 383 | ps | extracted core, receiver |
 | supply power | 1.0 GHz, 20 fF load, iref branch included | 1114 | 1379 | 1721 | uW | extracted core, receiver |
@@ -103,7 +104,7 @@ For a row that holds two conditions, min and max are taken for each condition on
 
 ## Disabled state
 
-With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 8ad03d8).
+With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 7f99cc4).
 
 | parameter | typical | slow_cold | fast_hot | limit | unit |
 |---|---|---|---|---|---|
@@ -132,7 +133,7 @@ The bench runs the model with its built-in plan values (no block figures), becau
 
 ## Model
 
-The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 8ad03d8.
+The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 7f99cc4.
 
 | figure | typical | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -160,7 +161,7 @@ The technique was first built in 45 nm SOI (the injection-locked optical clock r
 - Supply power is 1379 uW at typical (1114 to 1721 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
 ## Plots
 
-Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 8ad03d8, except the layout.
+Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 7f99cc4, except the layout.
 
 ![Acquisition from each tune rail at typical](acquisition_typical.png)
 
@@ -180,11 +181,10 @@ The layout plot is drawn by `make layout-png` from build/gds/receiver_core.gds.
 
 ## Not met
 
-Every binding row is met at the three corners. At the crossings of the ranges (`make crossings` on the circuit of 8ad03d8, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
+Every binding row is met at the three corners. At the crossings of the ranges (`make crossings` at 7f99cc4, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
 
 | row | crossing | figure | limit | cause |
 |---|---|---|---|---|
-| jitter | ss, 1.08 V, 0 C, bcs | 3.73 ps (tune part 2.64, open part 2.44) | 3 ps | not yet analysed |
 | tune_overshoot | ss, 1.08 V, 0 C, bcs | 24.8 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
 | tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.152 V | 0.16 V | not yet worked on |
 
