@@ -357,7 +357,8 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - The ``jitter`` row with ``jitter_open_ps``, ``jitter_shot_ps``,
        ``jitter_reset_ps`` and ``jitter_tune_ps`` printed.
    * - F9
-     - The jitter front end had no servo; with it slow_cold read 3.12 ps.
+     - The jitter front end had no servo; with it slow_cold read 3.12 ps
+       at 72326d2.
      - moderate
      - Servo added. The tune part averages out held at each rail, since at
        mid-rail the pump's inverter sat at its threshold.

@@ -356,9 +356,9 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
 
 ## Jitter with the servo in the front end
 - Seen: the jitter bench's front end had no common-mode servo, so src_bias came from the replica diode alone. With the servo connected as in the assembly, the estimate read 2.53, 3.12 and 2.64 ps at typical, slow_cold and fast_hot, open part 2.34, 2.11 and 2.45 ps (signoff sim, jitter bench, each corner, at 72326d2). slow_cold missed 3 ps.
-- Cause, open part: the servo's output current noise reaches inb 1:1 through the reset source. A .noise run of the slow_cold deck with its per-device summary (scratch copy) puts about 36 % of the output noise power in the servo's devices, about 21 % in the reset source and its replica, and about 11 % in the first stage.
+- Cause, open part: the servo's output current noise reaches inb 1:1 through the reset source. A .noise run with its per-device summary, on a scratch copy of the slow_cold deck of that signoff sim, puts about 36 % of the output noise power in the servo's devices, about 21 % in the reset source and its replica, and about 11 % in the first stage.
 - Cause, tune part: it read 2.08 ps at slow_cold against 0.28 ps at typical. The same summary over 5 to 50 MHz, where the weighted density peaks, puts 99.6 % of the free-tune noise at slow_cold (42 % at typical) in the pump's inverter, the 1/0.13 and 0.5/0.13 um devices from out to the tune-side switches. The lock point holds out at mid-rail, which at ss, 1.08 V leaves that inverter at its threshold, so its own noise moves the half-on switches. In operation out sits at a rail for half of each period and passes mid-rail only on its edges.
-- Fix, a bench fix with no change to the circuit: the tune part is run with out held at vdd and at ground and the two powers are averaged. Scratch copies with a 300 ps hold gave 0.32 and 0.21 ps at slow_cold (2.08 ps at mid-rail) and 0.40 and 0.25 ps at typical (0.31 ps). The edges are left out. Counting 60 ps of every period at mid-rail would give about 0.58 ps at slow_cold, and 2.40 ps in total.
+- Fix, a bench fix with no change to the circuit: the tune part is run with out held at vdd and at ground and the two powers are averaged. Scratch copies of the typical and slow_cold decks of that signoff sim, with a 300 ps hold, gave 0.32 and 0.21 ps at slow_cold (2.08 ps at mid-rail) and 0.40 and 0.25 ps at typical (0.31 ps). The edges are left out. Counting 60 ps of every period at mid-rail would give about 0.58 ps at slow_cold, and 2.40 ps in total.
 - Figures (signoff run of signoff/clock_receiver.toml at 7f99cc4, extracted core): 2.54, 2.35 and 2.65 ps, parts 2.34 / 0.74 / 0.57 / 0.29, 2.11 / 0.80 / 0.58 / 0.27 and 2.45 / 0.74 / 0.62 / 0.28 ps. Every other row of that run reads as in the CI run at 9c85d44, on the same circuit. With the ten samples (signoff sim, jitter bench, --samples 10, on the bench of 7f99cc4) the estimate reads 2.48 to 2.55 ps at typical, 2.27 to 2.37 ps at slow_cold and 2.60 to 2.69 ps at fast_hot, and the worst sample's density (fast_hot sample 8) follows the nominal one within 8 % up to 10 GHz.
 - Crossings (`make crossings` at 7f99cc4): 2.11 to 2.84 ps, the most at ff, 1.32 V, 85 C with wcs passives. At ss, 1.08 V, 0 C with bcs passives it reads 2.11 ps (open part 1.83, tune part 0.35 ps), against 3.73 ps (2.44 and 2.64 ps) before, so it left pending. There the front end without the servo had sat at a common mode of 0.33 V against the 0.60 V of vcm_ref, with 22 mV on the first tail, so the old open part came from a wrong operating point; with the servo it sits at 0.598 V with 0.18 V on the tail (operating point of scratch copies of the crossing's deck).
 - Left: the servo is the largest contributor of the open part. A servo with less output current noise was not tried, since the row holds at every corner and in every sample run with at least 0.31 ps to spare.
