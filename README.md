@@ -63,7 +63,7 @@ Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter
 | lock_detector_failures, lock_detector_unknowns | 0, 0 | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.065, 0.119 | | | met |
 | lock_20ua (stretch), slips | 0 cycles | 0 | 24 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 0 | 0 | missed at slow_cold: met in the nominal run, but 5 of 10 samples slip |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 0 | 0 | missed at slow_cold: met with the light starting at enable in the nominal run, but 5 of 10 samples slip; at slow_cold from ground it slips when the light runs while the receiver is disabled |
 
 Rows of the project's own configuration:
 

@@ -188,4 +188,4 @@ Every binding row is met at the three corners. At the crossings of the ranges (`
 | tune_overshoot | ss, 1.08 V, 0 C, bcs | 24.8 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
 | tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.152 V | 0.16 V | not yet worked on |
 
-The stretch row at 1.25 GHz is met in the nominal runs at every corner, but it is not met at slow_cold. There the nominal run from ground drifts 0.090 UI against 0.1 UI, the locked phase sits 0.80 UI after the light's edge, 0.20 UI from the next window, with a loop delay of 437 ps, and with the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground, at 8ad03d8) 5 of 10 runs slip 1 to 19 cycles. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 526 ps and tune overshoots 29.5 % of its travel and still drifts 0.20 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
+The stretch row at 1.25 GHz is met in the nominal runs at every corner when the light starts as the receiver is enabled (the receiver bench starts it 0.8 ns before enable), but it is not met at slow_cold. At slow_cold from ground it slips when the light already runs while the receiver is disabled. The receiver bench does not run that case, so it stands here without a figure. With the light starting as the receiver is enabled, the nominal run from ground drifts 0.090 UI against 0.1 UI, the locked phase sits 0.80 UI after the light's edge, 0.20 UI from the next window, with a loop delay of 437 ps, and with the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground, at 8ad03d8) 5 of 10 runs slip 1 to 19 cycles. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 526 ps and tune overshoots 29.5 % of its travel and still drifts 0.20 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
