@@ -209,8 +209,9 @@ and crossing waveforms of the first whole circuit.
        gate switches moved beside the sink's steering switches to shorten
        the reset lines, so the budget is exceeded.
      - ``source_headroom`` (project row, ``receiver.source_vsd_min_v`` at
-       least 0.25 V) and ``input_common_mode`` at every corner, and the
-       1.25 GHz stretch rows. Not met yet, see signoff/pending.
+       least 0.25 V) and ``input_common_mode`` at every corner, both met,
+       and the 1.25 GHz stretch rows, missed at slow_cold and listed in
+       signoff/pending.
    * - C5
      - The dump follower could give about 20 uA either way against a 24 uA
        pump.
