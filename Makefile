@@ -76,7 +76,7 @@ model-sweeps:
 CROSSING_CONFIG := crossings/clock_receiver_crossings.toml
 CROSSING_DIR := build/crossings
 CROSSING_REPORT := $(PYTHON) crossings/crossings_report.py
-CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs ff_wcs
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs
 CROSSING_BENCHES := receiver jitter cm_servo dump_follower disabled
 DUTY_CROSSINGS := 2
 DUTY_SAMPLES := 10
