@@ -303,7 +303,7 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
        steered between in and inb, so the total sink and source currents do
        not depend on the duty, and the servo trims only their mismatch. The
        capacitor on src_bias was removed so the source follows the replica
-       while tune moves, and the servo's first stage runs at 3 uA.
+       while tune moves.
      - ``input_common_mode`` (10 mV, both rails) at every corner, and the
        F1 rows.
    * - F4
@@ -344,7 +344,7 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - With the gain stages loading in and inb the servo kept 55.8 to 59.0
        deg at the lock states.
      - moderate
-     - 0.39 pF behind a 10 kOhm zero.
+     - C1 behind a zero resistor, Rz (1.06 pF and 4.5 kOhm since F10).
      - ``cm_servo_reset_closed`` and ``cm_servo_averaged``
    * - F6
      - The jitter estimate left out the photocurrent's shot noise, the
@@ -364,3 +364,10 @@ stage's input, the bias tree, the common-mode servo and the jitter bench.
      - Servo added. The tune part averages out held at each rail, since at
        mid-rail the pump's inverter sat at its threshold.
      - The ``jitter`` row.
+   * - F10
+     - Jitter read 3.04 ps at ss, 1.32 V, 0 C, mostly Rz and the servo's
+       first stage.
+     - minor
+     - The first stage runs at three times its current, resistors, mirror
+       and C1 scaled to match.
+     - ``jitter`` at ``ss_cold_high`` (``make crossings``).

@@ -45,38 +45,38 @@ The reset sink is steered between in (reset closed) and inb (reset open), and th
 
 ## Results
 
-Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) at commit 7f99cc4, and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 9bc930d, whose core is the same. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots.
+Figures from `signoff run signoff/clock_receiver.toml` (benches receiver, jitter, disabled, cm_servo, dump_follower, model, lock_detector and lock_detector_flow) at commit 0e71366, and `signoff run signoff/receiver_core.toml` (bench core_reset) at commit 9bc930d, whose core is the same. In both, receiver_core is simulated from its extracted layout (capacitance only). The other blocks are simulated from their schematic netlists with estimated wire loads on every route between blocks. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Where two figures are given, the tune node was started from ground and from vdd. Samples are the ten fixed-seed mismatch samples of each corner. doc/datasheet.md gathers the same figures by parameter, with its plots.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | lock_typical_slips, lock_typical_drift | 0 cycles, 0.1 UI | 0, 0.0016 | | | met |
 | lock_slips | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| lock_drift | 0.1 UI | 0.0016 / 0.0023 | 0.0031 / 0.0044 | 0.0011 / 0.0009 | met |
-| lock_time | 30 ns | 16.7 / 11.7 | 17.8 / 9.8 | 16.6 / 14.7 | met |
-| tune_overshoot | 20 % | 6.9 / 5.9 | 12.2 / 11.8 | 3.6 / 3.4 | met |
-| duty_cycle, samples | 47 to 53 % | 49.10 to 52.05 | 49.59 to 52.53 | 47.73 to 50.36 | met, 1.5-point margin missed at every corner |
-| jitter (estimate, open, shot, reset and tune parts) | 3 ps | 2.54 (2.34, 0.74, 0.57, 0.29) | 2.35 (2.11, 0.80, 0.58, 0.27) | 2.65 (2.45, 0.74, 0.62, 0.28) | met |
-| power | 1500 uW | 1379 / 1378 | | | met, 10 % margin missed by 29 uW |
-| cm_servo_stability, least of the reset-closed and averaged lock states, gain stages on the input | 60 deg | 66.8 | 67.3 | 69.8 | met |
+| lock_drift | 0.1 UI | 0.0016 / 0.0023 | 0.0033 / 0.0044 | 0.0013 / 0.0008 | met |
+| lock_time | 30 ns | 16.7 / 11.7 | 17.8 / 9.9 | 16.6 / 13.7 | met |
+| tune_overshoot | 20 % | 7.1 / 5.4 | 12.2 / 11.9 | 3.7 / 3.2 | met |
+| duty_cycle, samples | 47 to 53 % | 49.10 to 52.04 | 49.59 to 52.53 | 47.72 to 50.35 | met, 1.5-point margin missed at every corner |
+| jitter (estimate, open, shot, reset and tune parts) | 3 ps | 2.41 (2.21, 0.74, 0.56, 0.29) | 2.22 (1.98, 0.80, 0.57, 0.27) | 2.58 (2.38, 0.74, 0.61, 0.28) | met |
+| power | 1500 uW | 1391 / 1390 | | | met, 10 % margin missed by 41 uW |
+| cm_servo_stability, least of the reset-closed and averaged lock states, gain stages on the input | 60 deg | 69.5 | 70.0 | 73.4 | met |
 | dump_follower_stability, lock point | 60 deg | 92.0 | 97.7 | 86.5 | met |
-| model_duty, model against transistors, worst rail | 1 pp | 0.35 | 0.53 | 0.87 | met |
+| model_duty, model against transistors, worst rail | 1 pp | 0.35 | 0.53 | 0.88 | met |
 | lock_detector_failures, lock_detector_unknowns | 0, 0 | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.065, 0.119 | | | met |
 | lock_20ua (stretch), slips | 0 cycles | 0 | 24 | 0 | missed at slow_cold |
-| lock_1g25 (stretch), slips | 0 cycles | 0 | 0 | 0 | missed at slow_cold: met with the light starting at enable in the nominal run, but 5 of 10 samples slip; at slow_cold from ground it slips when the light runs while the receiver is disabled |
+| lock_1g25 (stretch), slips | 0 cycles | 0 | 0 | 0 | missed at slow_cold: met with the light starting at enable in the nominal run, but 3 of 10 samples slip; at slow_cold from ground it slips when the light runs while the receiver is disabled |
 
 Rows of the project's own configuration:
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| lock_time_samples | 30 ns | 15.7 to 17.7 / 10.7 to 12.8 | 16.8 to 18.9 / 8.8 to 13.9 | 16.6 to 17.6 / 13.7 to 14.7 | met, 20 % margin kept |
+| lock_time_samples | 30 ns | 15.7 to 17.7 / 10.7 to 12.8 | 16.8 to 18.9 / 7.8 to 10.9 | 16.6 to 17.6 / 13.7 to 14.7 | met, 20 % margin kept |
 | lock_slips_samples | 0 cycles | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| input_common_mode | 10 mV | -0.5 / -0.5 | +0.0 / -0.5 | -1.1 / -0.4 | met (nominal runs) |
+| input_common_mode | 10 mV | -0.6 / -0.4 | +0.1 / -0.3 | -1.5 / -0.3 | met (nominal runs) |
 | tail1_headroom, samples | 0.16 V | 0.32 / 0.33 | 0.21 / 0.23 | 0.41 / 0.41 | met |
 | source_headroom, samples | 0.25 V | 0.41 / 0.41 | 0.40 / 0.39 | 0.44 / 0.44 | met |
-| duty_settle, samples | cycle 40 | 31 / 31 | 33 / 27 | 32 / 30 | met |
-| dump_follow, samples | 100 mV | 67 / 72 | 80 / 80 | 85 / 60 | met |
-| bias_start, en to the first tail at 90 % | 2 ns | 0.19 / 0.18 | 0.19 / 0.19 | 0.17 / 0.18 | met |
+| duty_settle, samples | cycle 40 | 31 / 30 | 34 / 26 | 33 / 30 | met |
+| dump_follow, samples | 100 mV | 67 / 68 | 80 / 83 | 85 / 60 | met |
+| bias_start, en to the first tail at 90 % | 2 ns | 0.17 / 0.17 | 0.19 / 0.19 | 0.14 / 0.13 | met |
 | dump_follower_acquisition, tune held at 0.15, 0.30, 0.45 and 0.80 V, sense input high and low | 60 deg | 70.7 | 75.5 | 64.8 | met |
 | duty_from_vdd | 47 to 53 % | 50.1 | 50.6 | 48.6 | met |
 | model_own_duty, the model's duty from ground | 47 to 53 % | 50.5 | 51.2 | 49.4 | met |
@@ -85,13 +85,13 @@ Rows of the project's own configuration:
 | reset_current_tune_low (core alone) | 10 uA | 0.001 | 0.000 | 0.036 | met |
 | reset_current_tune_high (core alone) | 60 uA | 92.0 | 60.8 | 119.4 | met |
 
-Every binding row of the specification is met at every corner, and so is every project row, with the samples from both rails where the row asks for them. The duty settles by cycle 33 in every sample. It used to follow a common-mode lobe of about 0.12 V after lock, and two causes were found. The servo started from enable with about 12 mV of offset on its integrator, because out1 and mirror1 fall about 0.4 V together from vdd and mirror1 carried more gate load, so the servo set the source too high while tune and the sink were still near zero. out1 now carries one 4/1 um gate load like M3, which halves that offset to about 5 mV (two such loads removed it but settled no earlier in the runs made). The auto-tune loop then closed its last 20 mV at fast_hot from vdd with about 5 ns per e-fold, and the tune capacitor is now 0.2 pF. The replica still leaves saturation with tune near vdd, because the steering switches hold the sink's drain higher than src_bias lets the replica's drain go, and its lobe is still there: in the worst sample at typical from vdd (sample 9) the common mode peaks 182 mV above vcm_ref at cycle 14, the pump's ripple included, and the duty is back within 1 point by cycle 31 (doc/design_notes.md, F4 and F8).
+Every binding row of the specification is met at every corner, and so is every project row, with the samples from both rails where the row asks for them. The duty settles by cycle 34 in every sample. It used to follow a common-mode lobe of about 0.12 V after lock, and two causes were found. The servo started from enable with about 12 mV of offset on its integrator, because out1 and mirror1 fall about 0.4 V together from vdd and mirror1 carried more gate load, so the servo set the source too high while tune and the sink were still near zero. out1 now carries one gate load like M3, which halved that offset to about 5 mV when it was added (two such loads removed it but settled no earlier in the runs made). The auto-tune loop then closed its last 20 mV at fast_hot from vdd with about 5 ns per e-fold, and the tune capacitor is now 0.2 pF. The replica still leaves saturation with tune near vdd, because the steering switches hold the sink's drain higher than src_bias lets the replica's drain go, and its lobe is still there: in the worst sample at typical from vdd (sample 9) the common mode peaks 187 mV above vcm_ref at 12.7 ns, the pump's ripple included, and the duty is back within 1 point by cycle 30 (doc/design_notes.md, F4 and F8).
 
-The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 15 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 280 ps at typical, 383 ps at slow_cold and 197 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 36 to 43 mV in the nominal runs and at most 66 mV in the samples, mostly the pump's ripple on the hold. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
+The input common mode of the table is taken on the nominal runs, as the row asks. With mismatch the servo's offset, the two dividers and the source against its replica move it by up to 9 mV (samples, both rails). The receiver bench also prints figures that no row holds. The loop delay from the input crossing to the reset edge is 282 ps at typical, 386 ps at slow_cold and 197 ps at fast_hot, against the plan's 170 and 240 ps. The largest difference between dump and tune over cycles 41 to 80 is 36 to 43 mV in the nominal runs and at most 66 mV in the samples, mostly the pump's ripple on the hold. The core's input capacitance is 6.97 to 7.80 fF on in and 12.65 to 15.25 fF on inb over the corners (core_reset bench), the difference being mostly the always-on source's drain on inb.
 
 Both loop benches (cm_servo and dump_follower) break their loop by Tian's double injection, a voltage run and a current run combined, which counts the loading of the break. The servo's margin is taken with the gain stages and buffer on in and inb as the assembly loads them, input balanced, at two lock states: the reset closed with 32 uA, and the averaged lock with both steering switches on and 16 uA (project rows cm_servo_reset_closed and cm_servo_averaged). No row covers the enabled receiver without light, with the reset open and tune near ground. The dump follower's margin is taken at the lock point and with tune held at 0.15, 0.30, 0.45 and 0.80 V with the pump's sense input high and low, where the PMOS pair, or both pairs, carry the signal during acquisition.
 
-The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds four parts in quadrature. The open part integrates the noise of the balanced front end, the common-mode servo on src_bias included, at the output buffer's pair from .noise (1 MHz to 10 GHz), refers it to the input by the gain to that node and divides it by the input slope at the crossing, taken from a transient (1.15 V/ns at typical). The shot part is the photocurrent's shot noise (2qI on the input) over the window from the light's edge to the upward crossing, as charge over the 40 uA peak. The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weighted over one loop delay. The tune part is what a free tune adds, mostly the charge pump's noise, weighted by the auto-tune loop as a first-order high-pass at 30 MHz, half its crossover estimated by hand for the 0.2 pF tune capacitor. It is run with the output held at vdd and at ground, and the two powers are averaged, because the output sits at a rail for half of each period. The output's edges are left out. With the ten mismatch samples, run outside CI, the estimate reads 2.48 to 2.55 ps at typical, 2.27 to 2.37 ps at slow_cold and 2.60 to 2.69 ps at fast_hot (signoff sim, jitter bench, --samples 10, on the bench of 7f99cc4).
+The jitter row is an estimate. ngspice has no periodic noise analysis, so the jitter bench adds four parts in quadrature. The open part integrates the noise of the balanced front end, the common-mode servo on src_bias included, at the output buffer's pair from .noise (1 MHz to 10 GHz), refers it to the input by the gain to that node and divides it by the input slope at the crossing, taken from a transient (1.15 V/ns at typical). The shot part is the photocurrent's shot noise (2qI on the input) over the window from the light's edge to the upward crossing, as charge over the 40 uA peak. The reset part takes the noise current that the reset pair and the bias put on the input at the lock point with the reset closed, weighted over one loop delay. The tune part is what a free tune adds, mostly the charge pump's noise, weighted by the auto-tune loop as a first-order high-pass at 30 MHz, half its crossover estimated by hand for the 0.2 pF tune capacitor. It is run with the output held at vdd and at ground, and the two powers are averaged, because the output sits at a rail for half of each period. The output's edges are left out. With the ten mismatch samples, run outside CI, the estimate reads 2.35 to 2.44 ps at typical, 2.14 to 2.26 ps at slow_cold, 2.52 to 2.62 ps at fast_hot and 2.70 to 2.79 ps at the crossing ss, 1.32 V, 0 C with wcs passives (signoff sim of crossings/clock_receiver_crossings.toml, jitter bench, --samples 10, on the circuit of 0e71366).
 
 ### Model
 
@@ -103,7 +103,7 @@ rtl/lock_detector.sv divides the received clock by four, brings it into the 1.0 
 
 ### Crossings and faults
 
-The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was last run at 7f99cc4. At all five crossings the receiver locks from both rails (at most 21.8 ns), the common-mode servo keeps 63.9 to 73.7 degrees of phase margin at the two lock states with the gain stages on the input, the dump follower 86.9 to 96.5 degrees at the lock point and 65.4 degrees or more with tune held, and input_common_mode, dump_follow and duty_settle are met, with the samples at the two crossings furthest from 50 % duty too. The jitter estimate is 2.11 to 2.84 ps, the most at ff, 1.32 V, 85 C with wcs passives. One binding row is missed: tune_overshoot reads 24.8 % from vdd at ss, 1.08 V, 0 C with bcs passives against 20 %. There the strong reset cuts the output pulses so short during acquisition that out, with its 20 fF load, does not reach mid-rail while reset swings, so the pump keeps pulling tune down. Of the project rows, the first tail keeps 0.152 V there against 0.16 V. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
+The crossings of the ranges are run once outside CI by `make crossings`, and doc/crossings.md records every figure. It was last run on the circuit of 0e71366. At all six crossings the receiver locks from both rails (at most 21.8 ns), the common-mode servo keeps 63.0 to 76.6 degrees of phase margin at the two lock states with the gain stages on the input, the dump follower 86.9 to 96.5 degrees at the lock point and 65.4 degrees or more with tune held, and input_common_mode (at most 5.6 mV in the nominal runs), dump_follow and duty_settle are met, with the samples at the two crossings furthest from 50 % duty too. The jitter estimate is 2.05 to 2.77 ps, the most at ss, 1.32 V, 0 C with wcs passives, where the front end's input-referred noise is highest. One binding row is missed: tune_overshoot reads 25.1 % from vdd at ss, 1.08 V, 0 C with bcs passives against 20 %. There the strong reset cuts the output pulses so short during acquisition that out, with its 20 fF load, does not reach mid-rail while reset swings, so the pump keeps pulling tune down. Of the project rows, the first tail keeps 0.150 V there against 0.16 V. Each stands in signoff/pending. `make crossings` ends in a make error when a row is missed, after doc/crossings.md is written.
 
 Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy. Swapping reset and reset_b where the assembly drives the core fails lock_typical_drift. Drawing the pump's down source at half width fails duty_from_vdd (the duty, 47 to 53 %, at every corner without samples, so that the fault reruns three receiver runs rather than thirty) and, in a second entry, the model's own duty (model_own_duty), so the model's figure moves with the circuit. Leaving out the contact of an input bias resistor in the layout script fails LVS of receiver_core. Moving the lock detector's window compare by one fails lock_detector_failures.
 

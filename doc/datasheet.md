@@ -61,37 +61,37 @@ The stretch conditions are 20 uA of peak photocurrent and a 1.25 GHz input clock
 
 ## Electrical characteristics
 
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 7f99cc4 (bench named in the last column), unless the row says otherwise. The two loop benches break their loop by Tian's double injection, a voltage run and a current run combined, so that the loading of the break is counted.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Min and max are taken over the three corners and typ at typical. Where two figures are given, the tune node was started from ground and from vdd. Where a row says samples, the figures cover the ten fixed-seed mismatch samples of each corner. Every transistor figure comes from ngspice with receiver_core simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. All figures are from `signoff run signoff/clock_receiver.toml` at commit 0e71366 (bench named in the last column), unless the row says otherwise. The two loop benches break their loop by Tian's double injection, a voltage run and a current run combined, so that the loading of the break is counted.
 
 | parameter | condition | min | typ | max | unit | source, bench |
 |---|---|---|---|---|---|---|
 | cycle slips, cycles 41 to 80 | 40 uA, 1.0 GHz, nominal and samples, both rails | 0 | 0 | 0 | cycles | extracted core, receiver |
-| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0011 / 0.0009 | 0.0016 / 0.0023 | 0.0031 / 0.0044 | UI | extracted core, receiver |
-| lock time from enable | tune from ground / vdd | 16.6 / 9.8 | 16.7 / 11.7 | 17.8 / 14.7 | ns | extracted core, receiver |
-| lock time from enable, samples | tune from ground / vdd | 15.7 / 8.8 | | 18.9 / 14.7 | ns | extracted core, receiver |
-| tune overshoot | tune from ground / vdd | 3.6 / 3.4 | 6.9 / 5.9 | 12.2 / 11.8 | % of travel | extracted core, receiver |
+| output phase drift, cycles 41 to 80 | tune from ground / vdd | 0.0013 / 0.0008 | 0.0016 / 0.0023 | 0.0033 / 0.0044 | UI | extracted core, receiver |
+| lock time from enable | tune from ground / vdd | 16.6 / 9.9 | 16.7 / 11.7 | 17.8 / 13.7 | ns | extracted core, receiver |
+| lock time from enable, samples | tune from ground / vdd | 15.7 / 7.8 | | 18.9 / 14.7 | ns | extracted core, receiver |
+| tune overshoot | tune from ground / vdd | 3.7 / 3.2 | 7.1 / 5.4 | 12.2 / 11.9 | % of travel | extracted core, receiver |
 | output duty cycle, nominal | tune from ground / vdd | 48.6 / 48.6 | 50.2 / 50.1 | 50.6 / 50.6 | % | extracted core, receiver |
-| output duty cycle, samples | tune from ground | 47.73 | 49.10 to 52.05 | 52.53 | % | extracted core, receiver |
-| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 26 / 21 | 31 / 31 | 33 / 31 | cycle | extracted core, receiver |
-| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature, tune part averaged over out at each rail | 2.35 | 2.54 | 2.65 | ps | extracted core, jitter |
-| rms jitter, samples (run outside CI) | ten samples a corner | 2.27 | 2.48 to 2.55 | 2.69 | ps | extracted core, jitter, signoff sim --samples 10 on the bench of 7f99cc4 |
-| jitter parts, open / shot / reset / tune | typical | | 2.34 / 0.74 / 0.57 / 0.29 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | slow_cold | | 2.11 / 0.80 / 0.58 / 0.27 | | ps | extracted core, jitter |
-| jitter parts, open / shot / reset / tune | fast_hot | | 2.45 / 0.74 / 0.62 / 0.28 | | ps | extracted core, jitter |
-| input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open, servo on src_bias | 2.60 | 2.69 | 2.69 | mV rms | extracted core, jitter |
+| output duty cycle, samples | tune from ground | 47.72 | 49.10 to 52.04 | 52.53 | % | extracted core, receiver |
+| last cycle whose ten-cycle duty is over 1 point from the window's, samples | tune from ground / vdd | 26 / 22 | 31 / 30 | 34 / 30 | cycle | extracted core, receiver |
+| rms jitter (estimate from .noise) | open, shot, reset and tune parts in quadrature, tune part averaged over out at each rail | 2.22 | 2.41 | 2.58 | ps | extracted core, jitter |
+| rms jitter, samples (run outside CI) | ten samples a corner | 2.14 | 2.35 to 2.44 | 2.62 | ps | extracted core, jitter, signoff sim --samples 10 on the circuit of 0e71366; 2.70 to 2.79 ps at the crossing ss, 1.32 V, 0 C |
+| jitter parts, open / shot / reset / tune | typical | | 2.21 / 0.74 / 0.56 / 0.29 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | slow_cold | | 1.98 / 0.80 / 0.57 / 0.27 | | ps | extracted core, jitter |
+| jitter parts, open / shot / reset / tune | fast_hot | | 2.38 / 0.74 / 0.61 / 0.28 | | ps | extracted core, jitter |
+| input-referred noise at the buffer pair, 1 MHz to 10 GHz | reset open, servo on src_bias | 2.43 | 2.54 | 2.59 | mV rms | extracted core, jitter |
 | input slope at the crossing | | 1.09 | 1.15 | 1.23 | V/ns | extracted core, jitter |
-| loop delay, input crossing to reset edge | in lock, tune from ground | 197 | 280 | 383 | ps | extracted core, receiver |
-| supply power | 1.0 GHz, 20 fF load, iref branch included | 1114 | 1379 | 1721 | uW | extracted core, receiver |
-| supply power, samples at typical | both rails | 1282 | | 1442 | uW | extracted core, receiver |
-| common-mode servo phase margin | loop broken at cm_sense, gain stages and buffer on the input, input balanced; least of the reset closed with 32 uA and the averaged lock (both steering switches on, 16 uA) | 66.8 | 66.8 | 69.8 | deg | extracted core, cm_servo |
+| loop delay, input crossing to reset edge | in lock, tune from ground | 197 | 282 | 386 | ps | extracted core, receiver |
+| supply power | 1.0 GHz, 20 fF load, iref branch included | 1121 | 1391 | 1736 | uW | extracted core, receiver |
+| supply power, samples at typical | both rails | 1294 | | 1454 | uW | extracted core, receiver |
+| common-mode servo phase margin | loop broken at cm_sense, gain stages and buffer on the input, input balanced; least of the reset closed with 32 uA and the averaged lock (both steering switches on, 16 uA) | 69.5 | 69.5 | 73.4 | deg | extracted core, cm_servo |
 | dump follower phase margin, lock point | loop broken at its inverting input, tune where the input balances (0.51 to 0.64 V), pump sense at mid-rail | 86.5 | 92.0 | 97.7 | deg | extracted core, dump_follower |
 | dump follower phase margin, held tune | least of tune 0.15, 0.30, 0.45 and 0.80 V with the pump's sense input high and low | 64.8 | 70.7 | 75.5 | deg | extracted core, dump_follower |
-| input common mode against vcm_ref, nominal | tune from ground / vdd | -1.1 / -0.5 | -0.5 / -0.5 | 0.0 / -0.4 | mV | extracted core, receiver |
-| input common mode against vcm_ref, samples | both rails | -9.8 | | 14.6 | mV | extracted core, receiver |
-| vcm in lock | | 0.593 | 0.660 | 0.728 | V | extracted core, receiver |
-| least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.213 | 0.321 | 0.443 | V | extracted core, receiver |
-| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.387 | 0.410 | 0.480 | V | extracted core, receiver |
-| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 57 / 46 | 64 / 53 | 85 / 80 | mV | extracted core, receiver |
+| input common mode against vcm_ref, nominal | tune from ground / vdd | -1.5 / -0.4 | -0.6 / -0.4 | 0.1 / -0.3 | mV | extracted core, receiver |
+| input common mode against vcm_ref, samples | both rails | -9.0 | | 6.9 | mV | extracted core, receiver |
+| vcm in lock | | 0.591 | 0.657 | 0.725 | V | extracted core, receiver |
+| least voltage on the first tail, samples | both rails, cycles 41 to 80 | 0.212 | 0.319 | 0.442 | V | extracted core, receiver |
+| least source-drain voltage of the reset source, samples | both rails, cycles 41 to 80 | 0.386 | 0.409 | 0.482 | V | extracted core, receiver |
+| largest dump to tune difference from 5 ns after enable, nominal and samples | tune from ground / vdd | 57 / 46 | 64 / 53 | 85 / 83 | mV | extracted core, receiver |
 | differential input capacitance, photodiode and wire included | reset open | 36.8 | 36.9 | 37.0 | fF | extracted core, model |
 | differential input resistance | reset open | 62.4 | 90.4 | 114.6 | kOhm | extracted core, model |
 | reset current at tune = 0 / vdd | reset closed, core alone | 0.00 / 60.8 | 0.00 / 92.0 | 0.04 / 119.4 | uA | extracted core, core_reset in signoff/receiver_core.toml at commit 9bc930d |
@@ -100,11 +100,11 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passi
 | tune capacitance | | 279 | 294 | 311 | fF | extracted core, model |
 | lock detector setup / hold slack | slow and fast Liberty, 5 % derate | | 0.065 / 0.119 | | ns | routed netlist, lock_detector_flow |
 
-For a row that holds two conditions, min and max are taken for each condition on its own. The follower's two margin rows take tune at 0.15, 0.30, 0.45 and 0.80 V and at the lock point, which spans what acquisition passes from 0.15 to 0.80 V at those points. No row covers tune below 0.15 V or above 0.80 V. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 15 mV, which the samples show. The servo's margin row covers the two lock states. It does not cover the enabled receiver without light, with the reset open and tune near ground, where the pump leaves tune when the light is absent.
+For a row that holds two conditions, min and max are taken for each condition on its own. The follower's two margin rows take tune at 0.15, 0.30, 0.45 and 0.80 V and at the lock point, which spans what acquisition passes from 0.15 to 0.80 V at those points. No row covers tune below 0.15 V or above 0.80 V. The input common-mode row of the specification is taken on the nominal runs. With mismatch the servo's own offset, the two dividers and the source against its replica move the common mode by up to 9 mV, which the samples show. The servo's margin row covers the two lock states. It does not cover the enabled receiver without light, with the reset open and tune near ground, where the pump leaves tune when the light is absent.
 
 ## Disabled state
 
-With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 7f99cc4).
+With en low, every tail current, the reset pair, the charge pump and both amplifiers are switched off in series, the buffer's mirror loses its supply, out and reset are held low, and dump is parked on tune. The bias tree keeps nbias, the charge-pump biases, pkeep, vcm and vcm_ref alive on about 4 uA, and the level shift's 0.5 uA sources and sinks stay on, so that the first pair's gates are already shifted when the receiver is enabled. Tune holds its charge. The disabled bench ramps the supply with en held low and reads the state from 140 to 150 ns (`signoff run signoff/clock_receiver.toml` at commit 0e71366).
 
 | parameter | typical | slow_cold | fast_hot | limit | unit |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The bench runs the model with its built-in plan values (no block figures), becau
 
 ## Model
 
-The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 7f99cc4.
+The real-number SystemVerilog model (model/) follows three equations. The differential input obeys C dV/dt = i_pd - s I_reset(tune) - (V - V_rest)/R, clamped at the photodiode knee and at the reset trough. The output is s(t) = [V(t - t_d) > V_offset]. Tune obeys C_tune dtune/dt = s I_up(tune) - (1 - s) I_down(tune), held inside the pump's range. The model bench takes every parameter from block benches of the same corner in the same run, with the extracted core: C and R from .ac of the input network, the rest, knee and trough voltages from operating points, V_offset from a DC sweep of the gain chain, t_d from the period of the loop free-running on unmodulated light at the mean photocurrent (t_d = T/4), and I_reset, I_up and I_down as tables against tune from DC sweeps. It then runs the model and the whole receiver from each tune rail at that corner and compares them. The figures below are from `signoff run signoff/clock_receiver.toml` at commit 0e71366.
 
 | figure | typical | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -144,9 +144,9 @@ The real-number SystemVerilog model (model/) follows three equations. The differ
 | photodiode knee, trough | 0.652, -1.130 | 0.703, -1.026 | 0.541, -1.209 | V |
 | model duty from ground / vdd | 50.5 / 50.5 | 51.2 / 51.2 | 49.4 / 49.3 | % |
 | transistor duty from ground / vdd | 50.2 / 50.1 | 50.6 / 50.6 | 48.6 / 48.6 | % |
-| duty error, worst rail (model_duty row, limit 1 pp) | 0.35 | 0.53 | 0.87 | pp |
+| duty error, worst rail (model_duty row, limit 1 pp) | 0.35 | 0.53 | 0.88 | pp |
 | model lock time from ground / vdd | 10.6 / 15.7 | 11.8 / 11.8 | 9.5 / 20.6 | ns |
-| transistor lock time from ground / vdd | 16.7 / 11.7 | 17.8 / 9.8 | 16.6 / 14.7 | ns |
+| transistor lock time from ground / vdd | 16.7 / 11.7 | 17.8 / 9.9 | 16.6 / 13.7 | ns |
 
 The model's duty is the pump's balance point, I_down / (I_up + I_down), and it lands within 0.9 points of the transistors at every corner. From ground the model locks 6 to 7 ns early, because it has no bias or common-mode settling after enable, and the up source's bias, which starts from vdd, needs about 6 ns to settle in the transistors. The model also locks over a wider range than the transistors. `make model-sweeps` (doc/model_sweeps.md, from the run of e1e4db9, not renewed) found lock from 10 to 80 uA and from 0.8 to 1.4 GHz at every corner, where the transistors now slip at slow_cold at 20 uA. The model has a fixed loop delay and no headroom limits, so it does not capture those failures, and its lock range must not be read as the receiver's.
 
@@ -157,11 +157,11 @@ The technique was first built in 45 nm SOI (the injection-locked optical clock r
 - The first pair's sources sit on their tail, so its threshold carries body effect, and at slow_cold the first tail needs the pair's gates at 0.85 V or more while the PMOS reset source on inb needs inb at 0.83 V or less, with inb rising half the trough above the input common mode. No single common mode fits both at 1.08 V. The inputs therefore sit at 0.55 vdd from a divider, and a bypassed resistive level shift (0.5 uA into 540 kOhm, 100 fF across it) lifts the first pair's gates about 0.27 V above in and inb. SOI needed neither.
 - The reset cannot be a differential pair with enough headroom at 1.08 V, so it is an NMOS sink steered between in and inb and a PMOS source into inb that is always on, a copy of a replica of the sink. The two halves do not match exactly, so a common-mode servo trims the source. The servo is the second feedback amplifier of the design. Its input pair works at the input common mode of 0.59 V at slow_cold, which the degeneration and compensation were redrawn for.
 - Least source-drain voltage of the reset source is 0.39 V and least voltage on the first tail 0.21 V in the worst mismatch sample, both at slow_cold, against 0.25 V and 0.16 V.
-- The loop delay is 197 to 383 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz but slips at 1.25 GHz and from 20 uA.
-- Supply power is 1379 uW at typical (1114 to 1721 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
+- The loop delay is 197 to 386 ps in lock, against 170 to 240 ps planned, with 300 uA in the buffer. The plan's condition for the reset to open before the next pulse (a delay below 0.28 ns at 1.0 GHz and 0.22 ns at 1.25 GHz) is missed at slow_cold, where the receiver still locks at 1.0 GHz but slips at 1.25 GHz and from 20 uA.
+- Supply power is 1391 uW at typical (1121 to 1736 uW over the corners), against the 186 to 444 uW reported for the SOI receiver at 1 to 3 GHz. Most of it is in the two resistively loaded gain stages and the buffer, which need that current for their delay in bulk at 1.2 V.
 ## Plots
 
-Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 7f99cc4, except the layout.
+Drawn by `make plots` (analysis/datasheet_plots.py) from the run folder build/signoff/clock_receiver of `signoff run signoff/clock_receiver.toml` at commit 0e71366, except the layout.
 
 ![Acquisition from each tune rail at typical](acquisition_typical.png)
 
@@ -181,11 +181,11 @@ The layout plot is drawn by `make layout-png` from build/gds/receiver_core.gds.
 
 ## Not met
 
-Every binding row is met at the three corners. At the crossings of the ranges (`make crossings` at 7f99cc4, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
+Every binding row is met at the three corners. At the crossings of the ranges (`make crossings` on the circuit of 0e71366, doc/crossings.md), outside those corners, these stand in signoff/pending with their figures and causes.
 
 | row | crossing | figure | limit | cause |
 |---|---|---|---|---|
-| tune_overshoot | ss, 1.08 V, 0 C, bcs | 24.8 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
-| tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.152 V | 0.16 V | not yet worked on |
+| tune_overshoot | ss, 1.08 V, 0 C, bcs | 25.1 % from vdd | 20 % | during acquisition from vdd the reset cuts the output pulses so short that out stays below mid-rail while reset swings, so the pump keeps pulling tune down |
+| tail1_headroom | ss, 1.08 V, 0 C, bcs | 0.150 V | 0.16 V | not yet worked on |
 
-The stretch row at 1.25 GHz is met in the nominal runs at every corner when the light starts as the receiver is enabled (the receiver bench starts it 0.8 ns before enable), but it is not met at slow_cold. At slow_cold from ground it slips when the light already runs while the receiver is disabled. The receiver bench does not run that case, so it stands here without a figure. With the light starting as the receiver is enabled, the nominal run from ground drifts 0.090 UI against 0.1 UI, the locked phase sits 0.80 UI after the light's edge, 0.20 UI from the next window, with a loop delay of 437 ps, and with the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground, at 8ad03d8) 5 of 10 runs slip 1 to 19 cycles. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 526 ps and tune overshoots 29.5 % of its travel and still drifts 0.20 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
+The stretch row at 1.25 GHz is met in the nominal runs at every corner when the light starts as the receiver is enabled (the receiver bench starts it 0.8 ns before enable), but it is not met at slow_cold. At slow_cold from ground it slips when the light already runs while the receiver is disabled. The receiver bench does not run that case, so it stands here without a figure. With the light starting as the receiver is enabled, the nominal run from ground drifts 0.061 UI against 0.1 UI, the locked phase sits 0.81 UI after the light's edge, 0.19 UI from the next window, with a loop delay of 445 ps, and with the ten samples (signoff sim, receiver bench, slow_cold, 1.25 GHz, from ground, on the circuit of 0e71366) 3 of 10 runs slip 1 to 18 cycles. That nominal run sits on an edge: servo variants tried on the way, in scratch copies of its deck, gave anywhere from 0.04 UI to 6 slips there. The stretch row at 20 uA slips 24 cycles at slow_cold, where the loop delay at half the photocurrent is 530 ps and tune overshoots 29.5 % of its travel and still drifts 0.21 UI in the window, and it is met at typical and fast_hot. Both gate nothing.
