@@ -367,9 +367,9 @@ Attempt 11, kept (037027e). Scratch runs are copies of the decks of `signoff sim
 - Seen: with ss, 1.32 V, 0 C and wcs passives added to the crossings, the jitter estimate read 3.04 ps there against 3 ps, open part 2.87 ps, shot 0.75, reset 0.57 and tune 0.30 ps, input-referred noise 3.27 mV (make crossings at 4da4f17). Every other figure of that run read as at 7f99cc4. The input-referred noise of the front end is highest with slow transistors at the high supply and low temperature, and none of the earlier corners or crossings had that combination.
 - Cause: a .noise run with its per-device summary, on a scratch copy of that crossing's jitter deck, puts 57 % of the open part's power in the servo: 16.8 % in Rz, 13.1 % in the first stage's mirror M3 and M4, 2.1 % in R1 and R2, and 24.7 % in the second stage and its output mirrors. The core's source and diode take 16.9 %. Above the zero near 40 MHz, Rz's noise lies between out1 and mirror1, the inputs of M9 and M10, and the mirror's noise current works into Rz. The first stage's degenerated transconductance, about 14 uS at typical, is small beside both, so they are large referred to cm_sense. 84 % of Rz's part lies between 10 and 100 MHz, where the servo no longer holds src_bias and the input has not yet rolled off. With the compensation of before 8ad03d8 (0.6 pF, no Rz) the open part reads 2.66 ps there, at 49 to 51 degrees of margin (same scratch decks).
 - Method of the attempts: scratch copies of the signoff sim run folders with the servo's netlist swapped, for the cm_servo bench at the three corners and six crossings, the open part of the jitter bench at the same nine, and the receiver bench at ff, 1.32 V, 85 C with wcs passives from vdd (input_common_mode, 5.9 mV before), at ss, 1.08 V, 0 C with bcs passives from both rails (the listed misses tune_overshoot, 24.8 %, and the first tail, 0.152 and 0.155 V) and at slow_cold, 1.25 GHz, from ground (the stretch row, 0.090 UI in the nominal run).
-- Attempt 1: the first stage at twice its width and current (M1 to M4 and M21 twice as wide, the tail twice the current, R1, R2 and Rz halved, C1 0.9 pF). The jitter bench gave 2.85 ps at the crossing and the cm_servo bench 65.6 to 77.5 degrees (signoff sim at the nine corners). But vcm_ref dipped 20 mV after enable at ss, 1.08 V, 0 C, against 10 mV before, and the first tail there kept 0.146 and 0.150 V (receiver bench, signoff sim). Cause: M2's wider gate draws more channel charge from vcm_ref when the tail switches on, and vcm_ref's 0.73 MOhm divider restores it over about 100 ns, into the lock window. M1 and M2 at 4/0.7 um, the same charge by a hand estimate, still dipped 17 mV. Left.
-- Attempt 2: as attempt 1 with M1 and M2 at 2/1 um as before. The dip was 12 mV, the first tail 0.152 and 0.155 V, tune_overshoot 24.8 %, 70.6 to 80.5 degrees, and the open part 2.63 ps at the crossing. But input_common_mode from vdd at ff, 1.32 V, 85 C with wcs passives read 11.2 mV against 10 mV (make crossings on this circuit, not committed). The lobe of common mode after acquisition from vdd decayed with about 14 ns instead of 10 ns, and the servo's crossover there was 13.0 against 13.8 MHz: M1 and M2 at twice the current density gained less than twice their transconductance, so C1 had to grow 2.3 times to keep the crossover at the other corners, and at this crossing it fell. C1 at 0.68 to 0.78 pF on the same stage gave 3.3 to 6.8 mV there, but 58.9 to 64.5 degrees at ss, 1.32 V, 0 C. Left.
-- Fix, kept at 0e71366 (attempt 3): the first stage at three times its current (M5 and M6 3 um wide), M3, M4 and M21 three times as wide, R1 and R2 at 15 kOhm, Rz at 4.5 kOhm and C1 at 1.06 pF (26.5 by 26.5 um), M1 and M2 at 2/1 um. The scratch decks gave 63.0 to 77.9 degrees, the open part 2.59 ps at the crossing, 5.6 mV at ff, 1.32 V, 85 C from vdd, the first tail at ss, 1.08 V, 0 C 0.150 and 0.154 V and tune_overshoot there 25.1 %, 1.1 % over its figure before.
+- Attempt 1: the first stage at twice its width and current (M1 to M4 and M21 twice as wide, the tail twice the current, R1, R2 and Rz halved, C1 0.9 pF). The jitter bench gave 2.85 ps at the crossing and the cm_servo bench 65.6 to 78.0 degrees (signoff sim of crossings/clock_receiver_crossings.toml at the nine corners). But vcm_ref dipped 20 mV after enable at ss, 1.08 V, 0 C, against 10 mV before, and the first tail there kept 0.146 and 0.150 V (receiver bench, signoff sim). Cause: M2's wider gate draws more channel charge from vcm_ref when the tail switches on, and vcm_ref's 0.73 MOhm divider restores it over about 100 ns, into the lock window. M1 and M2 at 4/0.7 um, the same charge by a hand estimate, still dipped 17 mV (same bench and corner). Left.
+- Attempt 2: as attempt 1 with M1 and M2 at 2/1 um as before. The dip was 12 mV, the first tail 0.152 and 0.155 V and tune_overshoot 24.8 % at ss, 1.08 V, 0 C (receiver bench, signoff sim), and the scratch decks gave 70.6 to 80.5 degrees and the open part 2.63 ps at the crossing. But input_common_mode from vdd at ff, 1.32 V, 85 C with wcs passives read 11.2 mV against 10 mV (make crossings on this circuit, not committed). The lobe of common mode after acquisition from vdd decayed with about 14 ns instead of 10 ns, and the servo's crossover there was 13.0 against 13.8 MHz: M1 and M2 at twice the current density gained less than twice their transconductance, so C1 had to grow 2.3 times to keep the crossover at the other corners, and at this crossing it fell. C1 at 0.68 to 0.78 pF on the same stage gave 3.3 to 6.8 mV there, but 58.9 to 64.5 degrees at ss, 1.32 V, 0 C. Left.
+- Fix, kept at 0e71366 (attempt 3): the first stage at three times its current (M5 and M6 3 um wide), M3, M4 and M21 three times as wide, R1 and R2 at 15 kOhm, Rz at 4.5 kOhm and C1 at 1.06 pF (26.5 by 26.5 um), M1 and M2 at 2/1 um. The scratch decks gave 63.0 to 76.6 degrees, the open part 2.59 ps at the crossing, 5.6 mV at ff, 1.32 V, 85 C from vdd, the first tail at ss, 1.08 V, 0 C 0.150 and 0.154 V and tune_overshoot there 25.1 %, 1.1 % over its figure before.
 - Figures of the kept design (signoff run of signoff/clock_receiver.toml at 0e71366 in the work tree, extracted core, SIGNOFF PASS with 33 of 33 items and 4 of 4 faults): jitter 2.41, 2.22 and 2.58 ps at typical, slow_cold and fast_hot (2.54, 2.35 and 2.65 ps before), cm_servo_stability 69.5, 70.0 and 73.4 degrees (66.8, 67.3 and 69.8), power 1391 uW at typical (1379), the common mode with mismatch -9.0 to 6.9 mV (-9.8 to 14.6 mV), duty_settle at most 34 (33), lock within 18.9 ns with the samples. `make crossings` on the same circuit: jitter 2.05 to 2.77 ps, the most at ss, 1.32 V, 0 C, where it left pending; the servo 63.0 to 76.6 degrees; input_common_mode at most 5.6 mV in the nominal runs; tune_overshoot at ss, 1.08 V, 0 C with bcs passives 25.1 % and the first tail there 0.150 and 0.154 V, within a tenth of their figures before.
 - With the ten samples (signoff sim of crossings/clock_receiver_crossings.toml, jitter bench, --samples 10, on the same circuit) the estimate reads 2.35 to 2.44 ps at typical, 2.14 to 2.26 ps at slow_cold, 2.52 to 2.62 ps at fast_hot and 2.70 to 2.79 ps at ss, 1.32 V, 0 C with wcs passives.
 - Waveforms read: vcm_ref still dips after enable, 13.7 mV at ss, 1.08 V, 0 C with bcs passives against 10.4 mV before, because M1 and M2 carry about three times the current in the same gate area, and it sits 2 mV lower over the lock window, which is what the first tail lost there. At ff, 1.32 V, 85 C with wcs passives from vdd the common mode peaks about 130 mV above vcm_ref at 20 ns and is back near zero by 50 ns. In slow_cold sample 6, the worst of the first tail, both rails lock, the common mode settles within the lock window and out swings rail to rail; the first tail dips to about 0.07 V during acquisition from vdd, as before, and keeps 0.21 V in the window.
